@@ -41,14 +41,19 @@ class Corner:
 def corner():
     """The corner that signoff names in the environment, or the typical corner."""
     name = os.environ.get("SIGNOFF_CORNER", "tt")
+    if name not in CORNERS and "SIGNOFF_PROCESS" not in os.environ:
+        raise SimulationError(f"unknown corner {name!r}: it is none of {', '.join(CORNERS)} and names no process")
     base = dict(CORNERS.get(name, CORNERS["tt"]))
     for key in ("process", "res", "cap"):
         base[key] = os.environ.get(f"SIGNOFF_{key.upper()}", base[key])
-    for key in ("vdd", "temp"):
-        if f"SIGNOFF_{key.upper()}" in os.environ:
-            base[key] = float(os.environ[f"SIGNOFF_{key.upper()}"])
-    seed = int(os.environ.get("SIGNOFF_SEED") or 1)
-    ndiv = int(float(os.environ.get("SIGNOFF_NDIV", 16)))
+    try:
+        for key in ("vdd", "temp"):
+            if f"SIGNOFF_{key.upper()}" in os.environ:
+                base[key] = float(os.environ[f"SIGNOFF_{key.upper()}"])
+        seed = int(os.environ.get("SIGNOFF_SEED") or 1)
+        ndiv = int(float(os.environ.get("SIGNOFF_NDIV", 16)))
+    except ValueError as error:
+        raise SimulationError(f"unreadable corner setting: {error}") from None
     return Corner(name, seed=seed, ndiv=ndiv, **base)
 
 
@@ -100,7 +105,10 @@ def netlist(folder, blocks=BLOCKS):
     if os.environ.get("SIGNOFF_NETLIST"):
         return Path(os.environ["SIGNOFF_NETLIST"])
     path = Path(folder) / "cells.spice"
-    path.write_text("\n".join((ROOT / "analog" / f"{block}.sp").read_text() for block in blocks))
+    files = [ROOT / "analog" / f"{block}.sp" for block in blocks]
+    if missing := [str(file) for file in files if not file.exists()]:
+        raise SimulationError(f"no schematic {', '.join(missing)}")
+    path.write_text("\n".join(file.read_text() for file in files))
     return path
 
 

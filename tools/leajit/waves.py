@@ -22,6 +22,8 @@ def read_wrdata(path):
     if len(lines) < 3:
         raise WaveformError(f"{path} holds no waveform")
     names = [name.lower() for name in lines[0].split()]
+    if any(_is_number(name) for name in names):
+        raise WaveformError(f"{path} has no header of vector names (write it with wr_vecnames)")
     if len(set(names)) != len(names):
         raise WaveformError(f"{path} names a vector twice")
     try:
@@ -35,6 +37,22 @@ def read_wrdata(path):
     waves = dict(zip(names, data.T))
     check_time(waves[names[0]])
     return waves
+
+
+def _is_number(word):
+    try:
+        float(word)
+    except ValueError:
+        return False
+    return True
+
+
+def finite(values, what):
+    """values as a float array, or WaveformError if any is not finite."""
+    values = np.asarray(values, dtype=float)
+    if not np.all(np.isfinite(values)):
+        raise WaveformError(f"{what} holds a value that is not finite")
+    return values
 
 
 def check_time(time):
@@ -68,7 +86,9 @@ def crossings(time, value, level, edge="rise"):
 
 def frequency(edges, start=None, stop=None):
     """Mean frequency of rising-edge times within [start, stop]."""
-    edges = np.asarray(edges, dtype=float)
+    edges = finite(edges, "the edge list")
+    if np.any(np.diff(edges) <= 0):
+        raise WaveformError("edge times do not increase")
     if start is not None:
         edges = edges[edges >= start]
     if stop is not None:
@@ -86,7 +106,7 @@ def phase_errors(reference, divided, dither=None):
     dither, one value per reference edge, is the delay that the DTC added to that edge; it is
     taken out, so a locked loop reads zero on average. Positive means the divider edge is late.
     """
-    reference, divided = np.asarray(reference, float), np.asarray(divided, float)
+    reference, divided = finite(reference, "the reference edges"), finite(divided, "the divider edges")
     if len(reference) == 0 or len(divided) == 0:
         raise WaveformError("no reference or no divider edges")
     if np.any(np.diff(divided) <= 0) or np.any(np.diff(reference) <= 0):
@@ -98,7 +118,7 @@ def phase_errors(reference, divided, dither=None):
         nearest = np.full_like(reference, divided[0])
     error = nearest - reference
     if dither is not None:
-        dither = np.asarray(dither, float)
+        dither = finite(dither, "the dither")
         if dither.shape != reference.shape:
             raise WaveformError("one dither value is needed for each reference edge")
         error = error + dither
@@ -120,7 +140,9 @@ def locked_cycles(errors, window):
 
 def settling_time(times, errors, window):
     """Time of the first edge after which every error stays within +-window, or nan."""
-    times, errors = np.asarray(times, float), np.asarray(errors, float)
+    times, errors = finite(times, "the edge times"), finite(errors, "the phase errors")
+    if times.shape != errors.shape or len(times) == 0:
+        raise WaveformError("one time is needed for each phase error")
     outside = np.nonzero(np.abs(errors) > window)[0]
     if len(outside) == 0:
         return float(times[0])
@@ -131,7 +153,7 @@ def settling_time(times, errors, window):
 
 def average_power(time, current, volts):
     """Mean power drawn from a supply of fixed voltage, from its current (positive into the circuit)."""
-    time, current = check_time(time), np.asarray(current, float)
+    time, current = check_time(time), finite(current, "the supply current")
     if current.shape != time.shape:
         raise WaveformError("time and current differ in length")
     return volts * np.trapezoid(current, time) / (time[-1] - time[0])

@@ -1,0 +1,38 @@
+* ==============================================================================
+* pll.sp               Leajit top level, analog blocks joined
+* ==============================================================================
+* The logic's controls (band, modulus, dither, pump code, modes) are ports, so a
+* bench or the logic drives them.
+
+.subckt pll VDD VSS REF EN RSTB B0 B1 B2 B3 N0 N1 N2 N3 N4 DT0 DT1 DT2 DT3 DSIGN
++ C0 C1 C2 C3 C4 C5 C6 ACQ PFDEN PRESET PSEL CLKOUT
+
+* ---- bias and filter
+xbias  VDD VSS EN IREF VMID VLO VHI                       bias
+xlf    VCTRL VSS VMID VLO VHI PRESET PSEL                 lf
+
+* ---- oscillator, divider and output
+xring  VDD VSS VCTRL IREF B0 B1 B2 B3 EN CK               ring
+xdiv   VDD VSS CK RSTB N0 N1 N2 N3 N4 DIV                 div
+xobuf  VDD VSS CK CLKOUT                                  obuf
+
+* ---- reference path and detectors
+xdtc   VDD VSS REF EN DSIGN DT0 DT1 DT2 DT3 REFD          dtc
+xbbpd  VDD VSS REFD DIV BUP BDN                           bbpd
+xpfd   VDD VSS REFD DIV PFDEN PUP PDN                     pfd
+
+* ---- pump
+xcp    VDD VSS PUP PDN BUP BDN ACQ C0 C1 C2 C3 C4 C5 C6 IREF VCTRL   cp
+
+* ---- wire loads between blocks
+cw_ck     CK    VSS 6f
+cw_div    DIV   VSS 8f
+cw_refd   REFD  VSS 8f
+cw_bup    BUP   VSS 4f
+cw_bdn    BDN   VSS 4f
+cw_pup    PUP   VSS 4f
+cw_pdn    PDN   VSS 4f
+cw_vctrl  VCTRL VSS 6f
+cw_iref   IREF  VSS 10f
+cw_vmid   VMID  VSS 4f
+.ends pll

@@ -1,0 +1,293 @@
+#!/usr/bin/env python3
+# ==============================================================================
+# loop.py              closed loop on transistors at one corner
+# ==============================================================================
+import argparse
+import importlib.util
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "tools"))
+from leajit import sim, waves  # noqa: E402
+
+# ---- loop design values (Leajit architecture, section 3)
+F_REF       = 50e6
+T_REF       = 1 / F_REF
+R_ZERO      = 20e3
+C_ONE       = 40e-12
+C_TWO       = 0.8e-12
+LOOP_GAIN   = 1.1e-4          # I_cp * R' * kappa at sigma = 10 ps
+VMID        = 0.85
+
+# ---- run settings
+SIGMA_REF   = 10e-12          # injected Gaussian jitter on REF edges
+DT_CODE     = 3               # dither dt = 2.25*(DT+1) ps, so x = dt/sigma near 0.9
+PHASE_STEP  = 1e-9            # divider late by this at the first tracked edge
+LOCK_WINDOW = 50e-12
+EDGE        = 100e-12         # REF and control edges
+RUN_CYCLES  = 500
+PRE_CYCLES  = 8
+RESET_AT    = 40e-9           # divider reset release
+FIRST_REF   = 100e-9
+SEED        = 20261221
+
+
+def load_bench(name):
+    spec = importlib.util.spec_from_file_location(f"{name}_bench", ROOT / "benches" / f"{name}.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+# ==============================================================================
+# Operating point: band, VCTRL and pump code
+# ==============================================================================
+
+def operating_point(folder, header, netlist, target):
+    """Band whose frequency at VMID is nearest the target, then the VCTRL that gives it."""
+    from leajit import bands
+
+    ring = load_bench("ring")
+    table = ring.tuning(folder, header, netlist, bands=range(16), volts=np.array([VMID - 0.15, VMID, VMID + 0.15]))
+    band, volts = bands.operating_point(table, target, VMID)
+    kappa = bands.kappa(table[band], volts)
+    for _ in range(2):
+        found = ring.frequency(folder, header, netlist, band, volts)
+        volts += (target - found) / (kappa * found)
+    return band, volts, kappa
+
+
+def pump_current(folder, header, netlist, code, volts, up):
+    """Current that the pump drives into VCTRL held at volts, with the bias block as IREF source."""
+    rng, mantissa = code
+    bits = [(mantissa >> i) & 1 for i in range(5)] + [rng & 1, (rng >> 1) & 1]
+    controls = "\n".join(f"vc{i} c{i} 0 {{{bit}*vdd}}" for i, bit in enumerate(bits))
+    deck = f"""* pump current at one code
+.include {header}
+.include {netlist}
+vsupply vdd 0 {{vdd}}
+ven     en  0 {{vdd}}
+xbias   vdd 0 en iref vmid vlo vhi bias
+xcp     vdd 0 0 0 bup bdn 0 c0 c1 c2 c3 c4 c5 c6 iref vctrl cp
+{controls}
+vbup    bup 0 {{{int(up)}*vdd}}
+vbdn    bdn 0 {{{int(not up)}*vdd}}
+vhold   vctrl 0 {volts:.6f}
+.control
+op
+print -i(vhold)
+.endc
+"""
+    log = sim.run(deck, folder, f"pump_{rng}_{mantissa}_{'up' if up else 'dn'}")
+    current = sim.measures(log.replace("-i(vhold)", "pump"), ["pump"])["pump"]
+    return current if up else -current
+
+
+def pump_code(folder, header, netlist, target, volts):
+    """The code (range, mantissa) whose measured up current is nearest the target."""
+    full = {rng: pump_current(folder, header, netlist, (rng, 31), volts, True) for rng in range(4)}
+    candidates = []
+    for rng, current in full.items():
+        mantissa = int(round(31 * target / current))
+        if 1 <= mantissa <= 31:
+            candidates.append((abs(math.log(mantissa * current / 31 / target)), -mantissa, rng, mantissa))
+    if not candidates:
+        raise sim.SimulationError(f"no pump code reaches {target * 1e9:.2f} nA")
+    _, _, rng, mantissa = min(candidates)
+    return (rng, mantissa)
+
+
+# ==============================================================================
+# The closed-loop deck
+# ==============================================================================
+
+def pwl(points):
+    return "pwl(" + " ".join(f"{t:.6e} {v}" for t, v in points) + ")"
+
+
+def clock_points(rising, high, vdd):
+    points = [(0.0, 0)]
+    for edge in rising:
+        points += [(edge, 0), (edge + EDGE, vdd), (edge + high, vdd), (edge + high + EDGE, 0)]
+    return [(t, v if v == 0 else "{vdd}") for t, v in points]
+
+
+def level(bit):
+    return "{vdd}" if bit else "0"
+
+
+def deck(header, netlist, settings, ref_edges, stop, save):
+    vdd = "{vdd}"
+    band_bits = [(settings["band"] >> i) & 1 for i in range(4)]
+    n_bits = [(settings["ndiv"] >> i) & 1 for i in range(5)]
+    dt_bits = [(DT_CODE >> i) & 1 for i in range(4)]
+    rng, mantissa = settings["code"]
+    code_bits = [(mantissa >> i) & 1 for i in range(5)] + [rng & 1, (rng >> 1) & 1]
+    static = {**{f"b{i}": bit for i, bit in enumerate(band_bits)}, **{f"n{i}": bit for i, bit in enumerate(n_bits)},
+              **{f"dt{i}": bit for i, bit in enumerate(dt_bits)}, **{f"c{i}": bit for i, bit in enumerate(code_bits)},
+              "acq": 0, "pfden": 0, "preset": 0, "psel": 0}
+    controls = "\n".join(f"v{name} {name}_s 0 {level(bit)}\nr{name} {name}_s {name} 1k" for name, bit in static.items())
+    dsign = [(0.0, 0)]
+    for index, edge in enumerate(ref_edges):
+        value = "{vdd}" if index % 2 == 0 else 0
+        dsign += [(edge + 2e-9, dsign[-1][1]), (edge + 2e-9 + EDGE, value)]
+    return f"""* leajit closed loop
+.include {header}
+.include {netlist}
+.include {ROOT / 'analog' / 'pll.sp'}
+
+* ---- supply and top level
+vsupply vdd 0 {vdd}
+xpll vdd 0 ref en rstb b0 b1 b2 b3 n0 n1 n2 n3 n4 dt0 dt1 dt2 dt3 dsign
++ c0 c1 c2 c3 c4 c5 c6 acq pfden preset psel clkout pll
+cload clkout 0 50f
+
+* ---- reference and dither through real source impedances
+vref   ref_s 0 {pwl(clock_points(ref_edges, T_REF / 2, vdd))}
+rref   ref_s ref 50
+vdsign dsign_s 0 {pwl(dsign)}
+rdsign dsign_s dsign 1k
+
+* ---- logic levels held through 1 kohm
+ven    en_s 0 {vdd}
+ren    en_s en 1k
+vrstb  rstb_s 0 pwl(0 0 {RESET_AT:.4e} 0 {RESET_AT + EDGE:.4e} {vdd})
+rrstb  rstb_s rstb 1k
+{controls}
+
+.ic v(xpll.vctrl)={settings['volts']:.6f}
+.tran 5p {stop:.6e}
+.control
+set wr_singlescale
+set wr_vecnames
+run
+wrdata {save} v(ref) v(xpll.refd) v(xpll.div) v(xpll.bup) v(dsign) v(xpll.vctrl) v(xpll.ck) i(vsupply)
+rusage time
+.endc
+"""
+
+
+def edges_of(waves_read, name, vdd, edge="rise"):
+    return waves.crossings(waves_read["time"], waves_read[name], vdd / 2, edge)
+
+
+# ==============================================================================
+# Measurements
+# ==============================================================================
+
+def measure(run, ref_edges, vdd, settings):
+    time = run["time"]
+    refd = edges_of(run, "v(xpll.refd)", vdd)
+    divided = edges_of(run, "v(xpll.div)", vdd)
+    ref = edges_of(run, "v(ref)", vdd)
+    count = min(len(ref), len(refd))
+    ref, refd = ref[:count], refd[:count]
+    if count < 20:
+        raise waves.WaveformError(f"only {count} reference edges reached the detector")
+
+    # dither applied to each REFD edge: the DSIGN level just before its REF edge
+    dsign = np.interp(ref - 1e-9, time, run["v(dsign)"]) > vdd / 2
+    delay = refd - ref
+    dt = 0.5 * (delay[dsign].mean() - delay[~dsign].mean())
+    dither = np.where(dsign, dt, -dt)
+    errors = waves.phase_errors(refd, divided, dither)
+
+    locked = waves.locked_cycles(errors, LOCK_WINDOW)
+    settle = waves.settling_time(ref - ref[0], errors, LOCK_WINDOW)
+
+    # decisions read at the falling REF edge of the same cycle, paired with the dither of that edge
+    decision = np.where(np.interp(ref + T_REF / 2, time, run["v(xpll.bup)"]) > vdd / 2, 1, -1)
+    advance = np.where(dsign, -1, 1)
+    settled = (ref - ref[0]) >= (settle if math.isfinite(settle) else np.inf)
+    sigma = math.nan
+    if settled.sum() >= 50:
+        sigma = waves.sigma_from_correlation(waves.correlation(decision[settled], advance[settled]), dt)
+
+    window = time >= time[-1] - 2e-6
+    power = waves.average_power(time[window], -run["i(vsupply)"][window], vdd)
+    ck = edges_of(run, "v(xpll.ck)", vdd)
+    return dict(locked_cycles=locked, settle_us=settle * 1e6, sigma_est_ps=sigma * 1e12, sigma_ref_ps=SIGMA_REF * 1e12,
+                dt_ps=dt * 1e12, power_mw=power * 1e3, start_error_ps=errors[0] * 1e12,
+                final_error_ps=float(np.mean(errors[-20:]) * 1e12), f_out_mhz=waves.frequency(ck, time[-1] - 2e-6) / 1e6,
+                cycles=count), errors, ref
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--plot", help="write the lock transient PNG here")
+    parser.add_argument("--cycles", type=int, default=RUN_CYCLES)
+    args = parser.parse_args()
+
+    corner = sim.corner()
+    folder = sim.workdir("loop")
+    header = sim.header(corner, folder)
+    netlist = sim.netlist(folder)
+    target = corner.ndiv * F_REF
+
+    band, volts, kappa = operating_point(folder, header, netlist, target)
+    x = 2.25e-12 * (DT_CODE + 1) / SIGMA_REF
+    r_prime = R_ZERO * (C_ONE / (C_ONE + C_TWO)) ** 2
+    current = LOOP_GAIN * (SIGMA_REF / 10e-12) * math.exp(x * x / 2) / (r_prime * kappa)
+    code = pump_code(folder, header, netlist, current, volts)
+    i_up = pump_current(folder, header, netlist, code, volts, True)
+    i_dn = pump_current(folder, header, netlist, code, volts, False)
+    print(f"band = {band}\nvctrl_v = {volts:.4f}\nkappa = {kappa:.4f}\nicp_target_na = {current * 1e9:.3f}")
+    print(f"icp_range = {code[0]}\nicp_mantissa = {code[1]}\nicp_up_na = {i_up * 1e9:.3f}\nicp_dn_na = {i_dn * 1e9:.3f}")
+    settings = dict(band=band, volts=volts, ndiv=corner.ndiv, code=code)
+
+    # short run with nominal REF to find the divider's edges
+    nominal = FIRST_REF + T_REF * np.arange(PRE_CYCLES)
+    sim.run(deck(header, netlist, settings, nominal, FIRST_REF + PRE_CYCLES * T_REF, "pre.txt"), folder, "pre", minutes=30)
+    pre = waves.read_wrdata(folder / "pre.txt")
+    divided = edges_of(pre, "v(xpll.div)", corner.vdd)
+    refd = edges_of(pre, "v(xpll.refd)", corner.vdd)
+    ref = edges_of(pre, "v(ref)", corner.vdd)
+    if len(divided) < 4 or len(refd) < 2:
+        raise waves.WaveformError("the divider or the reference path gave no edges in the short run")
+    delay = float(np.median(refd[: len(ref)] - ref[: len(refd)]))
+    anchor = divided[divided > FIRST_REF][0]
+
+    # main run: REFD leads the divider by the phase step at the first tracked edge
+    rng = np.random.default_rng(SEED + corner.seed)
+    first = anchor - PHASE_STEP - delay
+    ref_edges = first + T_REF * np.arange(args.cycles) + rng.normal(0, SIGMA_REF, args.cycles)
+    stop = ref_edges[-1] + T_REF
+    log = sim.run(deck(header, netlist, settings, ref_edges, stop, "loop.txt"), folder, "loop", minutes=120)
+    run = waves.read_wrdata(folder / "loop.txt")
+    figures, errors, ref = measure(run, ref_edges, corner.vdd, settings)
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    if args.plot:
+        plot(run, errors, ref, figures, corner, args.plot)
+    return 0
+
+
+def plot(run, errors, ref, figures, corner, path):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    figure, (top, bottom) = plt.subplots(2, 1, figsize=(6.4, 4.8), sharex=True, dpi=90)
+    top.plot((ref - ref[0]) * 1e6, errors * 1e12, ".", markersize=2)
+    top.axhline(LOCK_WINDOW * 1e12, color="gray", lw=0.5)
+    top.axhline(-LOCK_WINDOW * 1e12, color="gray", lw=0.5)
+    top.set_ylabel("phase error (ps)")
+    top.set_title(f"Closed loop on transistors, {corner.name}, N = {corner.ndiv}")
+    bottom.plot((run["time"] - ref[0]) * 1e6, run["v(xpll.vctrl)"], lw=0.7)
+    bottom.set_ylabel("VCTRL (V)")
+    bottom.set_xlabel("time from first tracked edge (us)")
+    figure.tight_layout()
+    figure.savefig(path)
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (sim.SimulationError, waves.WaveformError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,15 @@
+* ==============================================================================
+* lf.sp                behavioural loop filter with ideal preset
+* ==============================================================================
+.subckt lf VCTRL VSS VMID VLO VHI PRESET PSEL
+rzero   VCTRL  zero  20k
+cone    zero   VSS   40p
+ctwo    VCTRL  VSS   0.8p
+smid    VCTRL  VMID  PRESET PSEL lf_switch_mid
+shigh   VCTRL  VHI   both   VSS  lf_switch
+slow    VCTRL  VLO   lowsel VSS  lf_switch
+bboth   both   VSS v = (v(PRESET,VSS) > 0.9) * (v(PSEL,VSS) > 0.9) * 1.8
+blow    lowsel VSS v = (v(PRESET,VSS) < 0.9) * (v(PSEL,VSS) > 0.9) * 1.8
+.model lf_switch     sw(vt=0.9 vh=0.1 ron=1k roff=1e15)
+.model lf_switch_mid sw(vt=0.9 vh=0.1 ron=1k roff=1e15)
+.ends lf
