@@ -1,4 +1,72 @@
-* lf placeholder until the block is written
+* ==============================================================================
+* lf.sp                loop filter with three-level preset
+* ==============================================================================
+
 .subckt lf VCTRL VSS VMID VLO VHI PRESET PSEL
-xdummy VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* ---- filter ------------------------------------------------------------------
+* R = 20 kohm, C1 = 25 x 1.60 pF = 40.0 pF, C2 = 0.80 pF
+xr     VCTRL hold VSS sky130_fd_pr__res_high_po w=0.69 l=41.35
+xc1a   hold VSS sky130_fd_pr__cap_mim_m3_1 w=28.15 l=28.15
+xc1b   hold VSS sky130_fd_pr__cap_mim_m3_1 w=28.15 l=28.15
+xc1c   hold VSS sky130_fd_pr__cap_mim_m3_1 w=28.15 l=28.15
+xc1d   hold VSS sky130_fd_pr__cap_mim_m3_1 w=28.15 l=28.15
+xc1e   hold VSS sky130_fd_pr__cap_mim_m3_1 w=28.15 l=28.15
+xc1f   hold VSS sky130_fd_pr__cap_mim_m3_1 w=28.15 l=28.15
+xc1g   hold VSS sky130_fd_pr__cap_mim_m3_1 w=28.15 l=28.15
+xc1h   hold VSS sky130_fd_pr__cap_mim_m3_1 w=28.15 l=28.15
+xc1i   hold VSS sky130_fd_pr__cap_mim_m3_1 w=28.15 l=28.15
+xc1j   hold VSS sky130_fd_pr__cap_mim_m3_1 w=28.15 l=28.15
+xc1k   hold VSS sky130_fd_pr__cap_mim_m3_1 w=28.15 l=28.15
+xc1l   hold VSS sky130_fd_pr__cap_mim_m3_1 w=28.15 l=28.15
+xc1m   hold VSS sky130_fd_pr__cap_mim_m3_1 w=28.15 l=28.15
+xc1n   hold VSS sky130_fd_pr__cap_mim_m3_1 w=28.15 l=28.15
+xc1o   hold VSS sky130_fd_pr__cap_mim_m3_1 w=28.15 l=28.15
+xc1p   hold VSS sky130_fd_pr__cap_mim_m3_1 w=28.15 l=28.15
+xc1q   hold VSS sky130_fd_pr__cap_mim_m3_1 w=28.15 l=28.15
+xc1r   hold VSS sky130_fd_pr__cap_mim_m3_1 w=28.15 l=28.15
+xc1s   hold VSS sky130_fd_pr__cap_mim_m3_1 w=28.15 l=28.15
+xc1t   hold VSS sky130_fd_pr__cap_mim_m3_1 w=28.15 l=28.15
+xc1u   hold VSS sky130_fd_pr__cap_mim_m3_1 w=28.15 l=28.15
+xc1v   hold VSS sky130_fd_pr__cap_mim_m3_1 w=28.15 l=28.15
+xc1w   hold VSS sky130_fd_pr__cap_mim_m3_1 w=28.15 l=28.15
+xc1x   hold VSS sky130_fd_pr__cap_mim_m3_1 w=28.15 l=28.15
+xc1y   hold VSS sky130_fd_pr__cap_mim_m3_1 w=28.15 l=28.15
+xc2    VCTRL VSS sky130_fd_pr__cap_mim_m3_1 w=19.85 l=19.85
+cw_hold hold VSS 5f
+
+* ---- preset decode -----------------------------------------------------------
+* There is no supply here, so each inverter runs from a control line, with its
+* PMOS well on that line. No PMOS touches VCTRL or hold.
+*   gmid = PRESET and not PSEL, ghi = PRESET and PSEL, glo = PSEL and not PRESET
+xpmid  gmid PSEL   PRESET PRESET sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58
+xnmid  gmid PSEL   VSS    VSS    sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xphi   ghi  gmid   PRESET PRESET sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58
+xnhi   ghi  gmid   VSS    VSS    sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xnhilo ghi  glo    VSS    VSS    sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xplo   glo  PRESET PSEL   PSEL   sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58
+xnlo   glo  PRESET VSS    VSS    sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+cw_gmid gmid VSS 3f
+cw_ghi  ghi  VSS 3f
+cw_glo  glo  VSS 3f
+
+* ---- released gate pull-down -------------------------------------------------
+* With both control lines low nothing drives the gates, and a gate left near
+* the PMOS threshold would leak nanoamperes through a switch. A weak pull-down
+* on VMID clears each gate (under 1.5 uA from the control line when driven).
+xkmid  gmid VMID VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xkhi   ghi  VMID VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xklo   glo  VMID VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* ---- preset switches ---------------------------------------------------------
+* Each level drives both VCTRL and hold, so C1 charges without R in its path.
+* The hold switches are sized for settling at ss, where VHI leaves the LVT
+* device about 0.7 V of gate drive with the body effect on.
+xsmidv VCTRL gmid VMID VSS sky130_fd_pr__nfet_01v8_lvt w=1  l=0.15 ad=0.29 as=0.29 pd=2.58  ps=2.58
+xsmidh hold  gmid VMID VSS sky130_fd_pr__nfet_01v8_lvt w=8  l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xshiv  VCTRL ghi  VHI  VSS sky130_fd_pr__nfet_01v8_lvt w=2  l=0.15 ad=0.58 as=0.58 pd=4.58  ps=4.58
+xshih  hold  ghi  VHI  VSS sky130_fd_pr__nfet_01v8_lvt w=30 l=0.15 ad=8.7  as=8.7  pd=60.58 ps=60.58
+xslov  VCTRL glo  VLO  VSS sky130_fd_pr__nfet_01v8_lvt w=1  l=0.15 ad=0.29 as=0.29 pd=2.58  ps=2.58
+xsloh  hold  glo  VLO  VSS sky130_fd_pr__nfet_01v8_lvt w=4  l=0.15 ad=1.16 as=1.16 pd=8.58  ps=8.58
+
 .ends lf
