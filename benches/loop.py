@@ -3,7 +3,6 @@
 # loop.py              closed loop on transistors at one corner
 # ==============================================================================
 import argparse
-import importlib.util
 import math
 import os
 import sys
@@ -30,35 +29,73 @@ DT_CODE     = 3               # dither dt = 2.25*(DT+1) ps, so x = dt/sigma near
 PHASE_STEP  = 1e-9            # divider late by this at the first tracked edge
 LOCK_WINDOW = 50e-12
 EDGE        = 100e-12         # REF and control edges
-RUN_CYCLES  = 500
+TSTEP       = 25e-12          # largest time step, 50 a cycle at 800 MHz
+RUN_CYCLES  = 330
 PRE_CYCLES  = 8
 RESET_AT    = 40e-9           # divider reset release
 FIRST_REF   = 100e-9
 SEED        = 20261221
 
 
-def load_bench(name):
-    spec = importlib.util.spec_from_file_location(f"{name}_bench", ROOT / "benches" / f"{name}.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
 # ==============================================================================
 # Operating point: band, VCTRL and pump code
 # ==============================================================================
 
-def operating_point(folder, header, netlist, target):
-    """Band whose frequency at VMID is nearest the target, then the VCTRL that gives it."""
-    from leajit import bands
+def ring_frequencies(folder, header, netlist, points, name):
+    """Frequency of the ring at each (band, volts), from short runs with the bias block as IB source."""
+    vdd = sim.corner().vdd
+    control = []
+    for index, (band, volts) in enumerate(points):
+        control += [f"alter vb{bit} dc={vdd if band >> bit & 1 else 0}" for bit in range(4)]
+        control += [f"alter vtune dc={volts:.6f}", "tran 20p 90n",
+                    f"meas tran first{index} when v(ck)={vdd / 2} rise=3",
+                    f"meas tran last{index} when v(ck)={vdd / 2} rise=11",
+                    f"let point{index} = 8/(last{index} - first{index})", f"print point{index}"]
+    lines = "\n".join(control)
+    deck = f"""* ring frequency points
+.include {header}
+.include {netlist}
+vsupply vdd 0 {{vdd}}
+ven     en_s 0 pulse(0 {{vdd}} 1n 100p 100p 1 2)
+ren     en_s en 1k
+xbias   vdd 0 vdd iref vmid vlo vhi bias
+vtune   vctrl 0 dc {VMID}
+vb0     b0 0 dc 0
+vb1     b1 0 dc 0
+vb2     b2 0 dc 0
+vb3     b3 0 dc 0
+xring   vdd 0 vctrl iref b0 b1 b2 b3 en ck ring
+xobuf   vdd 0 ck clkout obuf
+cload   clkout 0 50f
+* the divider's clock input, about 5 fF
+cdiv    ck 0 5f
+.control
+{lines}
+.endc
+"""
+    log = sim.run(deck, folder, name)
+    found = sim.measures(log, [f"point{index}" for index in range(len(points))])
+    return [found[f"point{index}"] for index in range(len(points))]
 
-    ring = load_bench("ring")
-    table = ring.tuning(folder, header, netlist, bands=range(16), volts=np.array([VMID - 0.15, VMID, VMID + 0.15]))
-    band, volts = bands.operating_point(table, target, VMID)
-    kappa = bands.kappa(table[band], volts)
-    for _ in range(2):
-        found = ring.frequency(folder, header, netlist, band, volts)
-        volts += (target - found) / (kappa * found)
+
+def operating_point(folder, header, netlist, target):
+    """Band whose frequency at VMID is nearest the target, the VCTRL that gives it, and kappa there.
+
+    Short runs of the ring alone are enough here, because the voltage is trimmed later on the
+    whole deck.
+    """
+    at_mid = ring_frequencies(folder, header, netlist, [(band, VMID) for band in range(16)], "bands")
+    band = int(np.argmin([abs(found - target) for found in at_mid]))
+    low, high = ring_frequencies(folder, header, netlist, [(band, VMID - 0.1), (band, VMID + 0.1)], "gain")
+    if not low < at_mid[band] < high:
+        raise sim.SimulationError(f"band {band} does not tune upwards around {VMID} V")
+    slope = (high - low) / 0.2
+    kappa = slope / at_mid[band]
+    volts = VMID + (target - at_mid[band]) / slope
+    if not 0.4 <= volts <= 1.3:
+        raise sim.SimulationError(f"band {band} needs VCTRL = {volts:.3f} V for {target / 1e6:.1f} MHz, outside 0.4 to 1.3 V")
+    for index, found in enumerate(at_mid):
+        print(f"f_b{index:02d}_mid_mhz = {found / 1e6:.3f}")
     return band, volts, kappa
 
 
@@ -72,7 +109,7 @@ def pump_current(folder, header, netlist, code, volts, up):
 .include {netlist}
 vsupply vdd 0 {{vdd}}
 ven     en  0 {{vdd}}
-xbias   vdd 0 en iref vmid vlo vhi bias
+xbias   vdd 0 vdd iref vmid vlo vhi bias
 xcp     vdd 0 0 0 bup bdn 0 c0 c1 c2 c3 c4 c5 c6 iref vctrl cp
 {controls}
 vbup    bup 0 {{{int(up)}*vdd}}
@@ -80,11 +117,12 @@ vbdn    bdn 0 {{{int(not up)}*vdd}}
 vhold   vctrl 0 {volts:.6f}
 .control
 op
-print -i(vhold)
+print i(vhold)
 .endc
 """
     log = sim.run(deck, folder, f"pump_{rng}_{mantissa}_{'up' if up else 'dn'}")
-    current = sim.measures(log.replace("-i(vhold)", "pump"), ["pump"])["pump"]
+    # current into the holding source is the current that the pump sources into VCTRL
+    current = sim.measures(log.replace("i(vhold)", "pump"), ["pump"])["pump"]
     return current if up else -current
 
 
@@ -93,6 +131,8 @@ def pump_code(folder, header, netlist, target, volts):
     full = {rng: pump_current(folder, header, netlist, (rng, 31), volts, True) for rng in range(4)}
     candidates = []
     for rng, current in full.items():
+        if current <= 0:
+            raise sim.SimulationError(f"the pump sources no current at range {rng} and full mantissa")
         mantissa = int(round(31 * target / current))
         if 1 <= mantissa <= 31:
             candidates.append((abs(math.log(mantissa * current / 31 / target)), -mantissa, rng, mantissa))
@@ -161,15 +201,25 @@ rrstb  rstb_s rstb 1k
 {controls}
 
 .ic v(xpll.vctrl)={settings['volts']:.6f}
-.tran 5p {stop:.6e}
+* KLU solves this deck about a fifth faster than the default sparse solver
+.options klu
+.tran {TSTEP:.3e} {stop:.6e}
 .control
 set wr_singlescale
 set wr_vecnames
 run
 wrdata {save} v(ref) v(xpll.refd) v(xpll.div) v(xpll.bup) v(dsign) v(xpll.vctrl) v(xpll.ck) i(vsupply)
-rusage time
+rusage all
 .endc
 """
+
+
+def run_time(log):
+    """(accepted time steps, seconds of transient analysis) that ngspice reported."""
+    found = sim.measures(log.replace("Accepted timepoints", "accepted_timepoints")
+                         .replace("Transient analysis time", "transient_analysis_time"),
+                         ["accepted_timepoints", "transient_analysis_time"])
+    return found["accepted_timepoints"], found["transient_analysis_time"]
 
 
 def edges_of(waves_read, name, vdd, edge="rise"):
@@ -217,33 +267,73 @@ def measure(run, ref_edges, vdd, settings):
                 cycles=count), errors, ref
 
 
+def views(folder, models):
+    """The blocks' netlist with the named blocks taken from their behavioural views."""
+    if not models:
+        return sim.netlist(folder)
+    unknown = [name for name in models if name not in sim.BLOCKS]
+    if unknown:
+        raise sim.SimulationError(f"no block {', '.join(unknown)}")
+    path = Path(folder) / "cells_views.spice"
+    parts = [(ROOT / ("model/behavioural" if block in models else "analog") / f"{block}.sp").read_text() for block in sim.BLOCKS]
+    path.write_text("\n".join(parts))
+    return path
+
+
+def free_frequency(run, vdd, settings):
+    """CK frequency over the short run after the divider starts."""
+    ck = edges_of(run, "v(xpll.ck)", vdd)
+    return waves.frequency(ck, RESET_AT + 20e-9)
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--plot", help="write the lock transient PNG here")
     parser.add_argument("--cycles", type=int, default=RUN_CYCLES)
+    parser.add_argument("--timing", action="store_true", help="time the short run's steps and stop")
+    parser.add_argument("--point", help="band,volts,kappa to use in place of the ring sweep (design runs only)")
+    parser.add_argument("--model", default="", help="blocks to take from model/behavioural, with commas")
     args = parser.parse_args()
 
     corner = sim.corner()
     folder = sim.workdir("loop")
     header = sim.header(corner, folder)
-    netlist = sim.netlist(folder)
+    netlist = views(folder, [name for name in args.model.split(",") if name])
     target = corner.ndiv * F_REF
 
-    band, volts, kappa = operating_point(folder, header, netlist, target)
+    if args.point:
+        band, volts, kappa = (float(word) for word in args.point.split(","))
+        band = int(band)
+    else:
+        band, volts, kappa = operating_point(folder, header, netlist, target)
     x = 2.25e-12 * (DT_CODE + 1) / SIGMA_REF
     r_prime = R_ZERO * (C_ONE / (C_ONE + C_TWO)) ** 2
     current = LOOP_GAIN * (SIGMA_REF / 10e-12) * math.exp(x * x / 2) / (r_prime * kappa)
     code = pump_code(folder, header, netlist, current, volts)
     i_up = pump_current(folder, header, netlist, code, volts, True)
     i_dn = pump_current(folder, header, netlist, code, volts, False)
-    print(f"band = {band}\nvctrl_v = {volts:.4f}\nkappa = {kappa:.4f}\nicp_target_na = {current * 1e9:.3f}")
+    print(f"band = {band}\nvctrl_ring_v = {volts:.4f}\nkappa = {kappa:.4f}\nicp_target_na = {current * 1e9:.3f}")
     print(f"icp_range = {code[0]}\nicp_mantissa = {code[1]}\nicp_up_na = {i_up * 1e9:.3f}\nicp_dn_na = {i_dn * 1e9:.3f}")
     settings = dict(band=band, volts=volts, ndiv=corner.ndiv, code=code)
 
-    # short run with nominal REF to find the divider's edges
+    # short runs with the pump off: trim VCTRL on the whole deck, then find the divider's edges
     nominal = FIRST_REF + T_REF * np.arange(PRE_CYCLES)
-    sim.run(deck(header, netlist, settings, nominal, FIRST_REF + PRE_CYCLES * T_REF, "pre.txt"), folder, "pre", minutes=30)
-    pre = waves.read_wrdata(folder / "pre.txt")
+    quiet = dict(settings, code=(0, 0))
+    for attempt in range(3):
+        log = sim.run(deck(header, netlist, quiet, nominal, FIRST_REF + PRE_CYCLES * T_REF, "pre.txt"), folder, "pre", minutes=30)
+        pre = waves.read_wrdata(folder / "pre.txt")
+        found = free_frequency(pre, corner.vdd, quiet)
+        print(f"pre_{attempt}_vctrl_v = {quiet['volts']:.6f}\npre_{attempt}_f_mhz = {found / 1e6:.6f}")
+        if abs(found / target - 1) < 2e-5:
+            break
+        quiet["volts"] += (target - found) / (kappa * found)
+    settings["volts"] = quiet["volts"]
+    steps, seconds = run_time(log)
+    per_cycle = steps / (PRE_CYCLES + FIRST_REF / T_REF)
+    print(f"pre_steps = {steps:.0f}\nseconds_per_1000_steps = {1000 * seconds / steps:.4g}\nsteps_per_ref_cycle = {per_cycle:.0f}")
+    print(f"projected_run_minutes = {seconds / steps * per_cycle * args.cycles / 60:.4g}")
+    if args.timing:
+        return 0
     divided = edges_of(pre, "v(xpll.div)", corner.vdd)
     refd = edges_of(pre, "v(xpll.refd)", corner.vdd)
     ref = edges_of(pre, "v(ref)", corner.vdd)
@@ -258,6 +348,8 @@ def main():
     ref_edges = first + T_REF * np.arange(args.cycles) + rng.normal(0, SIGMA_REF, args.cycles)
     stop = ref_edges[-1] + T_REF
     log = sim.run(deck(header, netlist, settings, ref_edges, stop, "loop.txt"), folder, "loop", minutes=120)
+    steps, seconds = run_time(log)
+    print(f"run_steps = {steps:.0f}\nrun_minutes = {seconds / 60:.4g}")
     run = waves.read_wrdata(folder / "loop.txt")
     figures, errors, ref = measure(run, ref_edges, corner.vdd, settings)
     for name, value in figures.items():

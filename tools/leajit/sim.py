@@ -59,7 +59,7 @@ def corner():
 
 def workdir(name):
     """signoff's run folder, or a folder of our own under build/run."""
-    folder = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "run" / name)
+    folder = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "run" / name).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     return folder
 
