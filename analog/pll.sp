@@ -2,9 +2,10 @@
 * pll.sp               Leajit top level, analog blocks joined
 * ==============================================================================
 * The logic's controls (band, modulus, dither, pump code, modes) are ports, so a
-* bench or the logic drives them.
+* bench or the logic drives them. OSCEN starts the ring apart from EN, so the ring
+* starts from its stopped state once the bias runs, with a repeatable phase.
 
-.subckt pll VDD VSS REF EN RSTB B0 B1 B2 B3 N0 N1 N2 N3 N4 DT0 DT1 DT2 DT3 DSIGN
+.subckt pll VDD VSS REF EN OSCEN RSTB B0 B1 B2 B3 N0 N1 N2 N3 N4 DT0 DT1 DT2 DT3 DSIGN
 + C0 C1 C2 C3 C4 C5 C6 ACQ PFDEN PRESET PSEL CLKOUT
 
 * ---- bias and filter
@@ -12,7 +13,7 @@ xbias  VDD VSS EN IREF VMID VLO VHI                       bias
 xlf    VCTRL VSS VMID VLO VHI PRESET PSEL                 lf
 
 * ---- oscillator, divider and output
-xring  VDD VSS VCTRL IREF B0 B1 B2 B3 EN CK               ring
+xring  VDD VSS VCTRL IREF B0 B1 B2 B3 OSCEN CK            ring
 xdiv   VDD VSS CK RSTB N0 N1 N2 N3 N4 DIV                 div
 xobuf  VDD VSS CK CLKOUT                                  obuf
 

@@ -30,7 +30,7 @@ PHASE_STEP  = 1e-9            # divider late by this at the first tracked edge
 LOCK_WINDOW = 50e-12
 EDGE        = 100e-12         # REF and control edges
 TSTEP       = 25e-12          # largest time step, 50 a cycle at 800 MHz
-RUN_CYCLES  = 330
+RUN_CYCLES  = 390
 PRE_CYCLES  = 8
 RESET_AT    = 40e-9           # divider reset release
 FIRST_REF   = 100e-9
@@ -183,7 +183,7 @@ def deck(header, netlist, settings, ref_edges, stop, save):
 
 * ---- supply and top level
 vsupply vdd 0 {vdd}
-xpll vdd 0 ref en rstb b0 b1 b2 b3 n0 n1 n2 n3 n4 dt0 dt1 dt2 dt3 dsign
+xpll vdd 0 ref en oscen rstb b0 b1 b2 b3 n0 n1 n2 n3 n4 dt0 dt1 dt2 dt3 dsign
 + c0 c1 c2 c3 c4 c5 c6 acq pfden preset psel clkout pll
 cload clkout 0 50f
 
@@ -196,6 +196,8 @@ rdsign dsign_s dsign 1k
 * ---- logic levels held through 1 kohm
 ven    en_s 0 {vdd}
 ren    en_s en 1k
+vosc   oscen_s 0 pwl(0 0 2e-9 0 {2e-9 + EDGE:.4e} {vdd})
+rosc   oscen_s oscen 1k
 vrstb  rstb_s 0 pwl(0 0 {RESET_AT:.4e} 0 {RESET_AT + EDGE:.4e} {vdd})
 rrstb  rstb_s rstb 1k
 {controls}
@@ -354,8 +356,7 @@ def main():
     figures, errors, ref = measure(run, ref_edges, corner.vdd, settings)
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
-    if args.plot:
-        plot(run, errors, ref, figures, corner, args.plot)
+    plot(run, errors, ref, figures, corner, args.plot or folder / "lock_transient.png")
     return 0
 
 
