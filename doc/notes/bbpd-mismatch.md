@@ -3,7 +3,7 @@
 The first version that compared REFD with DIV spread its offset from −13.6 to +12.1 ps over 18 of 30
 mismatch samples at tt, and the other 12 stopped on the resolution check. Its clock reached the tail
 together with the data, so the latch regenerated after both inputs had settled at VDD, and the device
-offsets acted for far longer than the brief input difference. Taking the clock two stages ahead of the
+offsets acted for far longer than the short input difference. Taking the clock two stages ahead of the
 data cut the spread to 2.9 ps (1σ) over ten samples. A run that moved the gate of one device at a time by
 its own 1σ threshold then showed the buffer devices that carry the rising edge on top, because the kit
 gives nfet_01v8 at W = 1 um and L = 0.15 um a 20 mV spread and the first stage turns its threshold into
