@@ -10,22 +10,40 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "tools"))
-from leajit import bands, sim, waves  # noqa: E402
+from leajit import bands, ring_noise, sim, waves  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 VOLTS = np.round(np.linspace(0.4, 1.3, 10), 3)
 TARGET = 800e6
+OFFSET = 1e6             # of the bias lines' FM noise
 
 # Sweep and timing
 START = 15e-9            # EN rises at 1 ns, the ring and its bias start before the first level
-HOLD_SETTLE = 5e-9       # after each VCTRL step, over three times the bias lines' 1.4 ns lag
+HOLD_SETTLE = 5e-9       # after each VCTRL step, for the converter and its tuning line
 HOLD_CYCLES = 4          # averaged at each level, at least
 EDGE = 0.5e-9            # of each VCTRL step
 PROBE_CYCLES = 8         # after START, for the end bands' rough frequencies
 STEPS = 50               # time steps a cycle in the sweep
-SETTLE = 15e-9           # before the fixed-VCTRL window
-CYCLES = 120             # averaged by the fixed-VCTRL measure
-FINE_STEPS = 150         # time steps a cycle there, for an error below 1e-4
+SETTLE = 15e-9           # before the first fixed-VCTRL window
+CYCLES = 120             # averaged for f_800 and the power
+STEP_SETTLE = 10e-9      # after each step of the fixed-point run
+STEP_CYCLES = 40         # averaged after each step
+FINE_STEPS = 100         # time steps a cycle in the fixed-point runs
+
+# Steps of the fixed-point run. Every step there is a difference against the first window of the
+# same run on the same time grid, so the grid's own error cancels.
+KAPPA_STEP = bands.STEP  # VCTRL +- this for kappa at the 800 MHz point
+PROP_SPAN = 0.2          # VPROP +- this about VMID for kappa_P and its linearity
+
+# Bias lines of the ring that feed starving gates, and the node where each one's df/dV is probed
+# by an injected current. A filtered line is probed at its diode, since its filter is bypassed
+# while EN is low and the injection must already be in the operating point; EN then opens the
+# bypass and the filter holds the step. The currents give 5 to 20 mV steps.
+LINES = ("pfilt", "nfilt", "ptun")
+PROBES = ("pfix", "nfix", "ptun")
+INJECT = {"pfix": 1.5e-6, "nfix": 1.5e-6, "ptun": 16e-6}
+FILTERED = ("pfix", "nfix")
+LEAST_STEP = 2e-3
 
 # Upper guess of each band's frequency, used only to size the probe runs. The top band runs at
 # most about 2.4 GHz, and every band below it adds a unit capacitor of at least 0.2 of the fixed
@@ -44,7 +62,12 @@ def frequency_guess(band):
 
 # ---- deck ----------------------------------------------------------------------
 
-def deck(header, netlist, control, vctrl, options="method=trap"):
+def deck(header, netlist, control, vctrl, options="method=trap", enable=None, inject=None, prop="dc 0"):
+    """The bench deck. enable replaces the EN pulse, inject maps a line to its injection source's
+    value, and prop is the source that offsets VPROP from VMID."""
+    enable = enable or "pulse(0 {vdd} 1n 100p 100p 1 2)"
+    inject = {node: "dc 0" for node in PROBES} | (inject or {})
+    sources = "\n".join(f"iinj_{node:5s} 0 xring.{node} {inject[node]}" for node in PROBES)
     return f"""ring tuning bench
 .include {Path(header).resolve()}
 .include {Path(netlist).resolve()}
@@ -53,9 +76,16 @@ def deck(header, netlist, control, vctrl, options="method=trap"):
 vring  vdd_ring 0 {{vdd}}
 vload  vdd_load 0 {{vdd}}
 
-* IB line: 10 uA into the bias block's output diode
-iref   vdd_load ib 10u
-xbias  ib ib 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* bias block: IB and VMID at this corner, enabled from the start
+vben   ben_src 0 {{vdd}}
+rben   ben_src ben 1k
+xbias  vdd_load 0 ben ib vmid vlo vhi bias
+
+* VPROP at VMID through the loop filter's R_P and C_P, offset by vpofs for kappa_P. The
+* filter's own resistors are the loop's noise, so they are kept quiet here.
+vpofs  vpofs_n vmid {prop}
+rprop  vpofs_n vprop 10k noisy=0
+xcprop vprop 0 sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 
 * static codes and enable through 1 kohm
 vb0    b0_src 0 dc 0
@@ -66,14 +96,17 @@ rb0    b0_src b0 1k
 rb1    b1_src b1 1k
 rb2    b2_src b2 1k
 rb3    b3_src b3 1k
-ven    en_src 0 pulse(0 {{vdd}} 1n 100p 100p 1 2)
+ven    en_src 0 {enable}
 ren    en_src en 1k
 
 * control voltage through 1 kohm
 vctrl  vctrl_src 0 {vctrl}
-rctrl  vctrl_src vctrl 1k
+rctrl  vctrl_src vctrl 1k noisy=0
 
-xring  vdd_ring 0 vctrl ib b0 b1 b2 b3 en ck ring
+* injection into the bias lines, zero but in the sensitivity runs
+{sources}
+
+xring  vdd_ring 0 vctrl vprop ib b0 b1 b2 b3 en ck ring
 
 * loads: divider held in reset at N = 16, output buffer into 50 fF
 vlow   low_src 0 dc 0
@@ -197,43 +230,169 @@ def tuning(folder, header, netlist, bands=range(16), volts=None):
     return table
 
 
-# ---- one operating point ---------------------------------------------------------
+# ---- fixed-point runs --------------------------------------------------------------
 
-def operating_point(folder, header, netlist, band, volts, cycles=CYCLES, expected=None):
-    """(frequency in Hz, ring power in W) at a fixed band and VCTRL, over `cycles` cycles.
+def _pwl(levels, edge=EDGE):
+    """PWL text through (time, value) levels, each reached by a ramp of `edge` ending at its time."""
+    points = [f"0 {levels[0][1]:.6g}"]
+    for (_, before), (when, value) in zip(levels, levels[1:]):
+        points.append(f"{when - edge:.6e} {before:.6g}")
+        points.append(f"{when:.6e} {value:.6g}")
+    return f"pwl({' '.join(points)})"
 
-    expected, a frequency known to within 3% (from tuning()), shortens the run. Without it the
-    run is sized from the band's upper guess.
+
+def _windows(rising, spans, cycles, what):
+    """Edges inside each (start, stop) span, at least cycles + 1 of them, trimmed to cycles + 1."""
+    picked = []
+    for index, (start, stop) in enumerate(spans):
+        inside = rising[(rising >= start) & (rising <= stop)]
+        if len(inside) < cycles + 1:
+            raise RingError(f"{what}, window {index}: {len(inside)} CK edges, fewer than {cycles + 1}")
+        picked.append(inside[:cycles + 1])
+    return picked
+
+
+def _window_means(data, edges, names):
+    time = data["time"]
+    inside = (time >= edges[0]) & (time <= edges[-1])
+    if inside.sum() < 10:
+        raise RingError("too few time points inside a window")
+    return {name: float(np.trapezoid(data[name][inside], time[inside]) / (time[inside][-1] - time[inside][0]))
+            for name in names}
+
+
+def fixed_point(folder, header, netlist, band, volts):
+    """Figures at one band and VCTRL: frequency, power, kappa, kappa_P and the lines' df/dV.
+
+    One transient holds the operating point for CYCLES cycles and then steps VCTRL, VPROP and
+    the tuning lines' injections in turn. The filtered lines settle over tens of microseconds,
+    so each of them gets its own run, with its injection already in the operating point.
     """
     folder = Path(folder)
     vdd = sim.corner().vdd
-    fast = 1.03 * expected if expected else frequency_guess(band)
-    slow = 0.97 * expected if expected else frequency_guess(band) / SPREAD
+    fast, slow = 1.03 * TARGET, 0.97 * TARGET
     step = 1 / (FINE_STEPS * fast)
-    stop = SETTLE + (cycles + 5) / slow
-    name = f"point_b{band:02d}_{volts:.4f}".replace(".", "p")
-    control = band_control(band, vdd)
-    control += [f"tran {step:.3e} {stop:.4e} 0 {step:.3e}",
-                f"wrdata {name}.txt v(ck) i(vring)"]
-    sim.run(deck(header, netlist, "\n".join(control), f"dc {volts}"), folder, name)
+    base = (SETTLE, SETTLE + (CYCLES + 2) / slow)
+    changes = [("vctrl+", dict(vctrl=volts + KAPPA_STEP)), ("vctrl-", dict(vctrl=volts - KAPPA_STEP)),
+               ("vprop+", dict(prop=PROP_SPAN)), ("vprop-", dict(prop=-PROP_SPAN)),
+               *[(node, {node: INJECT[node]}) for node in PROBES if node not in FILTERED]]
+    length = STEP_SETTLE + (STEP_CYCLES + 2) / slow
+    stepped = [node for node in PROBES if node not in FILTERED]
+    spans, levels = [base], {"vctrl": [(0, volts)], "prop": [(0, 0.0)]} | {node: [(0, 0.0)] for node in stepped}
+    when = base[1]
+    for _, setting in changes:
+        for name in levels:
+            levels[name].append((when + EDGE, setting.get(name, volts if name == "vctrl" else 0.0)))
+        spans.append((when + EDGE + STEP_SETTLE, when + EDGE + length))
+        when += EDGE + length
+    probes = " ".join(f"v(xring.{line})" for line in LINES)
+    names = ["i(vring)"] + [f"v(xring.{line})" for line in LINES]
 
-    target = folder / f"{name}.txt"
-    data = waves.read_wrdata(target)
-    time = data["time"]
-    rising, _, _ = edges(target)
-    rising = rising[rising >= SETTLE]
-    if len(rising) < cycles + 1:
-        raise RingError(f"band {band} at {volts} V: {len(rising)} edges, fewer than {cycles + 1}")
-    rising = rising[:cycles + 1]
-    freq = waves.frequency(rising)
-    inside = (time >= rising[0]) & (time <= rising[-1])
-    power = waves.average_power(time[inside], -data["i(vring)"][inside], vdd)
-    return freq, power
+    control = band_control(band, vdd) + [f"tran {step:.3e} {when:.4e} 0 {step:.3e}",
+                                         f"wrdata steps.txt v(ck) i(vring) {probes}", "destroy all"]
+    sim.run(deck(header, netlist, "\n".join(control), _pwl(levels["vctrl"]), prop=_pwl(levels["prop"]),
+                 inject={node: _pwl(levels[node]) for node in stepped}), folder, "ring_steps")
+    data = waves.read_wrdata(folder / "steps.txt")
+    rising, _, _ = edges(folder / "steps.txt")
+    windows = _windows(rising, spans, STEP_CYCLES, f"band {band} at {volts:.4f} V")
+    first = _windows(rising, spans[:1], CYCLES, f"band {band} at {volts:.4f} V")[0]
+    freq = waves.frequency(first)
+    power = -_window_means(data, first, ["i(vring)"])["i(vring)"] * vdd
+    reference = waves.frequency(windows[0])
+    means = [_window_means(data, window, names) for window in windows]
+    result = {"freq": freq, "power": power}
+    shifted = {name: waves.frequency(window) for (name, _), window in zip(changes, windows[1:])}
+    result["kappa"] = (shifted["vctrl+"] - shifted["vctrl-"]) / (2 * KAPPA_STEP * reference)
+    result["kappa_p"] = (shifted["vprop+"] - shifted["vprop-"]) / (2 * PROP_SPAN * reference)
+
+    # sensitivities: a run of its own for each filtered line, a step above for each tuning line
+    steps, shifts = {}, {}
+    for (name, _), window, mean in zip(changes, windows[1:], means[1:]):
+        if name in PROBES:
+            steps[name] = [mean[f"v(xring.{line})"] - means[0][f"v(xring.{line})"] for line in LINES]
+            shifts[name] = waves.frequency(window) - reference
+    stop = SETTLE + (STEP_CYCLES + 2) / slow
+    for node in FILTERED:
+        name = f"inject_{node}"
+        control = band_control(band, vdd) + [f"tran {step:.3e} {stop:.4e} 0 {step:.3e}",
+                                             f"wrdata {name}.txt v(ck) {probes}", "destroy all"]
+        sim.run(deck(header, netlist, "\n".join(control), f"dc {volts}",
+                     inject={node: f"dc {INJECT[node]}"}), folder, name)
+        data = waves.read_wrdata(folder / f"{name}.txt")
+        rising, _, _ = edges(folder / f"{name}.txt")
+        window = _windows(rising, [(SETTLE, stop)], STEP_CYCLES, name)[0]
+        mean = _window_means(data, window, names[1:])
+        steps[node] = [mean[f"v(xring.{line})"] - means[0][f"v(xring.{line})"] for line in LINES]
+        shifts[node] = waves.frequency(window) - reference
+    for node, line in zip(PROBES, LINES):
+        own = steps[node][LINES.index(line)]
+        if abs(own) < LEAST_STEP:
+            raise RingError(f"injection at {node} moved {line} by only {own * 1e3:.2f} mV")
+    result["weights"] = ring_noise.sensitivities([shifts[node] for node in PROBES], [steps[node] for node in PROBES])
+    return result
 
 
-def frequency(folder, header, netlist, band, volts, expected=None):
-    """Frequency in Hz at one band and VCTRL, averaged over CYCLES cycles."""
-    return operating_point(folder, header, netlist, band, volts, expected=expected)[0]
+# ---- converters and noise ------------------------------------------------------------
+
+def converters(folder, header, netlist):
+    """kappa_P/kappa from the two converters' currents into their shared diode, and the VPROP
+    converter's linearity over VMID +- PROP_SPAN.
+
+    Both converters drive the ptun diode, so the ratio of d(ptun)/dVPROP to d(ptun)/dVCTRL is the
+    ratio of their transconductances. The voltage across the VPROP degeneration (pvs0) is its
+    current times a fixed resistor, so its slope gives the linearity.
+    """
+    folder = Path(folder)
+    control = ["op",
+               f"dc vpofs {-PROP_SPAN - 0.05:.3f} {PROP_SPAN + 0.05:.3f} 0.01",
+               "wrdata prop.txt v(xring.pvs0) v(xring.ptun) v(vprop)", "destroy all",
+               f"dc vctrl {bands.VMID - 0.02:.3f} {bands.VMID + 0.02:.3f} 0.01",
+               "wrdata ctrl.txt v(xring.ptun) v(vctrl)", "destroy all"]
+    sim.run(deck(header, netlist, "\n".join(control), f"dc {bands.VMID}", enable="dc 0"), folder, "ring_converters")
+    prop = waves.read_wrdata(folder / "prop.txt")
+    ctrl = waves.read_wrdata(folder / "ctrl.txt")
+    centre = float(np.interp(0.0, prop["v-sweep"], prop["v(vprop)"]))
+    slope_prop = float(np.interp(centre, prop["v(vprop)"], np.gradient(prop["v(xring.ptun)"], prop["v(vprop)"])))
+    slope_ctrl = float(np.interp(bands.VMID, ctrl["v(vctrl)"], np.gradient(ctrl["v(xring.ptun)"], ctrl["v(vctrl)"])))
+    if slope_ctrl == 0:
+        raise RingError("VCTRL does not move the tuning line")
+    lin = ring_noise.linearity(prop["v(vprop)"], prop["v(xring.pvs0)"], centre, PROP_SPAN)
+    return slope_prop / slope_ctrl, lin
+
+
+def fm_noise(folder, header, netlist, band, volts, weights):
+    """One-sided frequency noise in Hz/sqrt(Hz) at OFFSET, of the weighted sum of the lines and of
+    each line alone.
+
+    .noise runs at the DC operating point with EN high. The lines are gates, so their noise does
+    not depend on where the stages sit, and the filters are in place, since EN high opens their
+    settling switches. The E sources only form the weighted sum as the output and load nothing.
+    """
+    folder = Path(folder)
+    vdd = sim.corner().vdd
+    chain = []
+    for index, (line, weight) in enumerate(zip(LINES, weights)):
+        below = f"fm{index - 1}" if index else "0"
+        chain.append(f"efm{index} fm{index} {below} xring.{line} 0 {weight:.6e}")
+    last = f"fm{len(LINES) - 1}"
+    control = band_control(band, vdd) + ["op"]
+    for index, line in enumerate(("sum",) + LINES):
+        if index:
+            control += [f"alter efm{other} gain={weights[other] if other == index - 1 else 0:.6e}"
+                        for other in range(len(LINES))]
+        control += [f"noise v({last}) vctrl dec 1 {OFFSET:.4g} {OFFSET:.4g}",
+                    f"print onoise_spectrum > noise_{line}.txt", "destroy all"]
+    text = deck(header, netlist, "\n".join(control), f"dc {volts} ac 1", enable="dc {vdd}")
+    text = text.replace(".options", "\n".join(chain) + "\n.options", 1)
+    sim.run(text, folder, "ring_noise")
+    spectrum = {}
+    for line in ("sum",) + LINES:
+        found = sim.measures((folder / f"noise_{line}.txt").read_text())
+        value = [value for name, value in found.items() if name.startswith("onoise_spectrum")]
+        if len(value) != 1:
+            raise RingError(f"noise_{line}.txt holds no single noise figure")
+        spectrum[line] = value[0]
+    return spectrum
 
 
 # ---- report ----------------------------------------------------------------------
@@ -269,7 +428,7 @@ def main():
     where = sim.corner()
     folder = sim.workdir("ring")
     header = sim.header(where, folder)
-    netlist = sim.netlist(folder, ["ring", "div", "obuf"])
+    netlist = sim.netlist(folder, ["ring", "div", "obuf", "bias"])
 
     table = tuning(folder, header, netlist)
     least, _ = bands.overlap(table)
@@ -283,12 +442,32 @@ def main():
         print(f"f_b{band:02d}_hi_mhz = {high / 1e6:.2f}")
         print(f"kappa_b{band:02d} = {bands.kappa(table, band):.4f}")
 
+    # Both converters feed one diode, so each band's kappa_P is its kappa times their
+    # transconductance ratio. The fixed-point run below measures kappa_P directly at 800 MHz.
     band, volts = bands.target(table, TARGET)
-    freq, power = operating_point(folder, header, netlist, band, volts, expected=TARGET)
+    ratio, lin = converters(folder, header, netlist)
+    for key in sorted(table):
+        print(f"kappa_p_b{key:02d} = {bands.kappa(table, key) * ratio:.6f}")
+    print(f"kappa_p_ratio_dc = {ratio:.6f}")
+    print(f"kappa_p_lin_pct = {100 * lin:.3f}")
+
+    point = fixed_point(folder, header, netlist, band, volts)
     print(f"band_800 = {band}")
     print(f"vctrl_800_v = {volts:.4f}")
-    print(f"f_800_mhz = {freq / 1e6:.2f}")
-    print(f"ring_power_mw = {power * 1e3:.3f}")
+    print(f"f_800_mhz = {point['freq'] / 1e6:.2f}")
+    print(f"ring_power_mw = {point['power'] * 1e3:.3f}")
+    print(f"kappa_800 = {point['kappa']:.4f}")
+    print(f"kappa_p_800 = {point['kappa_p']:.6f}")
+    print(f"kappa_p_ratio = {point['kappa_p'] / point['kappa']:.6f}")
+    for line, weight in zip(LINES, point["weights"]):
+        print(f"dfdv_{line}_mhz_per_v = {weight / 1e6:.3f}")
+
+    # An estimate from .noise and the simulated sensitivities: the devices are silent in a
+    # transient, so the lines' noise never shows in a run of the ring itself.
+    spectrum = fm_noise(folder, header, netlist, band, volts, point["weights"])
+    for line in LINES:
+        print(f"bias_fm_{line}_dbc = {ring_noise.fm_to_dbc(spectrum[line], OFFSET):.2f}")
+    print(f"bias_fm_dbc = {ring_noise.fm_to_dbc(spectrum['sum'], OFFSET):.2f}")
 
     picture = folder / "ring_tuning.png"
     plot(table, picture)
@@ -299,6 +478,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (sim.SimulationError, waves.WaveformError, bands.BandError, RingError) as error:
+    except (sim.SimulationError, waves.WaveformError, bands.BandError, ring_noise.NoiseError, RingError) as error:
         print(f"ring bench failed: {error}", file=sys.stderr)
         sys.exit(1)
