@@ -51,14 +51,16 @@ xrefout        range_gate    ref_gate      VDD           VDD  sky130_fd_pr__pfet
 
 * ---- range diode ---------------------------------------------------------------
 * units of the mantissa's LSB, 2 + 5 C5' + 22 C6' + 55 C5'C6' of them, so K_r = 1, 3.5, 12, 42
+* tops at L = 0.5 hold each bottom near 0.15 V, saturated in weak inversion. Minimum-length
+* tops left it at 35 mV, where the unit's current followed its drain voltage
 xrng3b         rng3_mid      range_gate    VSS           VSS  sky130_fd_pr__nfet_01v8      w=1     l=4     ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2
-xrng3t         range_gate    range_gate    rng3_mid      VSS  sky130_fd_pr__nfet_01v8_lvt  w=1.05  l=0.15  ad=0.3045 as=0.3045 pd=2.68 ps=2.68 m=2
+xrng3t         range_gate    range_gate    rng3_mid      VSS  sky130_fd_pr__nfet_01v8_lvt  w=4     l=0.5   ad=1.16 as=1.16 pd=8.58 ps=8.58 m=2
 xrng2b         rng2_mid      range_gate    VSS           VSS  sky130_fd_pr__nfet_01v8      w=1     l=4     ad=0.29 as=0.29 pd=2.58 ps=2.58 m=5
-xrng2t         rng2_drain    range_gate    rng2_mid      VSS  sky130_fd_pr__nfet_01v8_lvt  w=1.05  l=0.15  ad=0.3045 as=0.3045 pd=2.68 ps=2.68 m=5
+xrng2t         rng2_drain    range_gate    rng2_mid      VSS  sky130_fd_pr__nfet_01v8_lvt  w=4     l=0.5   ad=1.16 as=1.16 pd=8.58 ps=8.58 m=5
 xrng1b         rng1_mid      range_gate    VSS           VSS  sky130_fd_pr__nfet_01v8      w=1     l=4     ad=0.29 as=0.29 pd=2.58 ps=2.58 m=22
-xrng1t         rng1_drain    range_gate    rng1_mid      VSS  sky130_fd_pr__nfet_01v8_lvt  w=1.05  l=0.15  ad=0.3045 as=0.3045 pd=2.68 ps=2.68 m=22
+xrng1t         rng1_drain    range_gate    rng1_mid      VSS  sky130_fd_pr__nfet_01v8_lvt  w=4     l=0.5   ad=1.16 as=1.16 pd=8.58 ps=8.58 m=22
 xrng0b         rng0_mid      range_gate    VSS           VSS  sky130_fd_pr__nfet_01v8      w=1     l=4     ad=0.29 as=0.29 pd=2.58 ps=2.58 m=55
-xrng0t         rng0_drain    range_gate    rng0_mid      VSS  sky130_fd_pr__nfet_01v8_lvt  w=1.05  l=0.15  ad=0.3045 as=0.3045 pd=2.68 ps=2.68 m=55
+xrng0t         rng0_drain    range_gate    rng0_mid      VSS  sky130_fd_pr__nfet_01v8_lvt  w=4     l=0.5   ad=1.16 as=1.16 pd=8.58 ps=8.58 m=55
 * drain switches carry no more than 0.67 uA, minimum size
 xrng2sw        range_gate    c5_bar        rng2_drain    VSS  sky130_fd_pr__nfet_01v8      w=0.42  l=0.15  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xrng1sw        range_gate    c6_bar        rng1_drain    VSS  sky130_fd_pr__nfet_01v8      w=0.42  l=0.15  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -68,15 +70,15 @@ xrng0sw6       rng0_link     c6_bar        rng0_drain    VSS  sky130_fd_pr__nfet
 * ---- mantissa ------------------------------------------------------------------
 * binary copies of the range unit pull I_R = M I_unit out of the master diode
 xbit0b         bit0_mid      range_gate    VSS           VSS  sky130_fd_pr__nfet_01v8      w=1     l=4     ad=0.29 as=0.29 pd=2.58 ps=2.58
-xbit0t         bit0_drain    range_gate    bit0_mid      VSS  sky130_fd_pr__nfet_01v8_lvt  w=1.05  l=0.15  ad=0.3045 as=0.3045 pd=2.68 ps=2.68
+xbit0t         bit0_drain    range_gate    bit0_mid      VSS  sky130_fd_pr__nfet_01v8_lvt  w=4     l=0.5   ad=1.16 as=1.16 pd=8.58 ps=8.58
 xbit1b         bit1_mid      range_gate    VSS           VSS  sky130_fd_pr__nfet_01v8      w=1     l=4     ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2
-xbit1t         bit1_drain    range_gate    bit1_mid      VSS  sky130_fd_pr__nfet_01v8_lvt  w=1.05  l=0.15  ad=0.3045 as=0.3045 pd=2.68 ps=2.68 m=2
+xbit1t         bit1_drain    range_gate    bit1_mid      VSS  sky130_fd_pr__nfet_01v8_lvt  w=4     l=0.5   ad=1.16 as=1.16 pd=8.58 ps=8.58 m=2
 xbit2b         bit2_mid      range_gate    VSS           VSS  sky130_fd_pr__nfet_01v8      w=1     l=4     ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4
-xbit2t         bit2_drain    range_gate    bit2_mid      VSS  sky130_fd_pr__nfet_01v8_lvt  w=1.05  l=0.15  ad=0.3045 as=0.3045 pd=2.68 ps=2.68 m=4
+xbit2t         bit2_drain    range_gate    bit2_mid      VSS  sky130_fd_pr__nfet_01v8_lvt  w=4     l=0.5   ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4
 xbit3b         bit3_mid      range_gate    VSS           VSS  sky130_fd_pr__nfet_01v8      w=1     l=4     ad=0.29 as=0.29 pd=2.58 ps=2.58 m=8
-xbit3t         bit3_drain    range_gate    bit3_mid      VSS  sky130_fd_pr__nfet_01v8_lvt  w=1.05  l=0.15  ad=0.3045 as=0.3045 pd=2.68 ps=2.68 m=8
+xbit3t         bit3_drain    range_gate    bit3_mid      VSS  sky130_fd_pr__nfet_01v8_lvt  w=4     l=0.5   ad=1.16 as=1.16 pd=8.58 ps=8.58 m=8
 xbit4b         bit4_mid      range_gate    VSS           VSS  sky130_fd_pr__nfet_01v8      w=1     l=4     ad=0.29 as=0.29 pd=2.58 ps=2.58 m=16
-xbit4t         bit4_drain    range_gate    bit4_mid      VSS  sky130_fd_pr__nfet_01v8_lvt  w=1.05  l=0.15  ad=0.3045 as=0.3045 pd=2.68 ps=2.68 m=16
+xbit4t         bit4_drain    range_gate    bit4_mid      VSS  sky130_fd_pr__nfet_01v8_lvt  w=4     l=0.5   ad=1.16 as=1.16 pd=8.58 ps=8.58 m=16
 xbit0sw        bias_p        C0            bit0_drain    VSS  sky130_fd_pr__nfet_01v8      w=0.42  l=0.15  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xbit1sw        bias_p        C1            bit1_drain    VSS  sky130_fd_pr__nfet_01v8      w=0.42  l=0.15  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xbit2sw        bias_p        C2            bit2_drain    VSS  sky130_fd_pr__nfet_01v8      w=0.42  l=0.15  ad=0.1218 as=0.1218 pd=1.42 ps=1.42

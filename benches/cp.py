@@ -23,6 +23,18 @@ CYCLES = (6, 7, 8)           # up/down pairs measured, after the start-up pairs
 STEP   = 10e-12
 
 
+def diode_units(rng):
+    """Units of the range diode for a range code, as cp.sp connects them."""
+    low, high = 1 - (rng & 1), 1 - ((rng >> 1) & 1)
+    return 2 + 5 * low + 22 * high + 55 * low * high
+
+
+def weight(code):
+    """Tracking current of a code in mantissa LSBs of range 0 (K_r * M)."""
+    rng, mantissa = code
+    return mantissa * diode_units(0) / diode_units(rng)
+
+
 def bits(code):
     """C0..C6 levels (0 or 1) of a (range, mantissa) code."""
     rng, mantissa = code
@@ -30,11 +42,11 @@ def bits(code):
 
 
 def fixture(code, acq=0, volts=0.7):
-    """Supply, the reference line on its own supply, the held VCTRL, and the code through 1 kohm."""
+    """Supply, the bias block on its own supply, the held VCTRL, and the code through 1 kohm."""
     lines = ["vdd    vdd 0 {vdd}",
              "vbias  vddb 0 {vdd}",
-             "iref   vddb iref 10u",
-             "xiref  iref iref 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58",
+             "ren    vddb en 1k",
+             "xbias  vddb 0 en iref vmid vlo vhi bias",
              f"vctrl  vctrl 0 {volts}"]
     for index, level in enumerate(bits(code)):
         lines += [f"vc{index}    c{index}s 0 {'{vdd}' if level else '0'}", f"rc{index}    c{index}s c{index} 1k"]
@@ -52,7 +64,7 @@ def steering(sources):
 
 def header(corner, folder):
     return [f".include {sim.header(corner, folder)}",
-            f".include {sim.netlist(folder, ['cp'])}",
+            f".include {sim.netlist(folder, ['cp', 'bias'])}",
             ".option method=trap"]
 
 
@@ -131,6 +143,33 @@ def cycle_errors(charges, up_current, down_current):
 
 # ---- figures -------------------------------------------------------------------------
 
+def code_error(low, mid, low_code, mid_code):
+    """Worst error in % of the low code's currents against their share of the mid code's.
+
+    low and mid hold (up, down) pairs taken at the same VCTRL points.
+    """
+    if not low or len(low) != len(mid):
+        raise sim.SimulationError("the two codes were not measured at the same points")
+    share = weight(low_code) / weight(mid_code)
+    errors = []
+    for (low_up, low_down), (mid_up, mid_down) in zip(low, mid):
+        for small, large in ((low_up, mid_up), (low_down, mid_down)):
+            if not (small > 0 and large > 0):
+                raise sim.SimulationError(f"the pump gave {small:.3g} A and {large:.3g} A")
+            errors.append(abs(small / (share * large) - 1))
+    return 100 * max(errors)
+
+
+def leak_share(leaks, currents):
+    """Largest |hold leakage| in % of the smallest tracking current."""
+    if not leaks or not currents:
+        raise sim.SimulationError("no leakage or no tracking current to compare")
+    smallest = min(min(pair) for pair in currents)
+    if smallest <= 0:
+        raise sim.SimulationError(f"the pump gave {smallest:.3g} A")
+    return 100 * max(abs(leak) for leak in leaks) / smallest
+
+
 def mismatch(up, down):
     """Up less down, in % of their mean."""
     return 200 * (up - down) / (up + down)
@@ -155,15 +194,21 @@ def main():
     for label, code in (("mid", MID_CODE), ("low", LOW_CODE), ("acq", ACQ_CODE)):
         figures[f"{label}_range"], figures[f"{label}_mantissa"] = code
 
-    tracking = []
+    tracking = {"mid": [], "low": []}
     for tag, prefix in (("mid", ""), ("low", "low_")):
         for volts in VCTRL:
             key = f"{round(volts * 100):03d}"
             up, down = points[f"{tag}_up_{key}_i"], -points[f"{tag}_dn_{key}_i"]
             figures[f"{prefix}i_up_na_{key}"] = up * 1e9
             figures[f"{prefix}i_dn_na_{key}"] = down * 1e9
-            tracking.append((up, down))
-    figures["mismatch_pct"] = worst_mismatch(tracking)
+            tracking[tag].append((up, down))
+    figures["mismatch_pct"] = worst_mismatch(tracking["mid"] + tracking["low"])
+
+    # lowest code
+    leaks = [points[f"low_hold_{round(v * 100):03d}_i"] for v in VCTRL]
+    figures["low_i_min_na"] = min(min(pair) for pair in tracking["low"]) * 1e9
+    figures["low_code_err_pct"] = code_error(tracking["low"], tracking["mid"], LOW_CODE, MID_CODE)
+    figures["low_leak_pct"] = leak_share(leaks, tracking["low"])
 
     acquisition = [(points[f"acq_up_{round(v * 100):03d}_i"], -points[f"acq_dn_{round(v * 100):03d}_i"])
                    for v in VCTRL]
@@ -173,19 +218,25 @@ def main():
     errors = [points[name] for name in points
               if name.startswith(("mid_", "low_")) and "_hold_" not in name and name.endswith("_d")]
     figures["opamp_err_mv"] = max(abs(error) for error in errors) * 1e3
-    figures["leak_pa"] = max((points[f"low_hold_{round(v * 100):03d}_i"] for v in VCTRL), key=abs) * 1e12
+    figures["leak_pa"] = max(leaks, key=abs) * 1e12
     figures["cp_power_uw"] = max(points[name] for name in points if name.endswith("_p")) * 1e6
 
-    steered, pair = [], []
+    # steered cycles of the lowest code
+    steered, pair, excess = [], [], []
     for volts in CHARGE_AT:
         key = f"{round(volts * 100):03d}"
         log = sim.run(charge_deck(corner, folder, volts), folder, f"charge_{key}")
         names = [f"q_{side}_{cycle}" for cycle in CYCLES for side in ("up", "dn")]
         found = sim.measures(log, names)
         charges = [(found[f"q_up_{cycle}"], found[f"q_dn_{cycle}"]) for cycle in CYCLES]
-        cycle, total = cycle_errors(charges, points[f"low_up_{key}_i"], -points[f"low_dn_{key}_i"])
+        up_current, down_current = points[f"low_up_{key}_i"], -points[f"low_dn_{key}_i"]
+        cycle, total = cycle_errors(charges, up_current, down_current)
         steered.append(cycle)
         pair.append(total)
+        excess += [abs(up - up_current * HALF) for up, _ in charges]
+        excess += [abs(-down - down_current * HALF) for _, down in charges]
+    figures["q_cycle_ac"] = figures["low_i_min_na"] * 1e-9 * HALF * 1e18
+    figures["q_err_ac"] = max(excess) * 1e18
     figures["q_err_pct"] = max(steered)
     figures["q_pair_pct"] = max(pair)
 

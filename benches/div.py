@@ -37,7 +37,7 @@ def placeholder(block):
 
 def netlist(folder):
     """The cells' netlist, with the real detectors where they have been written."""
-    blocks = ["ring", "div"] + [name for name in DETECTORS if not placeholder(name)]
+    blocks = ["ring", "div", "bias"] + [name for name in DETECTORS if not placeholder(name)]
     return sim.netlist(folder, blocks)
 
 
@@ -81,17 +81,21 @@ def inverter(name, node, wn, wp):
 
 
 def ring_clock():
-    """The ring at its fastest band and the top of its control range.
+    """The ring at its fastest band and the top of its control range, biased by the bias block.
 
     EN rises at 1 ns: a noiseless transient would otherwise stay at the ring's balanced operating point.
+    VPROP sits at VMID through the loop filter's R_P and C_P.
     """
     band = [(RING_BAND >> bit) & 1 for bit in range(4)]
     lines = ["vring  vddr 0 {vdd}",
+             "vbias  vddb 0 {vdd}",
+             "rben   vddb ben 1k",
+             "xbias  vddb 0 ben iref vmid vlo vhi bias",
+             "xrprop vmid vprop 0 sky130_fd_pr__res_high_po w=0.69 l=20.12",
+             "xcprop vprop 0 sky130_fd_pr__cap_mim_m3_1 w=7 l=7",
              f"vctl   vctrls 0 {RING_VCTRL}", "rctl   vctrls vctrl 1k",
              "ven    ens 0 pwl(0 0 1n 0 1.1n {vdd})", "ren    ens en 1k",
-             "iib    vddr ib 10u",
-             "xib    ib ib 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58",
-             "xring  vddr 0 vctrl ib b0 b1 b2 b3 en ck ring"]
+             "xring  vddr 0 vctrl vprop iref b0 b1 b2 b3 en ck ring"]
     for bit, value in enumerate(band):
         level = "{vdd}" if value else "0"
         lines += [f"vb{bit}    b{bit}s 0 {level}", f"rb{bit}    b{bit}s b{bit} 1k"]
@@ -274,4 +278,8 @@ def main():
 
 
 if __name__ == "__main__":
-    main()
+    try:
+        main()
+    except (sim.SimulationError, waves.WaveformError) as error:
+        print(f"div bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

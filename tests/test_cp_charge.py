@@ -41,7 +41,46 @@ def test_mismatched_currents_are_not_a_charge_error():
     assert bench.cycle_errors(charges, 4.2 * NA, 3.8 * NA) == pytest.approx((0.0, 0.0), abs=1e-9)
 
 
+def test_code_weights_follow_the_range_diode():
+    assert [bench.diode_units(rng) for rng in range(4)] == [84, 24, 7, 2]
+    assert bench.weight((1, 17)) / bench.weight((0, 20)) == pytest.approx(17 * 3.5 / 20)
+
+
+def test_exact_code_share_has_no_error():
+    share = bench.weight((0, 20)) / bench.weight((1, 17))
+    mid = [(12 * NA, 12 * NA), (11 * NA, 11.5 * NA)]
+    low = [(share * up, share * down) for up, down in mid]
+    assert bench.code_error(low, mid, (0, 20), (1, 17)) == pytest.approx(0.0, abs=1e-9)
+
+
+def test_swapped_codes_read_as_a_large_error():
+    share = bench.weight((0, 20)) / bench.weight((1, 17))
+    mid = [(12 * NA, 12 * NA)]
+    low = [(share * 12 * NA, share * 12 * NA)]
+    assert bench.code_error(low, mid, (1, 17), (0, 20)) == pytest.approx(100 * (1 - share ** 2))
+
+
+def test_leakage_share_of_a_known_pair():
+    assert bench.leak_share([20e-12], [(4 * NA, 5 * NA)]) == pytest.approx(0.5)
+
+
 # ---- worst case in both orders --------------------------------------------------------
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_code_error_in_both_orders(order):
+    share = bench.weight((0, 20)) / bench.weight((1, 17))
+    mid = [(12 * NA, 12 * NA), (12 * NA, 12 * NA), (12 * NA, 12 * NA)][::order]
+    low = [(share * 12 * NA, share * 12 * NA), (share * 12.6 * NA, share * 12 * NA),
+           (share * 12 * NA, share * 11.7 * NA)][::order]
+    assert bench.code_error(low, mid, (0, 20), (1, 17)) == pytest.approx(5.0)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_leakage_in_both_orders(order):
+    leaks = [2e-12, -40e-12, 10e-12][::order]
+    currents = [(4 * NA, 4.1 * NA), (4.2 * NA, 4 * NA)][::order]
+    assert bench.leak_share(leaks, currents) == pytest.approx(1.0)
+
 
 @pytest.mark.parametrize("order", [1, -1])
 def test_worst_mismatch_in_both_orders(order):
@@ -71,6 +110,17 @@ def test_a_dead_pump_fails():
         bench.worst_mismatch([(4 * NA, 4 * NA), (4 * NA, -0.1 * NA)])
     with pytest.raises(SimulationError):
         bench.worst_mismatch([])
+
+
+def test_unequal_or_dead_code_measurements_fail():
+    with pytest.raises(SimulationError):
+        bench.code_error([(4 * NA, 4 * NA)], [], (0, 20), (1, 17))
+    with pytest.raises(SimulationError):
+        bench.code_error([(4 * NA, 0.0)], [(12 * NA, 12 * NA)], (0, 20), (1, 17))
+    with pytest.raises(SimulationError):
+        bench.leak_share([], [(4 * NA, 4 * NA)])
+    with pytest.raises(SimulationError):
+        bench.leak_share([1e-12], [(4 * NA, -1 * NA)])
 
 
 def test_a_swapped_sign_reads_as_a_large_error():
