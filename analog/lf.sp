@@ -2,7 +2,7 @@
 * lf.sp                loop filter with three-level preset
 * ==============================================================================
 
-.subckt lf VCTRL VSS VMID VLO VHI PRESET PSEL
+.subckt lf VCTRL VPROP VSS VMID VLO VHI PRESET PSEL
 
 * ---- filter ------------------------------------------------------------------
 * R = 20 kohm, C1 = 25 x 1.60 pF = 40.0 pF, C2 = 0.80 pF
@@ -35,6 +35,14 @@ xc1y   hold VSS sky130_fd_pr__cap_mim_m3_1 w=28.15 l=28.15
 xc2    VCTRL VSS sky130_fd_pr__cap_mim_m3_1 w=19.85 l=19.85
 cw_hold hold VSS 5f
 
+* ---- proportional node -------------------------------------------------------
+* R_P = 10.0 kohm at tt with its heads, the same width as R so the two track.
+* C_P = 0.10 pF gives tau_P about 1 ns, short against the 20 ns REF cycle.
+* With no proportional current VPROP rests at VMID through R_P.
+xrp    VPROP VMID VSS sky130_fd_pr__res_high_po w=0.69 l=20.11
+xcp    VPROP VSS sky130_fd_pr__cap_mim_m3_1 w=6.9 l=6.9
+cw_vprop VPROP VSS 2f
+
 * ---- preset decode -----------------------------------------------------------
 * There is no supply here, so each inverter runs from a control line, with its
 * PMOS well on that line. No PMOS touches VCTRL or hold.
@@ -61,12 +69,14 @@ xklo   glo  VMID VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd
 * ---- preset switches ---------------------------------------------------------
 * Each level drives both VCTRL and hold, so C1 charges without R in its path.
 * The hold switches are sized for settling at ss, where VHI leaves the LVT
-* device about 0.7 V of gate drive with the body effect on.
+* device about 0.7 V of gate drive with the body effect on. They are drawn as
+* even finger counts with hold on the inner diffusions, so hold sees no field
+* edge. The edge, not the area, carried most of the junction leakage at 125 C.
 xsmidv VCTRL gmid VMID VSS sky130_fd_pr__nfet_01v8_lvt w=1  l=0.15 ad=0.29 as=0.29 pd=2.58  ps=2.58
-xsmidh hold  gmid VMID VSS sky130_fd_pr__nfet_01v8_lvt w=8  l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xsmidh hold  gmid VMID VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 ad=2.32 as=4.64 pd=16.58 ps=33.16
 xshiv  VCTRL ghi  VHI  VSS sky130_fd_pr__nfet_01v8_lvt w=2  l=0.15 ad=0.58 as=0.58 pd=4.58  ps=4.58
-xshih  hold  ghi  VHI  VSS sky130_fd_pr__nfet_01v8_lvt w=30 l=0.15 ad=8.7  as=8.7  pd=60.58 ps=60.58
+xshih  hold  ghi  VHI  VSS sky130_fd_pr__nfet_01v8_lvt w=80 l=0.15 ad=11.6 as=17.4 pd=81.16 ps=121.74
 xslov  VCTRL glo  VLO  VSS sky130_fd_pr__nfet_01v8_lvt w=1  l=0.15 ad=0.29 as=0.29 pd=2.58  ps=2.58
-xsloh  hold  glo  VLO  VSS sky130_fd_pr__nfet_01v8_lvt w=4  l=0.15 ad=1.16 as=1.16 pd=8.58  ps=8.58
+xsloh  hold  glo  VLO  VSS sky130_fd_pr__nfet_01v8_lvt w=4  l=0.15 ad=0.58 as=1.16 pd=4.58  ps=9.16
 
 .ends lf

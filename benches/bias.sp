@@ -27,7 +27,7 @@ cw_iref  iref 0 10f
 
 * ---- level load --------------------------------------------------------------
 * The loop filter, released
-xlf      vctrl 0 vmid vlo vhi preset psel lf
+xlf      vctrl vprop 0 vmid vlo vhi preset psel lf
 rpreset  preset 0 1k
 rpsel    psel   0 1k
 
@@ -36,16 +36,16 @@ rpsel    psel   0 1k
 tran 2n 10u
 
 * settled values
-meas tran iref_end avg i(vcopy)  from=4u    to=4.9u
-meas tran iref_off avg i(vcopy)  from=6.5u  to=6.9u
-meas tran vdd_end  avg v(vdd)    from=4u    to=4.9u
-meas tran vmid_end avg v(vmid)   from=4u    to=4.9u
-meas tran vlo_end  avg v(vlo)    from=4u    to=4.9u
-meas tran vhi_end  avg v(vhi)    from=4u    to=4.9u
-meas tran vmid_off avg v(vmid)   from=6.5u  to=6.9u
+meas tran iref_end avg i(vcopy)  from=4u    to=4.9u > /dev/null
+meas tran iref_off avg i(vcopy)  from=6.5u  to=6.9u > /dev/null
+meas tran vdd_end  avg v(vdd)    from=4u    to=4.9u > /dev/null
+meas tran vmid_end avg v(vmid)   from=4u    to=4.9u > /dev/null
+meas tran vlo_end  avg v(vlo)    from=4u    to=4.9u > /dev/null
+meas tran vhi_end  avg v(vhi)    from=4u    to=4.9u > /dev/null
+meas tran vmid_off avg v(vmid)   from=6.5u  to=6.9u > /dev/null
 let power = v(vdd) * i(vpower)
-meas tran power_end avg power    from=4u    to=4.9u
-meas tran power_off avg power    from=6.5u  to=6.9u
+meas tran power_end avg power    from=4u    to=4.9u > /dev/null
+meas tran power_off avg power    from=6.5u  to=6.9u > /dev/null
 
 * start-up: 90% of the settled copy current, after VDD reaches 90% and after
 * EN rises, whichever is later. The bias can be up before VDD reaches 90%, so
@@ -53,10 +53,14 @@ meas tran power_off avg power    from=6.5u  to=6.9u
 let on_level   = 0.9 * iref_end
 let vdd_level  = 0.9 * vdd_end
 let half_level = 0.5 * vdd_end
-meas tran vdd_up   when v(vdd)=$&vdd_level    rise=1
-meas tran copy_up  when i(vcopy)=$&on_level   rise=1
-meas tran en_up    when v(en)=$&half_level    rise=1 td=6u
-meas tran copy_en  when i(vcopy)=$&on_level   rise=1 td=6u
+meas tran vdd_up   when v(vdd)=$&vdd_level    rise=1 > /dev/null
+meas tran copy_up  when i(vcopy)=$&on_level   rise=1 > /dev/null
+meas tran en_up    when v(en)=$&half_level    rise=1 td=6u > /dev/null
+meas tran copy_en  when i(vcopy)=$&on_level   rise=1 td=6u > /dev/null
+if iref_end < 1u | iref_end < 10 * iref_off
+  echo "Error: the bias core did not start (IREF copy $&iref_end A)"
+  quit 1
+end
 let start_vdd = copy_up - vdd_up
 let start_en  = copy_en - en_up
 let start     = start_en
@@ -64,7 +68,7 @@ if start_vdd > start
   let start = start_vdd
 end
 
-let start_us       = start * 1e6
+let startup_us     = start * 1e6
 let iref_ua        = iref_end * 1e6
 let iref_off_na    = iref_off * 1e9
 let vmid_v         = vmid_end
@@ -73,7 +77,7 @@ let vhi_v          = vhi_end
 let vmid_off_v     = vmid_off
 let bias_power_uw  = power_end * 1e6
 let off_power_uw   = power_off * 1e6
-echo "start_us = $&start_us"
+echo "startup_us = $&startup_us"
 echo "iref_ua = $&iref_ua"
 echo "vmid_v = $&vmid_v"
 echo "vlo_v = $&vlo_v"

@@ -146,9 +146,11 @@ set errorsv = "$&errors"
 setplot const
 let sign_errors = $errorsv
 let cycles = 20
-let offset_used_ps = d0
+let refd_delay_ps = d0
+let dt_ps = dither
 print sign_errors
 print cycles
-print offset_used_ps
+print dt_ps
+print refd_delay_ps
 .endc
 .end

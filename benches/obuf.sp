@@ -28,22 +28,27 @@ cload    out 0 50f
 .options method=trap
 .control
 tran 5p 25n 0 5p
-meas tran supply_level avg v(vdd) from=1n to=2n
+meas tran supply_level avg v(vdd) from=1n to=2n > /dev/null
 let low_level  = 0.2 * supply_level
 let high_level = 0.8 * supply_level
 
 * one edge each way in steady state
-meas tran rise_time trig v(out) val=$&low_level  rise=12 targ v(out) val=$&high_level rise=12
-meas tran fall_time trig v(out) val=$&high_level fall=12 targ v(out) val=$&low_level  fall=12
+meas tran rise_time trig v(out) val=$&low_level  rise=12 targ v(out) val=$&high_level rise=12 > /dev/null
+meas tran fall_time trig v(out) val=$&high_level fall=12 targ v(out) val=$&low_level  fall=12 > /dev/null
 * power over eight whole cycles
 let power = v(vdd) * i(vpower)
-meas tran power_avg avg power from=10n to=20n
+meas tran power_avg avg power from=10n to=20n > /dev/null
 
 let rise_ps = rise_time * 1e12
 let fall_ps = fall_time * 1e12
 let obuf_power_uw = power_avg * 1e6
+let edge_ps = rise_ps
+if fall_ps > edge_ps
+  let edge_ps = fall_ps
+end
 echo "rise_ps = $&rise_ps"
 echo "fall_ps = $&fall_ps"
+echo "edge_ps = $&edge_ps"
 echo "obuf_power_uw = $&obuf_power_uw"
 .endc
 .end

@@ -7,7 +7,7 @@ vsupply  source 0   {vdd}
 vpower   source vdd 0
 
 * ---- clocks ------------------------------------------------------------------
-* REFD at 50 MHz, rising at 5 ns + 20 ns k. DIV leads REFD by 0, 50, 500 and
+* REFD at 50 MHz, rising at 5 ns + 20 ns k. DIV lags REFD by 0, 50, 500 and
 * -500 ps, two cycles each (k = 0..7), then 500 ps with EN low (k = 8, 9).
 * Both come through 50 ohm with 100 ps edges.
 vref     ref_clock 0 pulse(0 {vdd} 4.95n 100p 100p 9.9n 20n)
@@ -44,34 +44,57 @@ cw_pdn   pdn 0 2f
 .options method=trap
 .control
 tran 2p 200n 0 5p
-meas tran supply_level avg v(vdd) from=1n to=2n
+meas tran supply_level avg v(vdd) from=1n to=2n > /dev/null
 let half = 0.5 * supply_level
+let full = 0.9 * supply_level
 
-* lead 0 (k = 1): both outputs and their overlap
-meas tran up0_rise when v(pup)=$&half rise=1 td=24n
-meas tran up0_fall when v(pup)=$&half fall=1 td=24n
-meas tran dn0_rise when v(pdn)=$&half rise=1 td=24n
-meas tran dn0_fall when v(pdn)=$&half fall=1 td=24n
-* lead 50 ps (k = 3) and 500 ps (k = 5)
-meas tran up50_rise  when v(pup)=$&half rise=1 td=64n
-meas tran up50_fall  when v(pup)=$&half fall=1 td=64n
-meas tran up500_rise when v(pup)=$&half rise=1 td=104n
-meas tran up500_fall when v(pup)=$&half fall=1 td=104n
-* DIV leading by 500 ps (k = 7)
-meas tran dn500_rise when v(pdn)=$&half rise=1 td=143n
-meas tran dn500_fall when v(pdn)=$&half fall=1 td=143n
-* EN low (k = 8, 9)
-meas tran up_off max v(pup) from=161n to=200n
-meas tran dn_off max v(pdn) from=161n to=200n
-* power over k = 1..7
+* ---- no lag (k = 1) ----------------------------------------------------------
+* Both outputs must fire and reach the rail. The time each spends above 90% of
+* VDD is the full-swing pulse that the pump's switches see.
+meas tran up0_rise when v(pup)=$&half rise=1 td=24n > /dev/null
+meas tran up0_fall when v(pup)=$&half fall=1 td=24n > /dev/null
+meas tran dn0_rise when v(pdn)=$&half rise=1 td=24n > /dev/null
+meas tran dn0_fall when v(pdn)=$&half fall=1 td=24n > /dev/null
+meas tran up0_top  when v(pup)=$&full rise=1 td=24n > /dev/null
+meas tran up0_end  when v(pup)=$&full fall=1 td=24n > /dev/null
+meas tran dn0_top  when v(pdn)=$&full rise=1 td=24n > /dev/null
+meas tran dn0_end  when v(pdn)=$&full fall=1 td=24n > /dev/null
+if up0_top > 45n | dn0_top > 45n | up0_end < up0_top | dn0_end < dn0_top
+  echo "Error: an output does not reach 90% of VDD with no lag"
+  quit 1
+end
+
+* ---- lags of 50 ps (k = 3) and 500 ps (k = 5) --------------------------------
+meas tran up50_rise  when v(pup)=$&half rise=1 td=64n  > /dev/null
+meas tran up50_fall  when v(pup)=$&half fall=1 td=64n  > /dev/null
+meas tran dn50_rise  when v(pdn)=$&half rise=1 td=64n  > /dev/null
+meas tran dn50_fall  when v(pdn)=$&half fall=1 td=64n  > /dev/null
+meas tran up500_rise when v(pup)=$&half rise=1 td=104n > /dev/null
+meas tran up500_fall when v(pup)=$&half fall=1 td=104n > /dev/null
+
+* ---- DIV ahead by 500 ps (k = 7) ---------------------------------------------
+meas tran dn500_rise when v(pdn)=$&half rise=1 td=143n > /dev/null
+meas tran dn500_fall when v(pdn)=$&half fall=1 td=143n > /dev/null
+
+* ---- EN low (k = 8, 9) -------------------------------------------------------
+meas tran up_off max v(pup) from=161n to=200n > /dev/null
+meas tran dn_off max v(pdn) from=161n to=200n > /dev/null
+
+* ---- power over k = 1..7 -----------------------------------------------------
 let power = v(vdd) * i(vpower)
-meas tran power_on avg power from=25n to=165n
+meas tran power_on avg power from=25n to=165n > /dev/null
 
 let up_width_ps_0   = (up0_fall - up0_rise) * 1e12
 let dn_width_ps_0   = (dn0_fall - dn0_rise) * 1e12
 let up_width_ps_50  = (up50_fall - up50_rise) * 1e12
+let dn_width_ps_50  = (dn50_fall - dn50_rise) * 1e12
 let up_width_ps_500 = (up500_fall - up500_rise) * 1e12
 let dn_width_ps_500 = (dn500_fall - dn500_rise) * 1e12
+let net_ps_50       = up_width_ps_50 - dn_width_ps_50
+let full_pulse_ps   = (up0_end - up0_top) * 1e12
+if (dn0_end - dn0_top) * 1e12 < full_pulse_ps
+  let full_pulse_ps = (dn0_end - dn0_top) * 1e12
+end
 let overlap_start = up0_rise
 if dn0_rise > overlap_start
   let overlap_start = dn0_rise
@@ -87,12 +110,15 @@ if dn_off > up_off
 end
 let pfd_power_uw = power_on * 1e6
 
-echo "up_width_ps_0 = $&up_width_ps_0"
-echo "up_width_ps_50 = $&up_width_ps_50"
-echo "up_width_ps_500 = $&up_width_ps_500"
-echo "dn_width_ps_0 = $&dn_width_ps_0"
-echo "dn_width_ps_500 = $&dn_width_ps_500"
+echo "full_pulse_ps = $&full_pulse_ps"
 echo "reset_ps = $&reset_ps"
+echo "up_width_ps_0 = $&up_width_ps_0"
+echo "dn_width_ps_0 = $&dn_width_ps_0"
+echo "up_width_ps_50 = $&up_width_ps_50"
+echo "dn_width_ps_50 = $&dn_width_ps_50"
+echo "net_ps_50 = $&net_ps_50"
+echo "up_width_ps_500 = $&up_width_ps_500"
+echo "dn_width_ps_500 = $&dn_width_ps_500"
 echo "off_level_mv = $&off_level_mv"
 echo "pfd_power_uw = $&pfd_power_uw"
 .endc

@@ -1,10 +1,12 @@
 * ==============================================================================
 * lf.sp                behavioural loop filter with ideal preset
 * ==============================================================================
-.subckt lf VCTRL VSS VMID VLO VHI PRESET PSEL
+.subckt lf VCTRL VPROP VSS VMID VLO VHI PRESET PSEL
 rzero   VCTRL  zero  20k
 cone    zero   VSS   40p
 ctwo    VCTRL  VSS   0.8p
+rprop   VPROP  VMID  10k
+cprop   VPROP  VSS   0.1p
 smid    VCTRL  VMID  PRESET PSEL lf_switch_mid
 shigh   VCTRL  VHI   both   VSS  lf_switch
 slow    VCTRL  VLO   lowsel VSS  lf_switch
