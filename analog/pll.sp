@@ -10,10 +10,10 @@
 
 * ---- bias and filter
 xbias  VDD VSS EN IREF VMID VLO VHI                       bias
-xlf    VCTRL VSS VMID VLO VHI PRESET PSEL                 lf
+xlf    VCTRL VPROP VSS VMID VLO VHI PRESET PSEL           lf
 
 * ---- oscillator, divider and output
-xring  VDD VSS VCTRL IREF B0 B1 B2 B3 OSCEN CK            ring
+xring  VDD VSS VCTRL VPROP IREF B0 B1 B2 B3 OSCEN CK      ring
 xdiv   VDD VSS CK RSTB N0 N1 N2 N3 N4 DIV                 div
 xobuf  VDD VSS CK CLKOUT                                  obuf
 
@@ -34,6 +34,7 @@ cw_bdn    BDN   VSS 4f
 cw_pup    PUP   VSS 4f
 cw_pdn    PDN   VSS 4f
 cw_vctrl  VCTRL VSS 6f
+cw_vprop  VPROP VSS 6f
 cw_iref   IREF  VSS 10f
 cw_vmid   VMID  VSS 4f
 .ends pll

@@ -17,16 +17,21 @@ LOOP_GAIN = 1.1e-4
 WINDOW    = 50e-12
 
 
-def pump_current(sigma, dt, kappa):
-    """I_cp from I_cp*R'*kappa = 1.1e-4*(sigma/10 ps), times exp(x^2/2) for the dither."""
+def pump_current(sigma, dt, kappa, dt_table=None):
+    """I_cp from I_cp*R'*kappa = 1.1e-4*(sigma/10 ps), times exp(x^2/2) for the dither.
+
+    With dt_table the calibration divides the table dt by the measured x = dt/sigma, so the sigma
+    that sets I_cp is sigma*dt_table/dt.
+    """
     r_prime = R_ZERO * (C_ONE / (C_ONE + C_TWO)) ** 2
     x = dt / sigma
-    return LOOP_GAIN * (sigma / 10e-12) * math.exp(x * x / 2) / (r_prime * kappa), r_prime
+    inferred = sigma if dt_table is None else dt_table / x
+    return LOOP_GAIN * (inferred / 10e-12) * math.exp(x * x / 2) / (r_prime * kappa), r_prime
 
 
-def settle(sigma, dt, kappa, step, cycles, seed):
+def settle(sigma, dt, kappa, step, cycles, seed, dt_table=None):
     """Cycle after which the error at the detector stays within the lock window, or None."""
-    current, r_prime = pump_current(sigma, dt, kappa)
+    current, r_prime = pump_current(sigma, dt, kappa, dt_table)
     rng = np.random.default_rng(seed)
     late, integral, errors = step, 0.0, []
     for cycle in range(cycles):
@@ -52,10 +57,12 @@ def main():
     parser.add_argument("--step", type=float, default=1e-9)
     parser.add_argument("--cycles", type=int, default=1500)
     parser.add_argument("--seeds", type=int, default=20)
+    parser.add_argument("--dt-table", type=float, help="the calibration's table dt, when it differs from --dt")
     args = parser.parse_args()
-    found = [settle(args.sigma, args.dt, args.kappa, args.step, args.cycles, seed) for seed in range(args.seeds)]
+    found = [settle(args.sigma, args.dt, args.kappa, args.step, args.cycles, seed, args.dt_table)
+             for seed in range(args.seeds)]
     done = [cycle for cycle in found if cycle is not None]
-    print(f"pump_na = {pump_current(args.sigma, args.dt, args.kappa)[0] * 1e9:.3f}")
+    print(f"pump_na = {pump_current(args.sigma, args.dt, args.kappa, args.dt_table)[0] * 1e9:.3f}")
     print(f"unsettled_seeds = {len(found) - len(done)}")
     if done:
         print(f"settle_cycles_median = {np.median(done):.0f}\nsettle_cycles_max = {max(done)}")

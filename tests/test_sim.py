@@ -277,6 +277,67 @@ def test_run_stops_at_time_limit(outside_signoff, monkeypatch, tmp_path):
         sim.run("title\n.end\n", tmp_path, "deck", minutes=0.005)
 
 
+PROGRESS_SCRIPT = """\
+echo "fosc = 6.25e8"
+for at in 1.00000e-07 2.50000e-07 4.00000e-07 6.00000e-07; do
+    printf ' Reference value :  %s\\r' "$at" {stream}
+    sleep 0.3
+done
+printf ' Reference value :  8.0' {stream}
+echo "No. of Data Rows : 42" >&2
+"""
+
+
+@pytest.mark.parametrize("stream", ["", ">&2"])
+def test_run_prints_progress(outside_signoff, monkeypatch, tmp_path, capsys, stream):
+    tools = fake_ngspice(tmp_path / "bin", PROGRESS_SCRIPT.format(stream=stream))
+    monkeypatch.setenv("PATH", f"{tools}{os.pathsep}{os.environ['PATH']}")
+    log = sim.run("title\n.end\n", tmp_path, "deck", progress=(8e-7, 0.25))
+    printed = capsys.readouterr().out.splitlines()
+
+    assert printed, "no progress was printed"
+    assert all(line.startswith("deck: ") and " of 0.800 us simulated (" in line for line in printed)
+    shares = [int(line.split("(")[1].split("%")[0]) for line in printed]
+    assert shares == sorted(shares) and set(shares) <= {12, 31, 50, 75}
+    assert shares[-1] >= 50
+    assert not any("=" in line for line in printed)
+
+    # the progress is kept out of the log, the rest of stderr is not
+    assert "Reference value" not in log.replace(" Reference value :  8.0", "")
+    assert "No. of Data Rows : 42" in log
+    assert sim.measures(log, ["fosc"])["fosc"] == 6.25e8
+
+
+def test_run_is_quiet_without_progress(outside_signoff, monkeypatch, tmp_path, capsys):
+    tools = fake_ngspice(tmp_path / "bin", PROGRESS_SCRIPT.format(stream=">&2"))
+    monkeypatch.setenv("PATH", f"{tools}{os.pathsep}{os.environ['PATH']}")
+    log = sim.run("title\n.end\n", tmp_path, "deck")
+    assert capsys.readouterr().out == ""
+    assert "1.00000e-07" not in log and "6.00000e-07" not in log
+
+
+def test_run_progress_of_a_failed_run(outside_signoff, monkeypatch, tmp_path, capsys):
+    tools = fake_ngspice(tmp_path / "bin", "printf ' Reference value :  1e-07\\r' >&2\nsleep 0.6\nexit 1\n")
+    monkeypatch.setenv("PATH", f"{tools}{os.pathsep}{os.environ['PATH']}")
+    with pytest.raises(SimulationError):
+        sim.run("title\n.end\n", tmp_path, "deck", progress=(1e-6, 0.1))
+
+
+@pytest.mark.parametrize("progress, kept", [((1e-6, 60), False), (None, True)])
+def test_run_with_progress_drops_norefvalue(monkeypatch, tmp_path, progress, kept):
+    given = tmp_path / "signoff_init"
+    given.mkdir()
+    (given / ".spiceinit").write_text("set num_threads=1\nset norefvalue\nset ngbehavior=hsa\n")
+    monkeypatch.setenv("SPICE_USERINIT_DIR", str(given))
+    tools = fake_ngspice(tmp_path / "bin", 'cat "$SPICE_USERINIT_DIR/.spiceinit"\n')
+    monkeypatch.setenv("PATH", f"{tools}{os.pathsep}{os.environ['PATH']}")
+
+    log = sim.run("title\n.end\n", tmp_path, "deck", progress=progress)
+    assert ("set norefvalue" in log) == kept
+    assert "set num_threads=1" in log and "set ngbehavior=hsa" in log
+    assert (given / ".spiceinit").read_text().count("norefvalue") == 1
+
+
 # ---- short runs of the real ngspice ------------------------------------------
 
 def test_run_of_pulse_deck(outside_signoff, tmp_path):

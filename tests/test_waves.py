@@ -316,6 +316,61 @@ def test_settling_time_refuses_unequal_lengths():
 
 
 # ==============================================================================
+# detector_error
+# ==============================================================================
+
+def test_detector_error_known_answer():
+    times = 20.0 * NS * np.arange(6)
+    errors = np.array([900, 400, 3, -1, 3, -1]) * PS
+    mean, rms = waves.detector_error(times, errors, times[2], 4)
+    assert mean == pytest.approx(1 * PS, rel=1e-12)
+    assert rms == pytest.approx(math.sqrt(5) * PS, rel=1e-12)
+
+
+def test_detector_error_of_dithered_edges():
+    # divider 4 ps late, dither +-9 ps on REFD: the error reads the 4 ps alone once the dither is out
+    reference = 20.0 * NS * np.arange(8)
+    dither = np.array([1, -1] * 4) * 9 * PS
+    errors = waves.phase_errors(reference + dither, reference + 4 * PS, dither)
+    mean, rms = waves.detector_error(reference, errors, 0.0, 8)
+    assert mean == pytest.approx(4 * PS, rel=1e-9)
+    assert rms == pytest.approx(4 * PS, rel=1e-9)
+
+    early = waves.phase_errors(reference + dither, reference - 4 * PS, dither)
+    assert waves.detector_error(reference, early, 0.0, 8)[0] == pytest.approx(-4 * PS, rel=1e-9)
+
+
+def test_detector_error_rms_is_not_the_spread():
+    times = np.arange(4.0)
+    mean, rms = waves.detector_error(times, [2, 2, 2, 2], 0.0, 4)
+    assert (mean, rms) == (2, 2)
+    mean, rms = waves.detector_error(times, [-2, 2, -2, 2], 0.0, 4)
+    assert (mean, rms) == (0, 2)
+
+
+def test_detector_error_counts_from_settling():
+    times = np.arange(6.0)
+    assert waves.detector_error(times, [50, 50, 1, 1, 1, 1], 2.0, 4) == (1, 1)
+    assert waves.detector_error(times, [50, 50, 1, 1, 1, 1], 1.5, 4) == (1, 1)
+    with pytest.raises(WaveformError):
+        waves.detector_error(times, [50, 50, 1, 1, 1, 1], 2.5, 4)
+
+
+@pytest.mark.parametrize("times, errors, since", [
+    ([0, 1, 2], [0, 1], 0.0),
+    ([0, 1, 2], [0, math.nan, 1], 0.0),
+    ([0, 1, 2], ["a", 1, 1], 0.0),
+    ([[0, 1], [2, 3]], [[0, 1], [2, 3]], 0.0),
+    ([0, 1, 2], [0, 1, 1], math.nan),
+    ([], [], 0.0),
+    ([0, 1, 2], [1, 1, 1], 0.5),
+])
+def test_detector_error_refuses_bad_input(times, errors, since):
+    with pytest.raises(WaveformError):
+        waves.detector_error(times, errors, since, 3)
+
+
+# ==============================================================================
 # average_power
 # ==============================================================================
 
@@ -357,8 +412,34 @@ def test_average_power_refuses_nan():
 
 
 # ==============================================================================
-# correlation and sigma_from_correlation
+# dither_step, correlation and sigma_from_correlation
 # ==============================================================================
+
+def test_dither_step_known_answer():
+    # 600 ps of delay, +9 ps with the sign high and -9 ps with it low
+    high = np.array([False, True] * 4)
+    delays = 600 * PS + np.where(high, 9, -9) * PS
+    assert waves.dither_step(delays, high) == pytest.approx(9 * PS, rel=1e-9)
+    assert waves.dither_step(delays, ~high) == pytest.approx(-9 * PS, rel=1e-9)
+
+
+def test_dither_step_of_unequal_counts():
+    high = np.array([True, False, False, False])
+    assert waves.dither_step([20.0, 10.0, 12.0, 14.0], high) == pytest.approx(4.0)
+
+
+@pytest.mark.parametrize("delays, high", [
+    ([1.0, 2.0], [True, True]),
+    ([1.0, 2.0], [False, False]),
+    ([1.0, 2.0], [True]),
+    ([1.0, 2.0], [1, 0]),
+    ([1.0, math.nan], [True, False]),
+    ([], []),
+])
+def test_dither_step_refuses_bad_input(delays, high):
+    with pytest.raises(WaveformError):
+        waves.dither_step(delays, np.asarray(high))
+
 
 def test_correlation_known_mean():
     signs = [1, -1, 1, -1]

@@ -4,6 +4,8 @@
 import os
 import re
 import subprocess
+import threading
+import time
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -20,6 +22,9 @@ CORNERS = {
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 ERROR_LINE = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|"
                         r"could not find a valid modelname|unable to open|no such vector|undefined parameter", re.I | re.M)
+
+# ngspice ends each progress line with a carriage return, so only whole values are read
+REFERENCE = re.compile(rf"[ \t]*Reference value\s*:\s*({NUMBER})\r")
 
 
 class SimulationError(RuntimeError):
@@ -116,8 +121,25 @@ def _spiceinit(folder):
     Path(folder, ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\nset numdgt=10\n")
 
 
-def run(deck, folder, name, minutes=30):
-    """Run a deck in folder; returns the log. Any ngspice error raises SimulationError."""
+def _with_progress(source, folder):
+    """A copy of the .spiceinit in source without norefvalue, which stops ngspice's progress output.
+
+    signoff's init sets it, and no command in a deck can clear it again.
+    """
+    folder.mkdir(exist_ok=True)
+    init = source / ".spiceinit"
+    lines = init.read_text().splitlines() if init.exists() else []
+    kept = [line for line in lines if "norefvalue" not in line.lower()]
+    (folder / ".spiceinit").write_text("".join(line + "\n" for line in kept))
+    return folder
+
+
+def run(deck, folder, name, minutes=30, progress=None):
+    """Run a deck in folder; returns the log. Any ngspice error raises SimulationError.
+
+    progress = (stop, seconds) prints the simulated time against the stop time every so many
+    seconds, from the reference values that ngspice writes as it goes (to stdout or stderr).
+    """
     folder = Path(folder)
     path = folder / f"{name}.sp"
     path.write_text(deck if deck.endswith("\n") else deck + "\n")
@@ -125,19 +147,66 @@ def run(deck, folder, name, minutes=30):
     if "SPICE_USERINIT_DIR" not in env:
         _spiceinit(folder)
         env["SPICE_USERINIT_DIR"] = str(folder)
+    if progress:
+        env["SPICE_USERINIT_DIR"] = str(_with_progress(Path(env["SPICE_USERINIT_DIR"]), folder / f"{name}_init"))
     try:
-        done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, env=env, capture_output=True,
-                              text=True, timeout=minutes * 60)
+        process = subprocess.Popen(["ngspice", "-b", path.name], cwd=folder, env=env,
+                                   stdout=subprocess.PIPE, stderr=subprocess.PIPE)
     except FileNotFoundError:
         raise SimulationError("ngspice is not installed") from None
-    except subprocess.TimeoutExpired:
-        raise SimulationError(f"{name} ran past {minutes} minutes") from None
-    log = done.stdout + done.stderr
+
+    # ---- both pipes drained beside the wait, so neither fills
+    reached = []
+    readers = [_Reader(process.stdout, reached), _Reader(process.stderr, reached)]
+    started = time.monotonic()
+    report = started + progress[1] if progress else None
+    while True:
+        try:
+            process.wait(timeout=0.5)
+            break
+        except subprocess.TimeoutExpired:
+            now = time.monotonic()
+            if now - started > minutes * 60:
+                process.kill()
+                process.wait()
+                raise SimulationError(f"{name} ran past {minutes} minutes") from None
+            if report is not None and now >= report:
+                report += progress[1]
+                if reached:
+                    stop = progress[0]
+                    print(f"{name}: {reached[-1] * 1e6:.3f} of {stop * 1e6:.3f} us simulated "
+                          f"({100 * reached[-1] / stop:.0f}%) after {(now - started) / 60:.1f} min", flush=True)
+    for reader in readers:
+        reader.join()
+
+    log = "".join(REFERENCE.sub("", reader.text()) for reader in readers)
     (folder / f"{name}.log").write_text(log)
     bad = [line.strip() for line in log.splitlines() if ERROR_LINE.search(line)]
-    if done.returncode != 0 or bad:
-        raise SimulationError(f"{name}: {bad[0] if bad else f'ngspice exit {done.returncode}'} (see {folder / (name + '.log')})")
+    if process.returncode != 0 or bad:
+        raise SimulationError(f"{name}: {bad[0] if bad else f'ngspice exit {process.returncode}'} (see {folder / (name + '.log')})")
     return log
+
+
+class _Reader(threading.Thread):
+    """Collects a pipe, and the reference values that it carries into reached."""
+
+    def __init__(self, pipe, reached):
+        super().__init__(daemon=True)
+        self.pipe, self.reached, self.parts = pipe, reached, []
+        self.start()
+
+    def run(self):
+        tail = ""
+        for chunk in iter(lambda: self.pipe.read1(1 << 16), b""):
+            self.parts.append(chunk)
+            tail += chunk.decode(errors="replace")
+            found = [float(value) for value in REFERENCE.findall(tail)]
+            if found:
+                self.reached.append(found[-1])
+            tail = tail[-200:]
+
+    def text(self):
+        return b"".join(self.parts).decode(errors="replace")
 
 
 def measures(log, names=()):

@@ -49,7 +49,10 @@ def _is_number(word):
 
 def finite(values, what):
     """values as a float array, or WaveformError if any is not finite."""
-    values = np.asarray(values, dtype=float)
+    try:
+        values = np.asarray(values, dtype=float)
+    except (TypeError, ValueError):
+        raise WaveformError(f"{what} holds a value that is not a number") from None
     if not np.all(np.isfinite(values)):
         raise WaveformError(f"{what} holds a value that is not finite")
     return values
@@ -151,6 +154,19 @@ def settling_time(times, errors, window):
     return float(times[outside[-1] + 1])
 
 
+def detector_error(times, errors, since, fewest):
+    """(mean, rms) of the phase errors of the edges at or after since, of which there must be fewest."""
+    times, errors = finite(times, "the edge times"), finite(errors, "the phase errors")
+    if times.ndim != 1 or times.shape != errors.shape:
+        raise WaveformError("one time is needed for each phase error")
+    if not math.isfinite(since):
+        raise WaveformError("no settling time to count from")
+    kept = errors[times >= since]
+    if len(kept) < fewest:
+        raise WaveformError(f"{len(kept)} settled phase errors, at least {fewest} are needed")
+    return float(np.mean(kept)), float(np.sqrt(np.mean(kept * kept)))
+
+
 def average_power(time, current, volts):
     """Mean power drawn from a supply of fixed voltage, from its current (positive into the circuit)."""
     time, current = check_time(time), finite(current, "the supply current")
@@ -160,6 +176,17 @@ def average_power(time, current, volts):
 
 
 # ---- dither correlation ------------------------------------------------------------
+
+def dither_step(delays, high):
+    """Half the difference of the mean delays with the dither sign high and low."""
+    delays = finite(delays, "the delays")
+    high = np.asarray(high)
+    if delays.ndim != 1 or high.shape != delays.shape or high.dtype != bool:
+        raise WaveformError("one sign, True or False, is needed for each delay")
+    if high.all() or not high.any():
+        raise WaveformError("the delays need both dither signs")
+    return float(0.5 * (delays[high].mean() - delays[~high].mean()))
+
 
 def correlation(decisions, signs):
     """Mean of decision times dither sign, both given as +1 or -1."""
