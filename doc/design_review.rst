@@ -13,6 +13,10 @@ below was shown with a failing case, and the plan was changed to fix it. The tab
 project's covering test or run, and whether that test exists yet. A test that is planned is also an
 open item in ``signoff/pending`` where it belongs to a row or a part of the specification.
 
+The plan was read again after the first loop ran on transistors. The faults of that second review
+of the plan, and of one more pass over the revised plan, are in section 4. Faults 11 to 14 were
+first shown on the present design with the shortest runs of section 5.
+
 2. Serious faults
 -----------------
 
@@ -203,3 +207,283 @@ The minor faults are listed in the table below.
      - The dtc bench and the loop bench both measure it so.
      - dtc bench, loop bench (dt_ps)
      - yes
+
+4. Second revision
+------------------
+
+Faults 11 to 20 come from the second review of the plan and one more pass over the revised plan,
+and the first four of them are the cases of that review. Fault 21 comes from an estimate of the
+first ring's phase noise made outside the project. Faults 11 to 13 stay open until the two-path pump
+and the switched-capacitor reference are built, faults 14 and 18 to 20 until the logic is written,
+and fault 17 until the model exists. The faults are listed in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 20 8
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covering test or run
+     - exists
+   * - 11
+     - The dither step follows R C while I_cp R was made independent of R, so the calibration
+       carries the DTC's R C error into the loop gain. With R and C 10% low the step is 0.81 of the
+       table value and ICP is set 23% high.
+     - serious
+     - The pump's unit current comes from a switched capacitor clocked by REF
+       (I = C V f_REF), so I R follows R C and the error cancels.
+     - gain figure at every corner and both temperatures from block figures in one script (project
+       row), and the bandwidth row; dtc bench and reference deck at tt with the passives low and
+       high (section 5)
+     - section 5 yes, rows no
+   * - 12
+     - The pump took its current from the beta multiplier (-30% at ss, +51% at ff), and I R carries
+       that spread and its temperature drift into the loop gain.
+     - serious
+     - The beta multiplier biases only the ring, dtc and bbpd. The pump takes I_SC.
+     - as 11, and the bias bench's I_SC against C V f_REF at every corner; reference deck at tt at
+       -40, 27 and 125 C (section 5)
+     - section 5 yes, rows no
+   * - 13
+     - At 4 nA the tracking pump moves 0.08 fC a cycle, less than the 0.18 fC that one steering
+       switch injects when the decision changes.
+     - serious
+     - Two tracking paths. Microamperes into R_P drive the ring's low-gain input
+       (kappa_P = kappa/50), and nanoamperes go into C1. The model uses the charge per cycle under
+       alternating decisions.
+     - cp bench: charge per cycle under alternating decisions at the lowest code on both paths,
+       within 5% of I T_ref at every corner (project row, with the two-path pump); the single
+       path's figure today (section 5)
+     - section 5 yes, row no
+   * - 14
+     - At sigma = 3.5 ps no step of 2.25 (DT+1) ps puts x inside 0.7 to 1.2, so calibration hunts
+       between DT = 0 and 1 and sets a false CAL_FAIL.
+     - serious
+     - The window is 0.6 to 1.4, wider than the largest step ratio of 2. CAL_FAIL is set only for x
+       above the window at DT = 0 or below it at the top step.
+     - logic-bench cases at sigma = 3.5 ps and over 3 to 30 ps at each corner's step; window
+       arithmetic on the dtc bench's steps (section 5)
+     - section 5 yes, logic bench no
+   * - 15
+     - The 4-bit DTC's step spreads 2.53 times over the corners, more than the ratio of 2 that
+       dtc_small and dtc_large allow together (23.2 ps at ff, -40 C).
+     - serious
+     - Five bits, dt = u (DT+1) with u about 2 ps, so 3.3 ps at ss and 41 ps at ff.
+     - rows dtc_small and dtc_large (dtc bench)
+     - yes
+   * - 16
+     - The gain budget did not close. The DTC's part that is not R C (1.13 at ss, 0.93 at ff),
+       V_SC taken from VDD (-5% and +5%) and the missing I_SC error took the gain to -34% at ss
+       and +42% at ff.
+     - serious
+     - V_SC is derived so that I_SC/dt is flat over corners and supply (within 4% with VDD),
+       I_SC is within 2% of C V f_REF, and the systematic total stays within 14%.
+     - as 11
+     - no
+   * - 17
+     - The design gain of 1.1e-4 gives about 1.8 MHz in the linear z-domain model and 1.7 MHz in a
+       bang-bang run, so the bandwidth at ss falls to 1.3 to 1.5 MHz.
+     - serious
+     - The model's tone run at tt centres the design gain (about 1.2e-4), for a tolerance of about
+       -26% to +36%. tau_z follows R_P C1 and moves the bandwidth by 5% at most.
+     - rows bandwidth and peaking (model bench) at every corner and N, and the tone run at tt
+     - no
+   * - 18
+     - A count of DIV edges over 128 cycles at VLO and VHI differs by only 15 at kappa = 0.3, so
+       kappa is known to 6.5% and that error goes straight into the gain.
+     - serious
+     - The kappa measurement reads the divider's Gray-coded position at the window's ends and
+       resolves a fraction of a DIV cycle, 2% in 64-cycle windows.
+     - logic-bench case with kappa = 0.3 and 0.62 against the model's known kappa
+     - no
+   * - 19
+     - sigma held in tt table units reads 39 ps at ff for 25 ps and trips a CAL_FAIL judged on 3
+       to 30 ps. The codes must span 117, and a 2-bit range with a 5-bit mantissa reaches 5.8.
+     - serious
+     - CAL_FAIL is judged on the DT and ICP code limits and on m <= 0. The pump code is a 3-bit
+       range (x2 a step) and a 6-bit mantissa used from 32 to 63 (span 252, steps of 3.2% at most).
+     - logic-bench cases at sigma = 25 ps with the ff step and 3 ps with the ss step, and one with
+       sigma beyond the codes' reach
+     - no
+   * - 20
+     - Measuring kappa again for the neighbouring band took lock to 20.5 us and calibration to
+       80.9 us. A fixed starting DT leaves the first estimate at x = 10 or 0.085 for some sigma and
+       corners.
+     - serious
+     - kappa windows of 64 cycles (lock 12.3 us, 14.9 us with the retry). A 128-cycle coarse
+       estimate picks the starting DT, and calibration is settled once an estimate moves ICP by
+       less than 4% (58.5 us, 79 us with a third estimate).
+     - rows lock_time and cal_time with the neighbouring-band branch forced, and a logic-bench case
+       started at each end of DT
+     - no
+   * - 21
+     - The heavily starved ring carries the beta multiplier's and the mirrors' noise on its
+       starving gates, mirrored up to about 330 uA a stage. The bias lines give L(1 MHz) of about
+       -75.5 dBc/Hz against -95.3 dBc/Hz from the stage devices, about 63 ps rms after a 2 MHz
+       loop.
+     - serious
+     - The ring is lightly starved and its fixed current is filtered at the starving gates, while
+       VCTRL and VPROP bypass the filter. The bias lines' FM noise must be at most -102 dBc/Hz at
+       1 MHz.
+     - ring bench: the bias lines' FM noise at 1 MHz from .noise and the measured df/dV (project
+       row ring_bias_noise, -105.1 dBc/Hz worst at ss, 125 C); the jitter row from the budget
+     - ring row yes, budget no
+
+The first loop's benches had two faults of their own. They are listed in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 20 8
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covering test or run
+     - exists
+   * - B1
+     - The ring, cp and div benches fed the bias line from an ideal 10 uA at every corner, so the
+       range rows did not see the beta multiplier's spread. Runs outside the project with the bias
+       block gave 360 MHz for the slowest band at ff, 125 C (269 MHz with 10 uA) and 1148 MHz for
+       the fastest at ss, -40 C, below the 1.2 GHz of fault 8.
+     - serious
+     - Every block bench takes its bias from the bias block at its corner, and the ring's top range
+       is widened.
+     - ring, cp and div benches with the bias block; rows range_low, range_high and divide_ratio
+       at every corner at -40 and 125 C
+     - yes
+   * - B2
+     - The loop bench set ICP from the nominal dt, so at ss its detector gain was about half the
+       design value.
+     - serious
+     - The loop bench sets ICP as the calibration would, from the table dt and the dt measured at
+       the corner.
+     - loop bench (dt_table_ps, dt_pre_ps, sigma_cal_ps, icp_target_na)
+     - yes
+
+5. Shortest runs of the second review
+-------------------------------------
+
+Faults 11, 12 and 14 were shown on the present design (4-bit DTC, pump fed from IREF) by the
+shortest runs below. Every figure comes from the schematic with wire loads, at tt and 1.8 V, and
+``python3 doc/review_runs.py`` makes them all. The script adds two tt corners with res and cap both
+low (tt_rclow) or both high (tt_rchigh) and a reference deck (the bias block with the bias bench's
+IREF load, and the lf's 20 kohm res_high_po), and runs one bench at a time with
+``signoff sim CONFIG BENCH --corner C --at temp=T``. The pump's current is taken as IREF times its
+fixed mirror ratio, and the cp bench was not run at these settings. The results are listed in the
+table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 26 8 26
+
+   * - #
+     - run
+     - figure
+     - held
+     - fix in the plan
+   * - 11
+     - dtc bench and reference deck at tt, tt_rclow and tt_rchigh, 27 C
+     - The kit's low corner moves R by -14.7% and the step by -25% (0.75 of the table), so sigma
+       is read 1.33 times high, while the pump's I R (IREF times R) moves by +5.0%. The loop gain is 1.40 of tt (0.74 at
+       the high corner).
+     - yes, worse than estimated
+     - pump unit current from a switched capacitor clocked by REF
+   * - 12
+     - reference deck at tt at -40, 27 and 125 C
+     - I R is 0.81 of its 27 C value at -40 C and 1.31 at 125 C.
+     - yes, slightly smaller than the estimate of -22% and +33%
+     - beta multiplier off the pump, which takes I_SC
+   * - 13
+     - cp bench at tt, 27 C, steered-cycle transient at the lowest code (0, 20), BUP and BDN
+       alternating every 20 ns at VCTRL 0.4, 0.7 and 1.3 V
+     - I T_ref is 78.5 aC (3.93 nA). The charge per cycle is within 1% of it at 0.7 V and 10.0%
+       high at 1.3 V (q_err_pct). Over the corners the worst is 8.1% at ff and 22% at ss, 125 C,
+       and 24% at ff, 1.71 V, 125 C. The error is 6 to 28 aC for each change of decision, below the
+       0.18 fC estimate, but above 5% everywhere.
+     - yes, smaller than estimated
+     - two tracking paths
+   * - 14
+     - dtc bench at tt, 27 C, and the window arithmetic
+     - At sigma = 3.5 ps, x is 0.647 at DT = 0 and 1.274 at DT = 1. The old window has no step
+       inside for sigma from 3.24 to 3.72 ps, and the revised window has one for every sigma from
+       1.62 to 60.1 ps.
+     - yes
+     - window 0.6 to 1.4, CAL_FAIL judged on the codes
+
+The passive corners at tt gave the figures below. The step is the dtc bench's mean step, and the
+loop gain is relative to tt with the calibration reading sigma in table units.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - step (ps)
+     - step / 2.25 ps
+     - IREF (uA)
+     - R (kohm)
+     - I R / tt
+     - sigma read / true
+     - loop gain / tt
+   * - tt
+     - 2.253
+     - 1.001
+     - 10.00
+     - 20.00
+     - 1.000
+     - 0.999
+     - 0.999
+   * - tt_rclow
+     - 1.690
+     - 0.751
+     - 12.32
+     - 17.06
+     - 1.050
+     - 1.332
+     - 1.399
+   * - tt_rchigh
+     - 2.953
+     - 1.312
+     - 8.50
+     - 22.76
+     - 0.967
+     - 0.762
+     - 0.737
+
+Temperature at tt gave the figures below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - temperature (C)
+     - IREF (uA)
+     - IREF / 27 C
+     - R (kohm)
+     - R / 27 C
+     - I R / 27 C
+   * - -40
+     - 8.33
+     - 0.833
+     - 19.44
+     - 0.972
+     - 0.810
+   * - 27
+     - 10.00
+     - 1.000
+     - 20.00
+     - 1.000
+     - 1.000
+   * - 125
+     - 12.33
+     - 1.232
+     - 21.21
+     - 1.060
+     - 1.306
+
+The low passive corner puts the loop gain at +40%, outside both the -28% to +27% of fault 1 and the
+-26% to +36% of fault 17, and the high corner puts it at -26%, on the lower edge of the latter. Over
+temperature the present pump's I R moves by -19% and +31%, far outside 8% either way. In the window arithmetic the calibration sees x directly
+from m, so the measured steps are used and not the table's. The old window spans a ratio of 1.71
+and fails only between DT = 0 and DT = 1, where the step ratio is 2.

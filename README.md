@@ -16,69 +16,108 @@ modes.
  REF ─► dtc (±Δt) ─REFD─┬─► bbpd (StrongARM + SR) ─BUP/BDN─┐
                         └─► pfd (3-state) ─────────PUP/PDN──┴─► cp ─VCTRL─┬─► ring ─CK─┬─► obuf ─► CLKOUT
                                ▲                                  lf (R, C1, C2)        │
+                               │                        VPROP ─ lf (R_P, C_P to VMID) ─►│
                                └────────────── DIV ◄── div (2/3 × 4) ◄───────────────────┘
  bias (β-multiplier) feeds cp and ring (IREF) and lf (VMID, VLO, VHI)
 ```
 
+The ring is lightly starved. Its fixed current comes from IREF through a 2 MΩ and 16 pF filter at the
+starving gates, and its tuning currents come from VCTRL and from the low-gain input VPROP through
+degenerated V-to-I converters that bypass that filter, so κ and κ_P/κ = 1/50 are resistor ratios. Until
+the two-path pump is built, the loop filter holds VPROP at VMID through R_P and C_P.
+
 ## 2. Results
 
 Every figure below comes from the schematic with wire loads (transistor level, no layout is drawn
-yet). The run that made it is named in the last column; `signoff sim signoff/leajit.toml BENCH --corner C`
-runs a block bench, and `signoff run signoff/leajit.toml` runs every row at tt, ss (1.71 V, −40 °C) and
-ff (1.89 V, 125 °C). Rows that are not met, and the parts of the specification not built yet, are listed
-in `signoff/pending` with their reasons.
+yet), with the bias block feeding every bench at its corner. The run that made it is named in the
+last column. `signoff sim signoff/leajit.toml BENCH --corner C` runs a block bench, and `signoff run
+signoff/leajit.toml` runs every row at tt, ss (1.71 V, −40 °C) and ff (1.89 V, 125 °C), at −40 and
+125 °C where a row says so. Rows that are not met, and the parts of the specification not built yet,
+are listed in `signoff/pending` with their reasons.
 
 The figures against the specification's rows are listed in the table below.
 
 | row | limit | figure | status | run |
 |---|---|---|---|---|
-| range_low | ≤ 400 MHz | 269 MHz worst (ff, 125 °C) | met | ring bench, every corner at −40 and 125 °C |
-| range_high | ≥ 800 MHz | 1257 MHz worst (ss, −40 °C) | met | ring bench, every corner at −40 and 125 °C |
-| band_overlap | ≥ 10% | 34% worst (ss, 125 °C) | met | ring bench, every corner at −40 and 125 °C |
-| divide_ratio | 0 errors | 0 at every corner, clocked by the ring at its top (1257 to 1984 MHz) | met | div bench, every corner at −40 and 125 °C |
+| range_low | ≤ 400 MHz | 274.7 MHz worst (ff, 125 °C) | met | ring bench, every corner at −40 and 125 °C |
+| range_high | ≥ 800 MHz | 1313 MHz worst (ss, −40 °C) | met | ring bench, every corner at −40 and 125 °C |
+| band_overlap | ≥ 10% | 12.5% worst (ff, −40 °C) | met | ring bench, every corner at −40 and 125 °C |
+| divide_ratio | 0 errors | 0 at every corner, clocked by the ring at its top (1314 to 2512 MHz) | met | div bench, every corner at −40 and 125 °C |
 | dtc_small | ≤ 4 ps | 3.64 ps worst (ss, −40 °C) | met | dtc bench, every corner at −40 and 125 °C |
-| dtc_large | ≥ 32 ps | 23.2 ps worst (ff, −40 °C); 35.7 ps at tt, 51.1 ps at ss | missed at ff | dtc bench, every corner at −40 and 125 °C |
+| dtc_large | ≥ 32 ps | 23.2 ps worst (ff, −40 °C) | missed at ff | dtc bench, every corner at −40 and 125 °C |
 | pd_offset | ±15 ps at 3σ | −4.1 to +3.5 ps (mean −0.34 ps, σ 1.26 ps, 30 samples) | met | bbpd bench at tt |
-| lock_tt | ≥ 20 cycles | 115 cycles at the end of a 390-cycle run | met | loop bench in the `.ci/run` sign-off run, tt |
-| power | ≤ 14 mW | 1.79 mW in lock, 50 fF on CLKOUT | met | loop bench in the `.ci/run` sign-off run, tt |
-| lock_corners | ≥ 20 cycles | 103 cycles at ss, 62 at ff, 115 at tt | met | loop bench in the `.ci/run` sign-off run, every corner |
+| lock_tt | ≥ 20 cycles | 93 cycles at the end of a 390-cycle run | met | loop bench at tt |
+| power | ≤ 14 mW | 2.31 mW in lock, 50 fF on CLKOUT | met | loop bench at tt |
+| lock_corners | ≥ 20 cycles | 27 cycles at ss, 145 at ff, 93 at tt | met | loop bench at every corner |
 | bandwidth, peaking, jitter, lock_time, cal_time, model_agreement | | not measured | model not built | |
 | ref_spur | ≤ −32 dBc | not measured | spur bench not built | |
 | logic and flow rows | | not measured | logic not written | |
 
-The closed loop at tt runs every analog block on transistors from a preset band, pump code and VCTRL,
-with the divider 1 ns late at the first tracked edge, the dither alternating every reference cycle
-and 10 ps rms of seeded Gaussian jitter on the reference edges. Its other figures are listed below.
+The project's own rows hold the blocks to the figures that each bench exists for. They are listed in
+the table below, with the worst case over the corners and both temperatures.
 
-| figure | value | run |
-|---|---|---|
-| phase error at the first tracked edge | +927 ps (divider late) | loop bench in the `.ci/run` sign-off run |
-| settling to within ±50 ps | 5.50 µs (5.74 µs at ss, 6.56 µs at ff) | loop bench in the `.ci/run` sign-off run |
-| band, VCTRL | 12, 0.916 V | loop bench in the `.ci/run` sign-off run |
-| pump code, current | range 1, mantissa 25, 17.37 nA up, 17.38 nA down | loop bench in the `.ci/run` sign-off run |
-| Δt measured in the run | 9.09 ps | loop bench in the `.ci/run` sign-off run |
-| σ from the decision-to-dither correlation | 19.6 ps, against 10 ps injected on REF | loop bench in the `.ci/run` sign-off run |
-| run time | 43 min, 326057 steps | loop bench in the `.ci/run` sign-off run |
+| row | limit | figure | status | run |
+|---|---|---|---|---|
+| ring_bias_noise | ≤ −102 dBc/Hz at 1 MHz | −105.1 dBc/Hz (ss, 125 °C), an estimate from .noise and simulated df/dV | met | ring bench |
+| range_low_schematic | ≤ 330 MHz at ff | 274.7 MHz (125 °C) | met | ring bench at ff |
+| range_high_schematic | ≥ 1200 MHz at ss | 1313 MHz (−40 °C) | met | ring bench at ss |
+| ring_kappa | 0.3 to 0.62 /V | 0.367 (tt, 125 °C) to 0.586 (ss, −40 °C) | met | ring bench |
+| ring_kappa_p_ratio | 1/50 ± 3% | 0.0196 to 0.0203 | met | ring bench |
+| ring_kappa_p_linearity | ≤ 10% over VMID ± 200 mV | 18.5% (ss, −40 °C) | missed at ss | ring bench |
+| ring_power | ≤ 5 mW at tt | 1.12 to 1.93 mW | met | ring bench at tt |
+| cp_mismatch | ≤ 5% at 1.71 V | 0.83% (ss, −40 °C) | met | cp bench |
+| cp_low_code | ≤ 3% | 0.28% (ss, 125 °C) | met | cp bench |
+| cp_low_leak | ≤ 5% of the lowest code | 0.41% (ss, 125 °C) | met | cp bench |
+| capture_sign | 0 errors | 0 | met | capture bench |
+| pfd_dead_zone | ≥ 150 ps | 302 ps (ff, −40 °C) | met | pfd bench |
+| bias_startup | ≤ 1 µs | 0.119 µs (ss) | met | bias bench |
+| lf_preset_settle | ≤ 2 µs | 1.86 µs (ss, −40 °C) | met | lf bench |
+| lf_leakage | ≤ 700 pA | 371 pA (125 °C) | met | lf bench |
+| obuf_edge | ≤ 150 ps | 73.0 ps (ss, −40 °C) | met | obuf bench |
 
-The σ estimate reads about twice the injected jitter because the noiseless loop's own bang-bang
-wander adds to it at the detector. At ff, where Δt is only 6.4 ps, the same estimate reads 79 ps,
-so the correlation over the settled cycles of one run is not yet a measurement of σ.
-The lock transient at tt is in doc/lock_transient.png, and the tuning curves at tt in
+The closed loop runs every analog block on transistors from a preset band, pump code and VCTRL, with
+the divider 1 ns late at the first tracked edge, the dither alternating every reference cycle and
+10 ps rms of seeded Gaussian jitter on the reference edges. ICP is set as the calibration would set it,
+from the table Δt (9 ps at DT = 3) and the Δt measured at the corner, so it follows σ·Δt_table/Δt_true.
+The figures of the three runs are listed below.
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| band, κ | 12, 0.463 /V | 14, 0.586 /V | 10, 0.461 /V |
+| Δt measured | 9.15 ps | 14.82 ps | 6.46 ps |
+| pump current, up | 18.53 nA | 17.87 nA | 21.02 nA |
+| settling to within ±50 ps | 5.94 µs | 7.26 µs | 4.90 µs |
+| locked cycles at the end | 93 | 27 | 145 |
+| rms_pd_ps, mean_pd_ps (settled cycles) | 14.9, −4.7 (93) | 25.8, −23.8 (27) | 14.8, −5.5 (145) |
+| σ from the decision-to-dither correlation | 18.6 ps | not computed (27 settled cycles, 50 needed) | 16.2 ps |
+| power | 2.31 mW | 1.60 mW | 2.99 mW |
+| run time of the bench | 50 min | 50 min | 51 min |
+
+The tt run is `signoff sim` of the loop bench, and the ss and ff runs are the same bench from a copy of
+signoff/leajit.toml with a longer time-out, all three run side by side on this machine. rms_pd_ps and
+mean_pd_ps are the timing error at the detector inputs with the dither removed, which is the σ that the
+correlation reads. At tt and ff that error is about 15 ps rms against 10 ps injected on REF, because the
+loop's own bang-bang wander adds to it. At ss the loop ends about 23 ps off centre with its gain at
+0.6 of the design value (Δt is 1.65 times the table step there), so it is still drifting and the lock
+margin is small. The lock transient at tt is in doc/lock_transient.png, and the tuning curves at tt in
 doc/ring_tuning.png.
 
-Block figures at tt that no row of the specification holds are listed below.
+Block figures at tt that no row holds are listed below.
 
 | block | figure | value | run |
 |---|---|---|---|
-| ring | power at 800 MHz (band 12, tt 27 °C) | 0.96 mW | ring bench |
-| div | power at 800 MHz | 0.19 to 0.24 mW | div bench, every corner |
+| ring | band and VCTRL for 800 MHz | band 12, 0.919 V | ring bench |
+| ring | power at 800 MHz | 1.49 mW | ring bench |
+| div | power at 800 MHz | 0.17 to 0.24 mW over the corners | div bench |
 | dtc | power with dither | 80 µW | dtc bench |
 | bbpd | resolves after DIV | 0.65 ns (1.09 ns at ss) | bbpd bench |
-| cp | tracking current at code (1, 17) | 11.9 nA, up/down mismatch 0.17% over VCTRL 0.4 to 1.3 V | cp bench |
-| cp | lowest tracking code at ff, 125 °C | 4.06 nA up, 4.08 nA down | cp bench at ff |
-| bias | IREF | 10.0 µA (7.05 at ss, 15.1 at ff) | bias bench |
-| obuf | 20 to 80% edges into 50 fF | 56 ps rise, 51 ps fall | obuf bench |
-| capture | decision paired with DSIGN(n), 20 cycles at the largest Δt | 0 errors at tt, ss and ff | capture bench |
+| cp | lowest tracking code (0, 20) | 3.92 nA (2.71 nA at ss, −40 °C, 6.00 nA at ff, 125 °C) | cp bench |
+| cp | charge per cycle at the lowest code, alternating decisions | up to 10% above I·T_ref (24% at ff, 1.71 V) | cp bench |
+| lf | τ_P of R_P and C_P | about 1 ns | lf bench |
+
+The crossings of the corner ranges (ff at 1.71 V, ss with the passives low, ff with the passives
+high) were run once with `make crossings`, and the results are in doc/crossings.rst. At ff with the
+passives high the ring stops in band 13 at VCTRL = 1.3 V, which is listed in `signoff/pending`.
 
 ## 3. Running it
 
@@ -89,15 +128,19 @@ make          # the closed loop at tt on transistors: prints its figures, writes
 make test     # the tests of the measurement code (the project's test command)
 ```
 
-`make bench BENCH=ring CORNER=ss` runs one block bench, `make timing` times the loop deck, and
-`make signoff` runs the whole sign-off.
+Both first make a Python environment under build/venv from `requirements.txt` and reuse it after.
+`make test` takes about half a minute on a fresh clone, most of it the set-up. `make` takes about
+50 minutes, because the closed loop runs 390 reference cycles of the whole transistor deck; the run
+prints its progress once a minute. `make bench BENCH=ring CORNER=ss` runs one block bench, `make timing`
+times the loop deck, `make crossings` runs each block's shortest bench at the crossings of the corner
+ranges, and `make signoff` runs the whole sign-off.
 
-The project needs ngspice 45 and the SKY130 PDK under `$PDK_ROOT`, Python 3 with the packages in
-`requirements.txt`, and `signoff`, the sign-off command installed on this machine. `signoff run
-signoff/leajit.toml` judges every row of the specification at the tt, ss and ff corners. Its last line
-is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every item that failed is
-listed in `signoff/pending` with its reason. `.ci/run` runs the tests and the sign-off, and prints the
-open list and its own wall time.
+The project needs ngspice 45 and the SKY130 PDK under `$PDK_ROOT`, Python 3 with its venv module, and
+`signoff`, the sign-off command installed on this machine. `signoff run signoff/leajit.toml` judges
+every row of the specification at the tt, ss and ff corners. Its last line is the verdict, and only
+SIGNOFF PASS is signed off. SIGNOFF OPEN means that every item that failed is listed in
+`signoff/pending` with its reason. `.ci/run` runs the tests and the sign-off, and prints the open list
+and its own wall time (about 55 minutes on 8 cores, set by the three closed-loop runs).
 
 ## 4. Repository
 
@@ -109,4 +152,5 @@ open list and its own wall time.
 | tools/leajit/ | measurement code: waveform reading, edges, phase error, lock, power, correlation |
 | tests/ | pytest cases of the measurement code, inputs in tests/cases/ |
 | signoff/ | sign-off configuration, the locked limits and the open items |
-| doc/ | design review table, design notes, plots |
+| crossings/ | configuration and script of the runs at the crossings of the corner ranges, outside CI |
+| doc/ | design review table, crossings results, loop timing, design notes, plots |
