@@ -92,8 +92,11 @@ The misses at the crossings are listed below.
    The step is an absolute R·C, and fast transistors with low passives give the shortest one.
 2. At ff_high_passives the ring stops oscillating in band 13 when the tuning sweep reaches
    VCTRL = 1.3 V. CK runs at about 1.7 GHz at 1.2 V, its last cycle after the step is at 2.1 GHz, and
-   it then stays near 0.95 V, half the supply, for the rest of the window. Bands 12 and 14 run through the
-   whole sweep, and band 15 runs at 1.3 V in the div bench at the same crossing. The ring bench
-   therefore fails there, and the ring's rows have no figure at that crossing.
+   the stage nodes then settle together at 0.91 V (CK at 0.06 V) for the rest of the window. Bands 12
+   and 14 run through the whole sweep, and band 15 runs at 1.3 V in the div bench at the same crossing.
+   The ring bench therefore fails there, and the ring's rows have no figure at that crossing. Shorter
+   runs traced the stop to the resistance of band 13's bank switch, and widening the bank switches
+   is the proposed fix, which is not yet in the ring (design note "Ring: band 13 stops at the top of
+   the control range at ff with high passives").
 3. The incremental κ_P over VPROP = VMID ± 200 mV deviates by 20.8% from its value at VMID at
    ss_low_passives, against 10% in ring_kappa_p_linearity. The fast crossing gives 9.6%.

@@ -93,17 +93,17 @@ is within the 20 ppm that the trim asks for, where three runs were needed before
 4. CI wall time
 ---------------
 
-signoff starts the benches in the order in which the configuration lists them, corner by corner, on as
-many workers as ``-j`` gives. The clean-clone CI run took 4099 s with ``-j 12``. With the loop bench
-listed last, its three corners started after the block benches, and twelve workers shared eight cores,
-so each loop run had about two thirds of a core.
+signoff starts the runs in the order of the rows, and the locked rows of the specification come before
+the project's own. The loop rows (lock_tt, lock_corners, power) follow pd_offset, dtc_small, dtc_large and
+divide_ratio there, so the three loop runs start behind the bbpd, dtc, ring and div runs whatever the
+order of the benches in signoff/leajit.toml. ``.ci/run`` runs signoff with as many workers as the
+machine has cores.
 
-``.ci/run`` now runs signoff with as many workers as the machine has cores, and the loop bench must be
-the first bench of signoff/leajit.toml. Its three corners then start at once, each on a core of its own,
-and the block benches share the other five cores. The wall time becomes that of the slowest loop corner,
-about 5 minutes of preparatory runs and 43 to 45 minutes of main run at the 7.9 to 8.3 s a 1000 steps
-of the clean-clone run and of the run above, plus under a minute of set-up and tests, so about 50 minutes.
+The clean-clone run of ``.ci/run`` on 2026-12-22 (8 cores, empty HOME) took 3765 s. Set-up and tests took
+under a minute, the loop runs started about 17 minutes in, and each then took about 45 minutes with a core
+of its own, of which the main run was 44 to 45 minutes. The wall time is over the 60-minute aim by about
+3 minutes. The earlier clean-clone run took 4099 s with ``-j 12``.
 
-The bench's time-out in signoff/leajit.toml (``minutes``) must leave room for a loaded machine. An
-earlier full run at tt with the 60-minute time-out was stopped by signoff before its main run ended,
-while the run above took 49.9 minutes.
+The bench's time-out in signoff/leajit.toml (``minutes``) is 100 minutes, to leave room for a loaded
+machine. An earlier full run at tt with a 60-minute time-out was stopped by signoff before its main run
+ended.
