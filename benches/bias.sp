@@ -57,7 +57,8 @@ meas tran vdd_up   when v(vdd)=$&vdd_level    rise=1 > /dev/null
 meas tran copy_up  when i(vcopy)=$&on_level   rise=1 > /dev/null
 meas tran en_up    when v(en)=$&half_level    rise=1 td=6u > /dev/null
 meas tran copy_en  when i(vcopy)=$&on_level   rise=1 td=6u > /dev/null
-if iref_end < 1u | iref_end < 10 * iref_off
+* A core that failed to start carries only leakage, as it does with EN low.
+if iref_end <= 0 | iref_end < 1000 * abs(iref_off)
   echo "Error: the bias core did not start (IREF copy $&iref_end A)"
   quit 1
 end
