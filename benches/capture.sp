@@ -29,6 +29,7 @@ rdt0  vlogic dt0 1k
 rdt1  vlogic dt1 1k
 rdt2  vlogic dt2 1k
 rdt3  vlogic dt3 1k
+rdt4  vlogic dt4 1k
 ren   vlogic en  1k
 rpfd  pfden  0   1k
 
@@ -38,7 +39,7 @@ rpat  pats  pat 50
 xsign ref pat 0 0 vlogic vlogic dsign sky130_fd_sc_hd__dfxtp_1
 
 * ---- blocks ------------------------------------------------------------------
-xdtc  vdd 0 ref en dsign dt0 dt1 dt2 dt3 refd dtc
+xdtc  vdd 0 ref en dsign dt0 dt1 dt2 dt3 dt4 refd dtc
 xbbpd vdd 0 refd div bup bdn bbpd
 xpfd  vdd 0 refd div pfden pup pdn pfd
 
