@@ -6,7 +6,11 @@
 vsupply  vdd 0 {vdd}
 venable  enable 0 {vdd}
 renable  enable en 1k
-xbias    vdd 0 en iref vmid vlo vhi bias
+* The bias block's switched-capacitor reference runs from a 50 MHz clock
+* through 50 ohm with 100 ps edges.
+vclock   clock 0 pulse(0 {vdd} 0 100p 100p 9.9n 20n)
+rclock   clock ref 50
+xbias    vdd 0 en ref iref isc vmid vlo vhi bias
 cw_iref  iref 0 10f
 
 * ---- control codes -----------------------------------------------------------

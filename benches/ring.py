@@ -76,10 +76,13 @@ def deck(header, netlist, control, vctrl, options="method=trap", enable=None, in
 vring  vdd_ring 0 {{vdd}}
 vload  vdd_load 0 {{vdd}}
 
-* bias block: IB and VMID at this corner, enabled from the start
+* bias block: IB and VMID at this corner, enabled from the start, with its
+* switched-capacitor reference clocked at 50 MHz through 50 ohm
 vben   ben_src 0 {{vdd}}
 rben   ben_src ben 1k
-xbias  vdd_load 0 ben ib vmid vlo vhi bias
+vref   ref_src 0 pulse(0 {{vdd}} 0 100p 100p 9.9n 20n)
+rref   ref_src ref 50
+xbias  vdd_load 0 ben ref ib isc vmid vlo vhi bias
 
 * VPROP at VMID through the loop filter's R_P and C_P, offset by vpofs for kappa_P. The
 * filter's own resistors are the loop's noise, so they are kept quiet here.
