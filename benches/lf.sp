@@ -6,8 +6,12 @@
 vsupply  vdd 0 {vdd}
 venable  enable 0 {vdd}
 renable  enable en 1k
-xbias    vdd 0 en iref vmid vlo vhi bias
+vref     refs 0 pulse(0 {vdd} 0 100p 100p 9.9n 20n)
+rref     refs ref 50
+cw_ref   ref 0 5f
+xbias    vdd 0 en ref iref isc vmid vlo vhi bias
 cw_iref  iref 0 10f
+cw_isc   isc 0 10f
 
 * ---- control codes -----------------------------------------------------------
 * Released until 1 us, then VMID (1 us), VLO (6 us), VHI (11 us), released
@@ -19,13 +23,13 @@ rpsel    psel_code   psel   1k
 
 * ---- device under test -------------------------------------------------------
 * VCTRL and C1 start at 0.4 V, the bottom of the control range.
-xlf      vctrl vprop 0 vmid vlo vhi preset psel lf
-.ic v(vctrl)=0.4 v(xlf.hold)=0.4
+xlf      vctrl vint vprop 0 vmid vlo vhi preset psel lf
+.ic v(vctrl)=0.4 v(vint)=0.4
 
 * ---- ring and pump loads -----------------------------------------------------
-* Gates of the ring's two V-to-I inputs and of the pump's replica amplifier
+* Gates of the ring's two V-to-I inputs and of the pump's matching amplifier on VINT
 xvtoi    0 vctrl 0 0 sky130_fd_pr__nfet_01v8_lvt w=20   l=1 ad=5.8    as=5.8    pd=40.58 ps=40.58
-xreplica 0 vctrl 0 0 sky130_fd_pr__nfet_01v8     w=2    l=1 ad=0.58   as=0.58   pd=4.58  ps=4.58
+xreplica 0 vint  0 0 sky130_fd_pr__nfet_01v8     w=2    l=1 ad=0.58   as=0.58   pd=4.58  ps=4.58
 xvpi     0 vprop 0 0 sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42  ps=1.42
 
 * ---- leakage copies ----------------------------------------------------------
@@ -37,9 +41,9 @@ vhigh    high_rail 0 1.3
 vleak1   low_rail  leak_low  0
 vleak2   mid_rail  leak_mid  0
 vleak3   high_rail leak_high 0
-xleak1   leak_low  prop_low  0 vmid vlo vhi off off lf
-xleak2   leak_mid  prop_step 0 vmid vlo vhi off off lf
-xleak3   leak_high prop_high 0 vmid vlo vhi off off lf
+xleak1   leak_low  int_low  prop_low  0 vmid vlo vhi off off lf
+xleak2   leak_mid  int_mid  prop_step 0 vmid vlo vhi off off lf
+xleak3   leak_high int_high prop_high 0 vmid vlo vhi off off lf
 roff     off 0 1k
 
 * ---- proportional step -------------------------------------------------------

@@ -1,9 +1,9 @@
 * ==============================================================================
 * lf.sp                behavioural loop filter with ideal preset
 * ==============================================================================
-.subckt lf VCTRL VPROP VSS VMID VLO VHI PRESET PSEL
-rzero   VCTRL  zero  20k
-cone    zero   VSS   40p
+.subckt lf VCTRL VINT VPROP VSS VMID VLO VHI PRESET PSEL
+rzero   VCTRL  VINT  20k
+cone    VINT   VSS   40p
 ctwo    VCTRL  VSS   0.8p
 rprop   VPROP  VMID  10k
 cprop   VPROP  VSS   0.1p
