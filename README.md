@@ -13,18 +13,27 @@ The signal path is shown below. The logic (REF domain) sets the band, modulus, d
 modes.
 
 ```
- REF ─► dtc (±Δt) ─REFD─┬─► bbpd (StrongARM + SR) ─BUP/BDN─┐
-                        └─► pfd (3-state) ─────────PUP/PDN──┴─► cp ─VCTRL─┬─► ring ─CK─┬─► obuf ─► CLKOUT
-                               ▲                                  lf (R, C1, C2)        │
-                               │                        VPROP ─ lf (R_P, C_P to VMID) ─►│
-                               └────────────── DIV ◄── div (2/3 × 4) ◄───────────────────┘
- bias (β-multiplier) feeds cp and ring (IREF) and lf (VMID, VLO, VHI)
+ REF ─► dtc (±Δt, 5 bits) ─REFD─┬─► bbpd (StrongARM + SR) ─BUP/BDN─┐
+                                └─► pfd (3-state) ─────────PUP/PDN──┴─► cp ─┬─ VCTRL ─ R ─ VINT (C1), C2 ─┐
+                                       ▲                    acquisition → VCTRL ·  integral → VINT        ├─► ring ─CK─┬─► obuf ─► CLKOUT
+                                       │                    proportional → VPROP (R_P ∥ C_P to VMID) ─────┘             │
+                                       └────────────────── DIV ◄── div (2/3 × 4) ◄──────────────────────────────────────┘
+ bias: β-multiplier (IREF for ring, dtc, bbpd), switched-capacitor reference clocked by REF (ISC for cp),
+       divider levels VLO and VHI, buffered VMID (preset level and the return of R_P)
 ```
 
+The loop gain is built as a ratio. The pump's unit current comes from a switched capacitor clocked by
+REF (I_SC = C_SC·V_SC·f_REF), so the proportional voltage I_P·R_P follows the same R·C as the dither
+step Δt, and the σ that the calibration reads in Δt units cancels it. V_SC is derived from a replica of
+the DTC's edge, so that I_SC/Δt stays flat over corners and supply. In tracking the detector steers two
+paths with one code: microamperes into R_P, whose voltage VPROP reaches the ring's low-gain input
+(κ_P = κ/50), and a hundredth of that straight into C1 on VINT. In acquisition the PFD steers its
+current into VCTRL, above R. The pump code is a 3-bit range (×2 a step) and a 6-bit mantissa used from
+32 to 63.
+
 The ring is lightly starved. Its fixed current comes from IREF through a 2 MΩ and 16 pF filter at the
-starving gates, and its tuning currents come from VCTRL and from the low-gain input VPROP through
-degenerated V-to-I converters that bypass that filter, so κ and κ_P/κ = 1/50 are resistor ratios. Until
-the two-path pump is built, the loop filter holds VPROP at VMID through R_P and C_P.
+starving gates, and its tuning currents come from VCTRL and from VPROP through degenerated V-to-I
+converters that bypass that filter, so κ and κ_P/κ are resistor ratios.
 
 ## 2. Results
 
