@@ -9,7 +9,7 @@ PYTHON := $(VENV)/bin/python3
 # signoff's command benches call python3, so the environment's comes first
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: all loop timing test signoff bench crossings setup clean
+.PHONY: all loop timing test signoff bench crossings loop-corners setup clean
 
 # ---- main job: the closed loop at tt on transistors
 all: loop
@@ -35,13 +35,15 @@ bench: setup
 crossings: setup
 	$(PYTHON) crossings/run.py
 
-# ---- Python environment, made once and kept until requirements.txt changes
-setup: $(VENV)/ready
+# The whole transistor deck at each corner, about an hour a corner on a loaded machine. Each corner has
+# its own output folder, so `make -j3 loop-corners` keeps the runs apart, and its log is kept in
+# build/loop-corners.
+LOOP_CORNERS := tt ss ff
 
-$(VENV)/ready: requirements.txt
-	python3 -m venv $(VENV)
-	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
-	touch $@
+loop-corners: $(LOOP_CORNERS:%=loop-corner-%)
 
-clean:
-	rm -rf build
+loop-corner-%: setup
+	mkdir -p build/loop-corners
+	signoff sim -j 1 --out build/signoff/loop_$* signoff/leajit.toml loop --corner $* > build/loop-corners/$*.log 2>&1; \
+	status=$$?; grep -E '^ *(band|dt_code|icp_range|icp_mantissa|ip_up_na|ip_dn_na|locked_cycles|settle_us|power_mw|run_minutes|bench_minutes) =' \
+	build/loop-corners/$*.log; exit $$status

@@ -5,27 +5,28 @@
 * bench or the logic drives them. OSCEN starts the ring apart from EN, so the ring
 * starts from its stopped state once the bias runs, with a repeatable phase.
 
-.subckt pll VDD VSS REF EN OSCEN RSTB B0 B1 B2 B3 N0 N1 N2 N3 N4 DT0 DT1 DT2 DT3 DSIGN
-+ C0 C1 C2 C3 C4 C5 C6 ACQ PFDEN PRESET PSEL CLKOUT
+.subckt pll VDD VSS REF EN OSCEN RSTB B0 B1 B2 B3 N0 N1 N2 N3 N4 DT0 DT1 DT2 DT3 DT4 DSIGN
++ C0 C1 C2 C3 C4 C5 C6 C7 C8 ACQ PFDEN PRESET PSEL CLKOUT
 
 * ---- bias and filter
-xbias  VDD VSS EN IREF VMID VLO VHI                       bias
-xlf    VCTRL VPROP VSS VMID VLO VHI PRESET PSEL           lf
+xbias  VDD VSS EN REF IREF ISC VMID VLO VHI                      bias
+xlf    VCTRL VINT VPROP VSS VMID VLO VHI PRESET PSEL             lf
 
 * ---- oscillator, divider and output
-xring  VDD VSS VCTRL VPROP IREF B0 B1 B2 B3 OSCEN CK      ring
-xdiv   VDD VSS CK RSTB N0 N1 N2 N3 N4 DIV                 div
-xobuf  VDD VSS CK CLKOUT                                  obuf
+xring  VDD VSS VCTRL VPROP IREF B0 B1 B2 B3 OSCEN CK             ring
+xdiv   VDD VSS CK RSTB N0 N1 N2 N3 N4 DIV                        div
+xobuf  VDD VSS CK CLKOUT                                         obuf
 
 * ---- reference path and detectors
-xdtc   VDD VSS REF EN DSIGN DT0 DT1 DT2 DT3 REFD          dtc
-xbbpd  VDD VSS REFD DIV BUP BDN                           bbpd
-xpfd   VDD VSS REFD DIV PFDEN PUP PDN                     pfd
+xdtc   VDD VSS REF EN DSIGN DT0 DT1 DT2 DT3 DT4 REFD             dtc
+xbbpd  VDD VSS REFD DIV BUP BDN                                  bbpd
+xpfd   VDD VSS REFD DIV PFDEN PUP PDN                            pfd
 
 * ---- pump
-xcp    VDD VSS PUP PDN BUP BDN ACQ C0 C1 C2 C3 C4 C5 C6 IREF VCTRL   cp
+xcp    VDD VSS PUP PDN BUP BDN ACQ C0 C1 C2 C3 C4 C5 C6 C7 C8 ISC VCTRL VINT VPROP   cp
 
 * ---- wire loads between blocks
+cw_ref    REF   VSS 6f
 cw_ck     CK    VSS 6f
 cw_div    DIV   VSS 8f
 cw_refd   REFD  VSS 8f
@@ -34,7 +35,9 @@ cw_bdn    BDN   VSS 4f
 cw_pup    PUP   VSS 4f
 cw_pdn    PDN   VSS 4f
 cw_vctrl  VCTRL VSS 6f
+cw_vint   VINT  VSS 6f
 cw_vprop  VPROP VSS 6f
 cw_iref   IREF  VSS 10f
+cw_isc    ISC   VSS 10f
 cw_vmid   VMID  VSS 4f
 .ends pll

@@ -9,86 +9,93 @@ Closed-loop deck run time
 -------------------
 
 The loop bench runs the whole transistor deck (every analog block of analog/pll.sp, schematic with wire
-loads) at one corner. Its largest time step is 25 ps, 50 steps a cycle at 800 MHz, so ngspice takes
-about 818 steps a reference cycle at every corner. The run time is set by the number of reference cycles
-and by how much of a core each run gets.
+loads) at one corner. The deck of the second revision has the switched-capacitor bias, the two-path
+pump with its filter and the five-bit DTC. Its largest time step is 25 ps, 50 steps a cycle at 800 MHz,
+so ngspice takes about 822 steps a reference cycle at every corner, as the first deck did. REF carries
+10 ps rms of seeded Gaussian edge jitter (seed 20261222 at seed 1, printed by the bench), and ICP and DT
+are held for the whole run.
 
-The figures below come from the loop bench at tt on the 8-core machine while four to seven other
-simulations of the project ran beside it. The full run is ``signoff sim`` of the loop bench at tt on
-2026-12-22 (schematic with wire loads, ring of that day), from a copy of signoff/leajit.toml whose only
-change is a 120-minute time-out.
+The figures below come from ``signoff sim`` of the loop bench at tt and at ff, run side by side on the
+8-core machine while five to eight other simulations of the project ran beside them (load average 5.5
+to 9.2). The blocks were the bias, pump, filter and DTC of the second revision as first handed over
+(schematic with wire loads).
 
 =============================================  ==============  ==========================================
 figure                                         value           run
 =============================================  ==============  ==========================================
-steps a reference cycle                        817 to 818      short trim runs (``make timing``)
-seconds a 1000 steps, short trim runs          8.1 to 12.1     short trim runs at tt
-seconds a 1000 steps, main run                 8.26            full run, 326053 steps in 44.9 min
-preparatory runs                               5.3 min         full run
-whole bench                                    49.9 min        full run
-memory a step with every node kept             20 kB           160 ns of the deck, with and without save
-memory of a 390-cycle run, every node kept     6.6 GB          from the line above
-memory of a 390-cycle run, written vectors     0.58 GB         main run at tt, resident size
+steps a reference cycle                        822             short trim runs, tt and ff
+seconds a 1000 steps, short trim runs          9.0 to 11.9     short trim runs, tt and ff
+seconds a 1000 steps, main run                 12.4            main run at tt, 251666 steps
+main run, 300 cycles                           52.1 min        main run at tt
+preparatory runs                               10.1 min        tt
+whole bench                                    62.4 min        tt
 =============================================  ==============  ==========================================
 
-The main run keeps only the eight vectors that it writes (``save`` in its control section). With every
-node kept, the three corners' runs would need about 20 GB together, close to the machine's 23 GB, and the
-160 ns comparison ran 4% slower.
+The whole bench at tt took 62.4 minutes, over the 45 minutes that CI can give it. At 8.3 s a 1000 steps,
+the speed of the first deck's full run with four to seven simulations beside it, the main run would take
+35 minutes and the bench about 43 minutes, but that speed was not reached here. The main run cannot be
+shortened much, because the transistor loop settled in 266 cycles at tt (section 5) and the lock rows
+ask for 20 cycles after that.
 
 2. Run length
 -------------
 
-The main run is 390 reference cycles (7.8 us). The discrete-time loop (``python3 model/bbloop.py``,
-20 seeds) with ICP set from the table dt as the calibration sets it settles the 1 ns step within the
-cycles given in the table below, for the true dt and kappa that the loop bench measured at each corner.
+The main run is 300 reference cycles (6.0 us). The discrete-time two-path loop (``python3
+model/bbloop.py``, 20 seeds, integral current into C1 and proportional current through R_P and C_P)
+settles the 1 ns step within the cycles given in the table below, with the true dt, the tangent kappa,
+the logic's kappa chord and the proportional current that the loop bench measured at each corner.
 
-=======  ========  ========  ============  ==============  ==============
-corner   true dt   kappa     ICP           median cycles   largest cycles
-=======  ========  ========  ============  ==============  ==============
-tt       9.15 ps   0.463/V   18.48 nA      276             304
-ss       14.84 ps  0.586/V   17.81 nA      234             240
-ff       6.46 ps   0.46/V    21.35 nA      246             250
-=======  ========  ========  ============  ==============  ==============
+=======  ========  ===========  ===========  ==============  ==============  ==============
+corner   DT        true dt      kappa        I_P             median cycles   largest cycles
+=======  ========  ===========  ===========  ==============  ==============  ==============
+tt       4         9.13 ps      0.461/V      2.18 uA         236             243
+ff       6         9.93 ps      0.319/V      3.35 uA         224             231
+=======  ========  ===========  ===========  ==============  ==============  ==============
 
-The transistor loop of the earlier clean-clone sign-off run, whose ICP did not follow dt, settled in 275
-cycles at tt, 287 at ss and 328 at ff. With ICP set from the table dt and the ring of the full run in
-section 1, the loop bench at each corner gave the figures in the table below (tt from that run, ss and ff
-from copies of signoff/leajit.toml with the same 120-minute time-out, run beside it).
-
-=======  ========  ===========  =========  ==============  ================  ================
-corner   true dt   ICP up       settling   locked cycles   mean error, last  run
-=======  ========  ===========  =========  ==============  ================  ================
-tt       9.15 ps   18.53 nA     5.94 us    93              -12.2 ps          full run, tt
-ss       14.82 ps  17.87 nA     7.26 us    27              -22.7 ps          loop bench, ss
-ff       6.46 ps   21.02 nA     4.90 us    145             -9.5 ps           loop bench, ff
-=======  ========  ===========  =========  ==============  ================  ================
-
-The mean error is that of the last 20 cycles. At tt and ff the loop settles as the discrete-time model
-predicts. At ss its last excursion beyond 50 ps comes about 120 cycles after the model's settling, and
-with a mean error of about -23 ps the window holds only 27 cycles in a row at the end. A longer run does
-not raise that count much, because it is set by how often the jitter about that offset leaves the window.
-The run length is kept at 390 cycles.
+The transistor loop settled 13% later than the model's median at tt (266 cycles) and 16% later at ff
+(259 cycles). Its results at each corner are in section 5.
 
 3. Preparatory runs
 -------------------
 
-Before the main run the bench finds the band and kappa on the ring alone, trims VCTRL on the whole deck
-with the pump off, and measures the pump code's currents. The time of each step at tt is given in the
-table below.
+Before the main run the bench reads the preset levels of the bias block, finds the band as the logic's
+band search does (a binary search and the nearer neighbour, five windows at most), measures the logic's
+kappa chord between VLO and VHI and the tangent at the operating point on the ring alone, settles the
+bias block's switched-capacitor line, trims VCTRL on the whole deck with the tracking paths idle (ACQ
+high), and measures the pump. The time of each step at tt is given in the table below.
 
 =============================================  ==============  ==========================================
 step                                           time            note
 =============================================  ==============  ==========================================
-band search, 16 bands at VMID                  64 s            ring alone, 90 ns each
-VCTRL estimate and kappa                       about 25 s      ring alone, 100 ns each, five points
-trim on the whole deck                         90 to 145 s     260 ns a run, two or three runs
-pump code and currents                         6 s             operating points of cp and bias
+preset levels                                  1 s             operating point of the bias block
+band search                                    36 s            ring alone, 90 ns a band, four bands
+kappa chord and VCTRL estimate                 35 s            ring alone, 100 ns each at VLO, VMID, VHI
+tangent kappa                                  23 s            ring alone, 100 ns each at +-10 mV
+bias block settled                             98 s            bias and pump, 1.5 us with REF running
+trim, DT and REF placement on the whole deck   6.0 min         three short runs of 220 ns
+pump current                                   55 s            bias and pump, five to seven codes a run
 =============================================  ==============  ==========================================
 
-The ring's first ten cycles after its enable run about 2.5% fast while its bias settles, so the VCTRL
-estimate is taken from the 20th to the 36th rising edge, and kappa is the slope over +-10 mV at that
-estimate. The first trim run then lands within about 800 ppm of the target, and at tt and ff the second
-is within the 20 ppm that the trim asks for, where three runs were needed before. At ss it took three.
+The switched-capacitor line takes about 1.5 us to settle from power-up, which would be 75 cycles of
+the whole deck. The bias block's own nodes are therefore read from the short run of bias and pump just
+before a REF edge, and every run of the whole deck starts from them with REF running from its first
+cycle. The first short run places REF at 100 ns and finds the divider's edges, the second places it as
+the main run will, with VCTRL trimmed and DT settled, and a third is needed when the second moved
+either. The logic's DT choice starts from the table step nearest 10 ps and moves only when x leaves 0.6
+to 1.4.
+
+The runs of section 5 measured five to seven codes in one run of bias and pump, 120 ns a code. The
+pump's range and mantissa lines take microseconds to follow a change of code, so neighbouring codes read
+0.3% to 0.6% apart where they are 1.9% apart, and a code read again at the end of the run read 2.7% to
+3.1% higher than at its start. The bench now holds one code from the start of a run of 1.2 us under
+alternating decisions and reads the last ten pairs of cycles. Its first code is the nominal nearest the
+target, and the next is the one that the measured ratio to nominal puts nearest it, until that code has
+been measured. From the same settled bias block it chose (2, 54) at tt, 2.168 uA against a target of
+2.170 uA, and (3, 54) at ff, 3.616 uA against 3.621 uA, after (3, 45) read 3.007 uA, 0.835 of its
+nominal current. Its last ten pairs still moved by -1.5% at tt and -1.0% at ff against the ten before,
+so the pump's currents settle over microseconds from its operating point. By the ratios to nominal of
+these runs, the codes of section 5 gave about 2% under the target at tt and 11% under it at ff. A run of
+1.2 us takes about 70 s at tt on the loaded machine.
 
 4. CI wall time
 ---------------
@@ -99,11 +106,30 @@ divide_ratio there, so the three loop runs start behind the bbpd, dtc, ring and 
 order of the benches in signoff/leajit.toml. ``.ci/run`` runs signoff with as many workers as the
 machine has cores.
 
-The clean-clone run of ``.ci/run`` on 2026-12-22 (8 cores, empty HOME) took 3765 s. Set-up and tests took
-under a minute, the loop runs started about 17 minutes in, and each then took about 45 minutes with a core
-of its own, of which the main run was 44 to 45 minutes. The wall time is over the 60-minute aim by about
-3 minutes. The earlier clean-clone run took 4099 s with ``-j 12``.
+The clean-clone run of ``.ci/run`` with the first deck (8 cores, empty HOME) took 3765 s. Set-up and
+tests took under a minute, the loop runs started about 17 minutes in, and each then took about 45
+minutes with a core of its own. The second deck has not been run in CI yet. The bench's time-out in
+signoff/leajit.toml (``minutes``) is 100 minutes.
 
-The bench's time-out in signoff/leajit.toml (``minutes``) is 100 minutes, to leave room for a loaded
-machine. An earlier full run at tt with a 60-minute time-out was stopped by signoff before its main run
-ended.
+5. Corner runs
+--------------
+
+``make loop-corners`` runs the whole transistor deck at tt, ss and ff, each through ``signoff sim`` into
+its own folder (``make -j3 loop-corners`` runs them side by side), and keeps each log in
+build/loop-corners. It runs outside CI. The results of the second deck are given in the table below
+(schematic with wire loads, loop bench, DT = 4 at tt and 6 at ff). Cycles to lock is the reference cycle after which every phase
+error stays within 50 ps.
+
+=======  ============  ==============  ===============  ============  ==========  ============
+corner   code (r, m)   cycles to lock  locked cycles    power         main run    whole bench
+=======  ============  ==============  ===============  ============  ==========  ============
+tt       (2, 53)       266             34               2.58 mW       52.1 min    62.4 min
+ss       not run       not run         not run          not run       not run     not run
+ff       (3, 48)       259             41               3.89 mW       54.3 min    62.9 min
+=======  ============  ==============  ===============  ============  ==========  ============
+
+Both runs chose their pump code with the earlier measurement of section 3. The locked cycles are those
+at the end of the 300-cycle run. Over them the detector's error was -8.6 ps mean and 18.3 ps rms at tt,
+and 3.4 ps mean and 16.1 ps rms at ff, and the dither step read from the main run was 9.31 ps at tt and
+9.90 ps at ff. Power is the supply's mean over the last 2 us. The ss corner was not run with the second
+deck, because only two runs could share the machine at a time.
