@@ -1,0 +1,266 @@
+# ==============================================================================
+# gain.py                calibrated loop gain and its error terms
+# ==============================================================================
+import math
+from dataclasses import dataclass
+
+import numpy as np
+
+from . import design
+
+
+class GainError(ValueError):
+    pass
+
+
+def _positive(value, what):
+    try:
+        value = float(value)
+    except (TypeError, ValueError):
+        raise GainError(f"{what} is not a number: {value!r}") from None
+    if not math.isfinite(value) or value <= 0:
+        raise GainError(f"{what} must be a positive finite number, not {value!r}")
+    return value
+
+
+# ---- dither step -----------------------------------------------------------------
+
+def table_dt(code):
+    """The calibration table's dt for a DT code, in seconds."""
+    if isinstance(code, bool) or not isinstance(code, int) or code not in design.DT_CODES:
+        raise GainError(f"DT code {code!r} is outside 0 to {design.DT_CODES[-1]}")
+    return design.U_TABLE_PS * 1e-12 * (code + 1)
+
+
+def choose_dt(dt_true, sigma):
+    """(DT, x, sigma_table) as the calibration settles.
+
+    dt_true holds the DTC's true dt for DT = 0, 1, ... The correlation gives the true x = dt/sigma,
+    and the logic keeps the step whose x is nearest 1 inside the window, the lower step on a tie.
+    It divides its table dt by that x, so sigma_table carries the DTC's corner factor.
+    """
+    sigma = _positive(sigma, "sigma")
+    try:
+        steps = list(dt_true)
+    except TypeError:
+        raise GainError("dt_true must be a sequence of dt values") from None
+    if not steps:
+        raise GainError("no dt values")
+    if len(steps) > len(design.DT_CODES):
+        raise GainError(f"{len(steps)} dt values, more than the {len(design.DT_CODES)} DT codes")
+    steps = [_positive(dt, f"dt at DT = {code}") for code, dt in enumerate(steps)]
+
+    best = None
+    for code, dt in enumerate(steps):
+        x = dt / sigma
+        if design.X_MIN <= x <= design.X_MAX and (best is None or abs(x - 1) < abs(best[1] - 1)):
+            best = (code, x)
+    if best is None:
+        raise GainError(f"no DT step gives x inside {design.X_MIN} to {design.X_MAX} at sigma = {sigma * 1e12:.3g} ps")
+    code, x = best
+    return code, x, table_dt(code) / x
+
+
+# ---- oscillator gain ---------------------------------------------------------------
+
+def kappa_chord(f_lo, f_mid, f_hi, span=design.KAPPA_SPAN):
+    """kappa as the logic's windows at VLO and VHI give it, over the span it takes them to be apart."""
+    f_lo, f_mid, f_hi = (_positive(value, name) for value, name in ((f_lo, "f(VLO)"), (f_mid, "f(VMID)"), (f_hi, "f(VHI)")))
+    span = _positive(span, "span")
+    if not f_lo < f_mid < f_hi:
+        raise GainError(f"frequencies {f_lo:.6g}, {f_mid:.6g}, {f_hi:.6g} Hz do not rise from VLO to VHI")
+    return (f_hi - f_lo) / (span * f_mid)
+
+
+# ---- pump code ----------------------------------------------------------------------
+
+def pump_target(sigma_table, x, kappa_meas):
+    """I_P that the calibration asks for, from the design's R_P, tau_P and kappa_P/kappa."""
+    sigma_table = _positive(sigma_table, "sigma_table")
+    x = _positive(x, "x")
+    kappa_meas = _positive(kappa_meas, "kappa_meas")
+    path = kappa_meas * design.KP_RATIO * design.R_P * (1 - design.TAU_P / design.T_REF)
+    return design.G_DESIGN * (sigma_table / design.SIGMA_REF) * math.exp(x * x / 2) / path
+
+
+def code_current(code):
+    """Nominal I_P of a code (range, mantissa)."""
+    try:
+        rng, mantissa = code
+    except (TypeError, ValueError):
+        raise GainError(f"a pump code is a pair (range, mantissa), not {code!r}") from None
+    for value, allowed, name in ((rng, design.RANGES, "range"), (mantissa, design.MANTISSAS, "mantissa")):
+        if isinstance(value, bool) or not isinstance(value, int) or value not in allowed:
+            raise GainError(f"pump {name} {value!r} is outside {allowed[0]} to {allowed[-1]}")
+    return design.I_UNIT_NA * 1e-9 * mantissa * 2 ** rng
+
+
+def nearest_code(current):
+    """The code whose nominal I_P is nearest the current as a ratio, the lower on a tie.
+
+    A current more than half a step beyond either end code is out of the code range.
+    """
+    current = _positive(current, "pump current")
+    codes = [(rng, mantissa) for rng in design.RANGES for mantissa in design.MANTISSAS]
+    lowest, highest = code_current(codes[0]), code_current(codes[-1])
+    low_step = 1 / design.MANTISSAS[0]
+    high_step = 1 / design.MANTISSAS[-1]
+    if current < lowest * (1 - low_step / 2) or current > highest * (1 + high_step / 2):
+        raise GainError(f"{current * 1e9:.4g} nA is outside the code range {lowest * 1e9:.4g} to {highest * 1e9:.4g} nA")
+    return min(codes, key=lambda code: (abs(math.log(code_current(code) / current)), code_current(code)))
+
+
+# ---- calibration and the true gain ---------------------------------------------------
+
+@dataclass
+class Calibration:
+    dt_code: int
+    x: float
+    sigma_table: float
+    dt_true: float
+    kappa_meas: float
+    target: float
+    code: tuple
+
+
+def calibrate(dt_true, sigma, f_lo, f_mid, f_hi):
+    """The DT step, kappa and pump code that the calibration settles on at the true sigma."""
+    dt_code, x, sigma_table = choose_dt(dt_true, sigma)
+    kappa_meas = kappa_chord(f_lo, f_mid, f_hi)
+    target = pump_target(sigma_table, x, kappa_meas)
+    return Calibration(dt_code, x, sigma_table, float(dt_true[dt_code]), kappa_meas, target, nearest_code(target))
+
+
+def true_gain(kappa_p, i_p, r_p, c_p):
+    """G = kappa_P * I_P * R_P * (1 - tau_P / T_REF) from measured values."""
+    kappa_p, i_p = _positive(kappa_p, "kappa_P"), _positive(i_p, "I_P")
+    r_p, c_p = _positive(r_p, "R_P"), _positive(c_p, "C_P")
+    if r_p * c_p >= design.T_REF:
+        raise GainError(f"tau_P = {r_p * c_p * 1e9:.3g} ns is not shorter than the REF cycle")
+    return kappa_p * i_p * r_p * (1 - r_p * c_p / design.T_REF)
+
+
+@dataclass
+class Measured:
+    """The blocks' true values at one corner (SI units; kappa and kappa_p are tangents in /V)."""
+    sigma: float
+    i_p: float
+    kappa: float
+    kappa_p: float
+    r_p: float
+    c_p: float
+    i_sc: float          # current of the ISC line's diode
+    v_sc: float
+    c_sc: float
+    sc_mirror: float     # ISC line current over C_SC * V_SC * f_REF, by design
+
+
+def gain_error(calibration, measured):
+    """(gain_error_pct, terms in percent) of the calibrated loop against the design.
+
+    The loop's gain is G * exp(-x^2/2) / sigma against G_DESIGN / SIGMA_REF. The terms multiply
+    (as 1 + term/100) to the same ratio:
+      rho    the pump's ideal I_SC * R_P against the dither's true step, both taken against the
+             design, so the R and C corners cancel and V_SC against the DTC's non-R*C part remains
+      isc    the ISC line against C_SC * V_SC * f_REF times the bias's mirror ratio
+      pump   the proportional charge per cycle against the code's share of the ISC line
+      kp     kappa_P / kappa against KP_RATIO
+      kappa  the tangent kappa against the logic's chord
+      code   the chosen code against the calibration's target
+    """
+    cal, meas = calibration, measured
+    sigma = _positive(meas.sigma, "sigma")
+    kappa = _positive(meas.kappa, "kappa")
+    i_sc, v_sc = _positive(meas.i_sc, "I_SC"), _positive(meas.v_sc, "V_SC")
+    c_sc, mirror = _positive(meas.c_sc, "C_SC"), _positive(meas.sc_mirror, "the mirror ratio")
+    g_true = true_gain(meas.kappa_p, meas.i_p, meas.r_p, meas.c_p)
+    x = _positive(cal.x, "x")
+    ratio = g_true * math.exp(-x * x / 2) / sigma / (design.G_DESIGN / design.SIGMA_REF)
+
+    nominal = code_current(cal.code)
+    ideal_sc = mirror * c_sc * v_sc * design.F_REF
+    filter_true = meas.r_p * (1 - meas.r_p * meas.c_p / design.T_REF)
+    filter_design = design.R_P * (1 - design.TAU_P / design.T_REF)
+    factors = {
+        "rho": ideal_sc / design.I_SC_LINE * filter_true / filter_design * table_dt(cal.dt_code) / _positive(cal.dt_true, "dt_true"),
+        "isc": i_sc / ideal_sc,
+        "pump": meas.i_p / (nominal * i_sc / design.I_SC_LINE),
+        "kp": meas.kappa_p / (kappa * design.KP_RATIO),
+        "kappa": kappa / _positive(cal.kappa_meas, "kappa_meas"),
+        "code": nominal / _positive(cal.target, "the target current"),
+    }
+    return 100 * (ratio - 1), {name: 100 * (factor - 1) for name, factor in factors.items()}
+
+
+# ---- measures of the gain bench's runs ---------------------------------------------------
+
+def _series(values, what):
+    try:
+        values = np.asarray(values, dtype=float)
+    except (TypeError, ValueError):
+        raise GainError(f"{what} holds a value that is not a number") from None
+    if values.ndim != 1 or not len(values) or not np.all(np.isfinite(values)):
+        raise GainError(f"{what} must be a non-empty row of finite numbers")
+    return values
+
+
+def dither_steps(ref, refd, codes, period):
+    """dt of DT = 0 .. codes-1 from REF and REFD rising edges, code c on edges 2c+1 (DSIGN = 1)
+    and 2c+2 (DSIGN = 0), each REF edge paired with the first REFD edge after it."""
+    ref, refd = _series(ref, "the REF edges"), _series(refd, "the REFD edges")
+    period = _positive(period, "period")
+    if np.any(np.diff(ref) <= 0) or np.any(np.diff(refd) <= 0):
+        raise GainError("edge times do not increase")
+    edges = 2 * codes + 1
+    if len(ref) < edges:
+        raise GainError(f"{len(ref)} REF edges, {edges} needed")
+    delays = []
+    for edge in ref[:edges]:
+        later = refd[refd > edge]
+        if not len(later) or later[0] - edge > period / 2:
+            raise GainError(f"no REFD edge within half a cycle of the REF edge at {edge * 1e9:.3f} ns")
+        delays.append(later[0] - edge)
+    return [float(delays[2 * code + 1] - delays[2 * code + 2]) / 2 for code in range(codes)]
+
+
+def parabola_crossing(volts, freqs, target):
+    """The voltage at which the parabola through three (volts, freq) points reaches target, or
+    None when target lies outside the end frequencies."""
+    volts, freqs = _series(volts, "the voltages"), _series(freqs, "the frequencies")
+    if volts.shape != (3,) or freqs.shape != (3,):
+        raise GainError("three voltages and three frequencies are needed")
+    if not (np.all(np.diff(volts) > 0) and np.all(np.diff(freqs) > 0)):
+        raise GainError("voltages and frequencies must both rise")
+    target = _positive(target, "the target frequency")
+    if not freqs[0] <= target <= freqs[2]:
+        return None
+    fit = np.polyfit(volts, freqs - target, 2)
+    roots = [root.real for root in np.roots(fit) if abs(root.imag) < 1e-9 and volts[0] <= root.real <= volts[2]]
+    return float(roots[0]) if len(roots) == 1 else float(np.interp(target, freqs, volts))
+
+
+def _integral(time, values, low, high):
+    grid = np.concatenate(([low], time[(time > low) & (time < high)], [high]))
+    return float(np.trapezoid(np.interp(grid, time, values), grid))
+
+
+def charge_per_cycle(time, current, rises, period, pairs):
+    """(q_up, q_down): mean charge of the up and down cycles over pairs alternating pairs, each
+    pair starting at one of rises (the up decision's edges) and split one period later."""
+    time, current = _series(time, "time"), _series(current, "the current")
+    rises = _series(rises, "the up edges")
+    period = _positive(period, "period")
+    if time.shape != current.shape or np.any(np.diff(time) <= 0):
+        raise GainError("time must rise and match the current")
+    if len(rises) < pairs + 1:
+        raise GainError(f"{len(rises)} up edges, {pairs + 1} needed")
+    if rises[pairs] > time[-1]:
+        raise GainError("the record ends before the last pair")
+    charges = []
+    for start, end in zip(rises[:pairs], rises[1:pairs + 1]):
+        if not 1.9 * period < end - start < 2.1 * period:
+            raise GainError(f"up edges {(end - start) * 1e9:.3f} ns apart, not two periods")
+        middle = start + period
+        charges.append((_integral(time, current, start, middle), _integral(time, current, middle, end)))
+    q_up, q_down = np.mean(charges, axis=0)
+    return float(q_up), float(q_down)
