@@ -40,7 +40,6 @@ SEED        = 20261221
 PUMP_SETTLE = 1.5e-6          # for the switched-capacitor line from the bias block's start
 PUMP_RUN    = 1.2e-6          # one code under alternating decisions, from the settled bias block
 PUMP_PAIRS  = 10              # up and down cycles averaged at the end of the run
-PUMP_TRIES  = 3
 PUMP_TSTEP  = 50e-12
 
 
@@ -313,29 +312,21 @@ wrdata pump.txt i(vhprop) i(vhint)
 
 
 def pump_code(folder, header, netlist, target, volts, state):
-    """(code, currents) of the code whose measured proportional current, the mean of up and down, is
-    nearest the target as a ratio.
+    """(code, currents) of the code whose nominal proportional current is nearest the target as a
+    ratio, as the calibration's table picks it, and that code's measured currents.
 
-    The code nearest the target by its nominal current is measured first. The next code to measure is
-    the one that the measured codes' mean ratio to nominal puts nearest the target, until that code
-    has been measured.
+    The logic knows only the nominal unit current. The switched-capacitor line makes the true unit
+    follow C_SC*V_SC, which is what cancels the DTC's R*C in the loop gain, so the code is never
+    corrected by a measured current.
     """
-    codes = sorted(((rng, mantissa) for rng in design.RANGES for mantissa in design.MANTISSAS), key=nominal_current)
-    measured = {}
-    wanted = min(codes, key=lambda code: abs(math.log(nominal_current(code) / target)))
-    for _ in range(PUMP_TRIES):
-        if wanted in measured:
-            break
-        found, drift = pump_currents(folder, header, netlist, wanted, volts, state)
-        up, down = found["prop"]
-        print(f"pump_{wanted[0]}_{wanted[1]}_na = {(up + down) / 2 * 1e9:.2f}\npump_{wanted[0]}_{wanted[1]}_drift_pct = {drift:.3g}")
-        if not (up > 0 and down > 0):
-            raise sim.SimulationError(f"code {wanted} gives {up * 1e9:.4g} nA up and {down * 1e9:.4g} nA down on VPROP")
-        measured[wanted] = found
-        ratio = np.mean([sum(found["prop"]) / 2 / nominal_current(code) for code, found in measured.items()])
-        wanted = min(codes, key=lambda code: abs(math.log(ratio * nominal_current(code) / target)))
-    best = min(measured, key=lambda code: abs(math.log(sum(measured[code]["prop"]) / 2 / target)))
-    return best, measured[best]
+    codes = ((rng, mantissa) for rng in design.RANGES for mantissa in design.MANTISSAS)
+    best = min(codes, key=lambda code: abs(math.log(nominal_current(code) / target)))
+    found, drift = pump_currents(folder, header, netlist, best, volts, state)
+    up, down = found["prop"]
+    print(f"pump_{best[0]}_{best[1]}_na = {(up + down) / 2 * 1e9:.2f}\npump_{best[0]}_{best[1]}_drift_pct = {drift:.3g}")
+    if not (up > 0 and down > 0):
+        raise sim.SimulationError(f"code {best} gives {up * 1e9:.4g} nA up and {down * 1e9:.4g} nA down on VPROP")
+    return best, found
 
 
 # ==============================================================================
