@@ -44,6 +44,6 @@ loop-corners: $(LOOP_CORNERS:%=loop-corner-%)
 
 loop-corner-%: setup
 	mkdir -p build/loop-corners
-	signoff sim -j 1 --out build/signoff/loop_$* signoff/leajit.toml loop --corner $* > build/loop-corners/$*.log 2>&1; \
+	LEAJIT_WHOLE_DECK=1 signoff sim -j 1 --out build/signoff/loop_$* signoff/leajit.toml loop --corner $* > build/loop-corners/$*.log 2>&1; \
 	status=$$?; grep -E '^ *(band|dt_code|icp_range|icp_mantissa|ip_up_na|ip_dn_na|locked_cycles|settle_us|power_mw|run_minutes|bench_minutes) =' \
 	build/loop-corners/$*.log; exit $$status

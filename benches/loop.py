@@ -35,6 +35,7 @@ LEAD        = 10e-9           # REF runs from this time or the next REF cycle, s
 MIN_SETTLED = 50              # settled cycles for the correlation
 MIN_ERRORS  = 20              # settled cycles for the detector error, as many as the lock rows ask
 SEED        = 20261221
+SUBSTITUTED = ("ss", "ff")   # corners where the two-run substitute stands in
 
 # ---- pump currents, bias and pump alone
 PUMP_SETTLE = 1.5e-6          # for the switched-capacitor line from the bias block's start
@@ -597,6 +598,7 @@ def main():
     parser.add_argument("--plot", help="write the lock transient PNG here")
     parser.add_argument("--cycles", type=int, default=RUN_CYCLES)
     parser.add_argument("--timing", action="store_true", help="time the short run's steps and stop")
+    parser.add_argument("--whole", action="store_true", help="run the whole transistor deck at ss and ff too (or LEAJIT_WHOLE_DECK=1)")
     parser.add_argument("--point", help="band,volts,kappa,chord to use in place of the ring sweep (design runs only)")
     parser.add_argument("--model", default="", help="blocks to take from model/behavioural, with commas")
     args = parser.parse_args()
@@ -678,7 +680,16 @@ def main():
     print(f"ip_up_na = {measured['prop'][0] * 1e9:.3f}\nip_dn_na = {measured['prop'][1] * 1e9:.3f}")
     print(f"ii_up_na = {measured['integral'][0] * 1e9:.3f}\nii_dn_na = {measured['integral'][1] * 1e9:.3f}")
 
+    # at ss and ff the specification's two-run substitute stands in for the whole deck
+    if corner.name in SUBSTITUTED and not (args.whole or os.environ.get("LEAJIT_WHOLE_DECK") == "1"):
+        import substitute
+        print(f"run = two-run substitute (behavioural ring and divider fitted at {corner.name}, then ten cycles on transistors)")
+        substitute.run(folder, header, netlist, settings)
+        print(f"bench_minutes = {(time.monotonic() - started) / 60:.3g}")
+        return 0
+
     # main run: REFD leads the divider by the phase step at the first tracked edge
+    print("run = whole transistor deck")
     print(f"ref_jitter_seed = {SEED + corner.seed}\nref_jitter_ps = {SIGMA_REF * 1e12:.3g}")
     print(f"prep_minutes = {(time.monotonic() - started) / 60:.3g}")
     rng = np.random.default_rng(SEED + corner.seed)

@@ -390,16 +390,8 @@ def calibrated_code(folder, header, netlist, settings, dt_true):
     """ICP code as loop.py sets it, from the pre-run's dt (its DTC is on transistors) and the logic's kappa."""
     current, sigma_table, x = loop.calibrated_current(dt_true, settings["dt_code"], settings["chord"])
     print(f"sub_x = {x:.4f}\nsub_sigma_table_ps = {sigma_table * 1e12:.3f}\nsub_ip_target_na = {current * 1e9:.3f}")
-    try:
-        code, measured = loop.pump_code(folder, header, netlist, current, settings["volts"], settings["state"])
-        print(f"sub_ip_up_na = {measured['prop'][0] * 1e9:.3f}\nsub_ip_dn_na = {measured['prop'][1] * 1e9:.3f}")
-        print("sub_icp_nominal = 0")
-    except sim.SimulationError as error:
-        # the pump's measured currents did not settle on a code, so the code comes from its nominal current
-        print(f"# pump code from the nominal current: {error}")
-        codes = [(rng, mantissa) for rng in loop.design.RANGES for mantissa in loop.design.MANTISSAS]
-        code = min(codes, key=lambda code: abs(math.log(loop.nominal_current(code) / current)))
-        print("sub_icp_nominal = 1")
+    code, measured = loop.pump_code(folder, header, netlist, current, settings["volts"], settings["state"])
+    print(f"sub_ip_up_na = {measured['prop'][0] * 1e9:.3f}\nsub_ip_dn_na = {measured['prop'][1] * 1e9:.3f}")
     print(f"sub_icp_range = {code[0]}\nsub_icp_mantissa = {code[1]}")
     return code
 
@@ -583,9 +575,9 @@ def main():
     else:
         band, volts, _, chord = loop.operating_point(folder, header, netlist, corner.ndiv * loop.F_REF)
     print(f"band = {band}\nvctrl_ring_v = {volts:.4f}\nkappa_chord = {chord:.4f}")
+    # the table's step nearest sigma; the settling run's pre-run measures the true dt
     if args.dt_code is None:
-        dt_code, x_sweep = loop.choose_dt(loop.dither_steps(folder, header, netlist), loop.SIGMA_REF)
-        print(f"dt_code = {dt_code}\nx_sweep = {x_sweep:.4f}")
+        dt_code = int(round(loop.SIGMA_REF / (loop.design.U_TABLE_PS * 1e-12))) - 1
     else:
         dt_code = args.dt_code
     state = loop.bias_state(folder, header, netlist, volts)
