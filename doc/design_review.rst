@@ -213,9 +213,11 @@ The minor faults are listed in the table below.
 
 Faults 11 to 20 come from the second review of the plan and one more pass over the revised plan,
 and the first four of them are the cases of that review. Fault 21 comes from an estimate of the
-first ring's phase noise made outside the project. Faults 11 to 13 stay open until the two-path pump
-and the switched-capacitor reference are built, faults 14 and 18 to 20 until the logic is written,
-and fault 17 until the model exists. The faults are listed in the table below.
+first ring's phase noise made outside the project. The switched-capacitor reference, the two-path pump
+and the five-bit DTC are built, and faults 11, 12, 13 and 16 are covered by the rows gain_error,
+bias_isc_error, cp_charge_int and cp_charge_prop, which stay open in ``signoff/pending`` while any of
+them is missed. Faults 14 and 18 to 20 stay open until the logic is written, and fault 17 until the
+model exists. The faults are listed in the table below.
 
 .. list-table::
    :header-rows: 1
@@ -237,7 +239,7 @@ and fault 17 until the model exists. The faults are listed in the table below.
      - gain figure at every corner and both temperatures from block figures in one script (project
        row), and the bandwidth row; dtc bench and reference deck at tt with the passives low and
        high (section 5)
-     - section 5 yes, rows no
+     - yes (gain bench, row gain_error, missed at ff 125 C)
    * - 12
      - The pump took its current from the beta multiplier (-30% at ss, +51% at ff), and I R carries
        that spread and its temperature drift into the loop gain.
@@ -245,7 +247,7 @@ and fault 17 until the model exists. The faults are listed in the table below.
      - The beta multiplier biases only the ring, dtc and bbpd. The pump takes I_SC.
      - as 11, and the bias bench's I_SC against C V f_REF at every corner; reference deck at tt at
        -40, 27 and 125 C (section 5)
-     - section 5 yes, rows no
+     - yes (rows bias_isc_error and bias_isc_ripple met; gain_error as 11)
    * - 13
      - At 4 nA the tracking pump moves 0.08 fC a cycle, less than the 0.18 fC that one steering
        switch injects when the decision changes.
@@ -255,8 +257,8 @@ and fault 17 until the model exists. The faults are listed in the table below.
        alternating decisions.
      - cp bench: charge per cycle under alternating decisions at the lowest code on both paths,
        within 5% of I T_ref at every corner (project row, with the two-path pump); the single
-       path's figure today (section 5)
-     - section 5 yes, row no
+       path's figure (section 5)
+     - yes (rows cp_charge_int, missed at every corner, and cp_charge_prop)
    * - 14
      - At sigma = 3.5 ps no step of 2.25 (DT+1) ps puts x inside 0.7 to 1.2, so calibration hunts
        between DT = 0 and 1 and sets a false CAL_FAIL.
@@ -280,8 +282,8 @@ and fault 17 until the model exists. The faults are listed in the table below.
      - serious
      - V_SC is derived so that I_SC/dt is flat over corners and supply (within 4% with VDD),
        I_SC is within 2% of C V f_REF, and the systematic total stays within 14%.
-     - as 11
-     - no
+     - as 11 (the gain bench prints the V_SC/rho term, -5.2% to +4.9%)
+     - yes
    * - 17
      - The design gain of 1.1e-4 gives about 1.8 MHz in the linear z-domain model and 1.7 MHz in a
        bang-bang run, so the bandwidth at ss falls to 1.3 to 1.5 MHz.

@@ -52,14 +52,14 @@ The figures against the specification's rows are listed in the table below.
 | range_high | ≥ 800 MHz | 1313 MHz worst (ss, −40 °C) | met | ring bench, every corner at −40 and 125 °C |
 | band_overlap | ≥ 10% | 12.5% worst (ff, −40 °C) | met | ring bench, every corner at −40 and 125 °C |
 | divide_ratio | 0 errors | 0 at every corner, clocked by the ring at its top (1314 to 2512 MHz) | met | div bench, every corner at −40 and 125 °C |
-| dtc_small | ≤ 4 ps | 3.64 ps worst (ss, −40 °C) | met | dtc bench, every corner at −40 and 125 °C |
-| dtc_large | ≥ 32 ps | 23.2 ps worst (ff, −40 °C) | missed at ff | dtc bench, every corner at −40 and 125 °C |
+| dtc_small | ≤ 4 ps | 2.80 ps worst (ss, 125 °C), five-bit DTC | met | dtc bench, every corner at −40 and 125 °C |
+| dtc_large | ≥ 32 ps | 43.7 ps worst (ff, −40 °C), five-bit DTC | met | dtc bench, every corner at −40 and 125 °C |
 | pd_offset | ±15 ps at 3σ | −4.1 to +3.5 ps (mean −0.34 ps, σ 1.26 ps, 30 samples) | met | bbpd bench at tt |
-| lock_tt | ≥ 20 cycles | 93 cycles at the end of a 390-cycle run | met | loop bench at tt |
-| power | ≤ 14 mW | 2.31 mW in lock, 50 fF on CLKOUT | met | loop bench at tt |
-| lock_corners | ≥ 20 cycles | 27 cycles at ss, 145 at ff, 93 at tt | met | loop bench at every corner |
+| lock_tt | ≥ 20 cycles | 34 cycles at the end of a 300-cycle run | met | loop bench at tt, whole deck |
+| power | ≤ 14 mW | 2.58 mW in lock, 50 fF on CLKOUT | met | loop bench at tt, whole deck |
+| lock_corners | ≥ 20 cycles | 34 at tt and 41 at ff (whole deck), 27 at ss (two-run substitute's settling run) | met | loop bench at every corner |
 | bandwidth, peaking, jitter, lock_time, cal_time, model_agreement | | not measured | model not built | |
-| ref_spur | ≤ −32 dBc | not measured | spur bench not built | |
+| ref_spur | ≤ −32 dBc | −77.0 dBc (ss, −40 °C), −89.7 dBc (ss, 125 °C) | met | spur bench at ss |
 | logic and flow rows | | not measured | logic not written | |
 
 The project's own rows hold the blocks to the figures that each bench exists for. They are listed in
@@ -79,37 +79,43 @@ the table below, with the worst case over the corners and both temperatures.
 | cp_low_leak | ≤ 5% of the lowest code | 0.41% (ss, 125 °C) | met | cp bench |
 | capture_sign | 0 errors | 0 | met | capture bench |
 | pfd_dead_zone | ≥ 150 ps | 302 ps (ff, −40 °C) | met | pfd bench |
-| bias_startup | ≤ 1 µs | 0.119 µs (ss) | met | bias bench |
+| bias_startup | ≤ 1 µs | 0.72 µs (ss, −40 °C), ISC included | met | bias bench |
+| bias_isc_error | ±2% | +0.89% worst (ff, −40 °C) | met | bias bench |
+| bias_isc_ripple | ≤ 1% | 0.098% worst (ff, −40 °C) | met | bias bench |
+| cp_charge_int | ±5% at the lowest code | −12.6% (ss, 125 °C) to +12.0% (ff, −40 °C) | missed | cp bench |
+| cp_charge_prop | ±5% at the lowest code | −2.0% to +4.4% at tt and ss, −9.5% at ff 125 °C (run to be repeated) | missed at ff | cp bench |
+| cp_power | ≤ 500 µW at the highest code | 564 µW (tt, 125 °C) | missed | cp bench |
+| gain_error | ±14% | −12.2% (tt, 27 °C), −2.1% (ss, −40 °C), −4.4% (ff, −40 °C), +17.3% (ff, 125 °C) | missed at ff 125 °C | gain bench |
 | lf_preset_settle | ≤ 2 µs | 1.86 µs (ss, −40 °C) | met | lf bench |
 | lf_leakage | ≤ 700 pA | 371 pA (125 °C) | met | lf bench |
 | obuf_edge | ≤ 150 ps | 73.0 ps (ss, −40 °C) | met | obuf bench |
 
 The closed loop runs every analog block on transistors from a preset band, pump code and VCTRL, with
 the divider 1 ns late at the first tracked edge, the dither alternating every reference cycle and
-10 ps rms of seeded Gaussian jitter on the reference edges. ICP is set as the calibration would set it,
-from the table Δt (9 ps at DT = 3) and the Δt measured at the corner, so it follows σ·Δt_table/Δt_true.
-The figures of the three runs are listed below.
+10 ps rms of seeded Gaussian jitter on the reference edges. DT and the pump code are set as the
+calibration would set them, from the table Δt (1.988 ps·(DT+1)), the Δt measured at the corner and the
+κ chord between VLO and VHI, and the code is the one whose nominal current is nearest the target. At ss
+and ff the specification's two-run substitute stands in: a settling run with the ring and divider
+replaced by a behavioural oscillator fitted to the transistor ring at that corner in the same script,
+then ten reference cycles of the whole transistor deck started in lock, which must show the right
+count and corrections of the right sign. The figures of the design runs are listed below.
 
-| figure | tt | ss | ff |
+| figure | tt (whole deck) | ss (substitute) | ff (whole deck) |
 |---|---|---|---|
-| band, κ | 12, 0.463 /V | 14, 0.586 /V | 10, 0.461 /V |
-| Δt measured | 9.15 ps | 14.82 ps | 6.46 ps |
-| pump current, up | 18.53 nA | 17.87 nA | 21.02 nA |
-| settling to within ±50 ps | 5.94 µs | 7.26 µs | 4.90 µs |
-| locked cycles at the end | 93 | 27 | 145 |
-| rms_pd_ps, mean_pd_ps (settled cycles) | 14.9, −4.7 (93) | 25.8, −23.8 (27) | 14.8, −5.5 (145) |
-| σ from the decision-to-dither correlation | 18.6 ps | not computed (27 settled cycles, 50 needed) | 16.2 ps |
-| power | 2.31 mW | 1.60 mW | 2.99 mW |
-| run time of the bench | 50 min | 50 min | 51 min |
+| band, VCTRL | 12, 0.919 V | 14 | 9, 1.113 V |
+| DT, Δt measured, x | 4, 9.13 ps, 0.91 | 3 | 6, 9.93 ps, 0.99 |
+| pump code (range, mantissa) | (2, 53) | (2, 38) | (3, 48) |
+| locked cycles at the end | 34 | 27 | 41 |
+| mean and rms detector error (settled) | −8.6 ps, 18.3 ps | −22.8 ps mean | 3.4 ps, 16.1 ps |
+| ten cycles on transistors: count errors, sign errors | | 0, 0 | |
+| power | 2.58 mW | | 3.89 mW |
+| run time of the bench | 62 min | 11 min | 63 min |
 
-The tt run is `signoff sim` of the loop bench, and the ss and ff runs are the same bench from a copy of
-signoff/leajit.toml with a longer time-out, all three run side by side on this machine. The clean-clone run of `.ci/run` gave the same figures at every corner. rms_pd_ps and
-mean_pd_ps are the timing error at the detector inputs with the dither removed, which is the σ that the
-correlation reads. At tt and ff that error is about 15 ps rms against 10 ps injected on REF, because the
-loop's own bang-bang wander adds to it. At ss the loop ends about 23 ps off centre with its gain at
-0.6 of the design value (Δt is 1.65 times the table step there), so it is still drifting and the lock
-margin is small. The lock transient at tt is in doc/lock_transient.png, and the tuning curves at tt in
-doc/ring_tuning.png.
+The tt and ff runs are `signoff sim` of the loop bench on the new blocks, and the ff run used the whole
+deck (`make loop-corners` runs it at every corner). Their pump codes were picked from measured currents,
+before the bench moved to nominal codes. The ss figures are from a `signoff sim` of the substitute alone
+before it was wired into the loop bench, and its sign count was read again from its printed cycles. The
+CI run in section 3 gives the figures of the present benches.
 
 Block figures at tt that no row holds are listed below.
 
@@ -118,10 +124,12 @@ Block figures at tt that no row holds are listed below.
 | ring | band and VCTRL for 800 MHz | band 12, 0.919 V | ring bench |
 | ring | power at 800 MHz | 1.49 mW | ring bench |
 | div | power at 800 MHz | 0.17 to 0.24 mW over the corners | div bench |
-| dtc | power with dither | 80 µW | dtc bench |
+| dtc | power with dither | 131 µW (161 µW at ff, 125 °C) | dtc bench |
 | bbpd | resolves after DIV | 0.65 ns (1.09 ns at ss) | bbpd bench |
-| cp | lowest tracking code (0, 20) | 3.92 nA (2.71 nA at ss, −40 °C, 6.00 nA at ff, 125 °C) | cp bench |
-| cp | charge per cycle at the lowest code, alternating decisions | up to 10% above I·T_ref (24% at ff, 1.71 V) | cp bench |
+| cp | acquisition current at the code for 6 µA | 6.1 µA | cp bench |
+| bias | V_SC, ISC line | 0.607 V, 10.0 µA | bias bench |
+| bias | power | 342 to 454 µW (budget 300 µW) | bias bench |
+| spur | tone at f_ref/2 from the alternating dither | −42.0 dBc (ss, −40 °C) | spur bench |
 | lf | τ_P of R_P and C_P | about 1 ns | lf bench |
 
 The crossings of the corner ranges (ff at 1.71 V, ss with the passives low, ff with the passives
