@@ -24,6 +24,14 @@ EDGE   = 100e-12
 PAIRS  = (5, 6, 7, 8)        # up/down pairs measured, after the start-up pairs
 STEP   = 20e-12
 
+# ---- the bias block's ISC line --------------------------------------------------------
+SETTLE   = 1.5e-6            # REF running from the bias block's start, a whole number of cycles
+CHECK    = 0.4e-6            # ISC is compared over the last cycles and this much earlier
+HOLD     = 4 * 2 * HALF      # each operating point runs on the released line for 4 REF cycles
+AVERAGE  = 2 * 2 * HALF      # and its currents are averaged over the last 2
+SETTLED  = 1e-3              # ISC within 1 mV between the two checks, and of its state at each point
+TSTEP    = 50e-12
+
 
 def weight(code):
     """Proportional current of a code in units of 10 nA (m * 2^r)."""
@@ -43,17 +51,16 @@ def fixture(code, acq=0, vint=0.7, offset=0.0):
     VINT, VCTRL and VPROP are held to ground, so each source's current is the pump's current
     into that output. VPROP sits at VMID's level (0.4725 VDD) plus the offset, not on the VMID
     buffer itself, which returns +-25 uA and not the 80 uA of the highest code. The pump's ISC
-    port takes the bias block's IREF line (the same W=4 L=2 diode kind): the switched-capacitor
-    line has no operating point, and from a transient start the lowest code is still settling
-    after 3 us.
+    port takes the bias block's ISC line, with REF running from t = 0.
     """
     lines = ["vdd    vdd 0 {vdd}",
              "vbias  vddb 0 {vdd}",
              "ren    vddb en 1k",
              f"vref   refs 0 pulse(0 {{vdd}} 0 {EDGE:.4g} {EDGE:.4g} {HALF / 2 - EDGE:.4g} {HALF:.4g})",
              "rref   refs ref 50",
-             "xbias  vddb 0 en ref isc isc_line vmid vlo vhi bias",
-             "cw_isc_line isc_line 0 10f",
+             "xbias  vddb 0 en ref iref isc vmid vlo vhi bias",
+             "cw_iref iref 0 10f",
+             "cw_isc isc 0 10f",
              f"vint   vint 0 {vint}",
              f"vprop  vprop 0 {{0.4725*vdd{offset:+.3f}}}",
              "vctrl  vctrl 0 0.7"]
@@ -71,10 +78,68 @@ def steering(sources):
     return lines + ["xcp    vdd 0 pup pdn bup bdn acq c0 c1 c2 c3 c4 c5 c6 c7 c8 isc vctrl vint vprop cp"]
 
 
-def header(corner, folder):
-    return [f".include {sim.header(corner, folder)}",
-            f".include {sim.netlist(folder, ['cp', 'bias'])}",
-            ".option method=trap"]
+def header(corner, folder, state=None):
+    """Models, cells and, once the bias block has settled, its nodes as the initial condition."""
+    lines = [f".include {sim.header(corner, folder)}",
+             f".include {sim.netlist(folder, ['cp', 'bias'])}",
+             ".option method=trap"]
+    if state:
+        lines.append(".ic " + " ".join(f"v(xbias.{node})={value:.6f}" for node, value in sorted(state.items())))
+    return lines
+
+
+# ---- settled bias block ------------------------------------------------------------
+# The switched-capacitor line has no operating point, so the bias block runs with REF and the
+# pump as its load, and its own nodes at a REF edge start every later run. The .ic holds them
+# only for the initial operating point, which then solves the pump on the settled line; from
+# t = 0 the line runs free and each run checks that it stays put.
+
+def bias_nodes(netlist):
+    """Inner nodes of the bias subcircuit, read from the netlist."""
+    nodes, ports, inside = set(), set(), False
+    for line in Path(netlist).read_text().splitlines():
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        if words[0].lower() == ".subckt" and len(words) > 1 and words[1].lower() == "bias":
+            inside, ports = True, {word.lower() for word in words[2:]}
+            continue
+        if inside and words[0].lower() == ".ends":
+            break
+        if not inside or words[0].startswith("."):
+            continue
+        if words[0][0].lower() in "rc":
+            terminals = words[1:3]
+        elif words[0][0].lower() == "x":
+            named = [word for word in words[1:] if "=" not in word]
+            terminals = named[:-1]
+        else:
+            raise sim.SimulationError(f"unexpected device in the bias block: {line.strip()}")
+        nodes.update(word.lower() for word in terminals)
+    nodes -= ports | {"0"}
+    if not nodes:
+        raise sim.SimulationError("no bias subcircuit in the netlist")
+    return sorted(nodes)
+
+
+def settle_bias(corner, folder):
+    """The bias block's nodes after SETTLE with REF, and the ISC level; fails if ISC still moves."""
+    nodes = bias_nodes(sim.netlist(folder, ['cp', 'bias']))
+    lines = [f"* bias block settling with the pump at {corner.name}"]
+    lines += header(corner, folder) + fixture(LOW_CODE) + steering({})
+    lines += [".control", f"tran {TSTEP:.4g} {SETTLE:.6g} {SETTLE - CHECK - AVERAGE:.6g}",
+              f"meas tran isc_early avg v(isc) from={SETTLE - CHECK - AVERAGE:.6g} to={SETTLE - CHECK:.6g}",
+              f"meas tran isc_late avg v(isc) from={SETTLE - AVERAGE:.6g} to={SETTLE:.6g}"]
+    lines += [f"meas tran node{index} find v(xbias.{node}) at={SETTLE:.6g}" for index, node in enumerate(nodes)]
+    lines += [".endc", ".end"]
+    names = ["isc_early", "isc_late"] + [f"node{index}" for index in range(len(nodes))]
+    found = sim.measures(sim.run("\n".join(lines), folder, "settle"), names)
+    drift = found["isc_late"] - found["isc_early"]
+    if abs(drift) > SETTLED:
+        raise sim.SimulationError(f"the ISC line still moves {drift * 1e3:.3g} mV in the last {CHECK * 1e6:.2g} us")
+    if found["isc_late"] < 0.3:
+        raise sim.SimulationError(f"the ISC line sits at {found['isc_late']:.3g} V, so the bias block is off")
+    return {node: found[f"node{index}"] for index, node in enumerate(nodes)}, found["isc_late"], drift
 
 
 # ---- operating points --------------------------------------------------------------
@@ -88,34 +153,42 @@ def point_name(tag, state, vint, offset):
     return f"{tag}_{state}_{round(vint * 100):03d}_{'m' if offset < 0 else 'p'}{abs(round(offset * 100)):02d}"
 
 
-def dc_deck(corner, folder, tag, code, points):
-    """points: (state, VINT, VPROP offset). ACQ follows the first state."""
+def dc_deck(corner, folder, tag, code, points, state):
+    """points: (state, VINT, VPROP offset). ACQ follows the first state.
+
+    Each point is a run of HOLD on the released ISC line from the settled bias block, and its
+    currents are averages over the last AVERAGE, a whole number of REF cycles.
+    """
     acq = STATES[points[0][0]][0]
-    lines = [f"* charge pump operating points, {tag} code at {corner.name}"]
-    lines += header(corner, folder) + fixture(code, acq) + steering({})
-    lines += [".control", "op", "let high = v(vdd)", "set high = \"$&high\""]
-    for state, vint, offset in points:
-        _, pup, pdn, bup, bdn = STATES[state]
-        name = point_name(tag, state, vint, offset)
+    lines = [f"* charge pump operating points on the ISC line, {tag} code at {corner.name}"]
+    lines += header(corner, folder, state) + fixture(code, acq) + steering({})
+    window = f"from={HOLD - AVERAGE:.6g} to={HOLD:.6g}"
+    lines += [".control",
+              "save i(vint) i(vprop) i(vctrl) i(vdd) v(vdd) v(vint) v(vprop) v(isc) v(xcp.dump) v(xcp.pdump)"]
+    for point in points:
+        state_name, vint, offset = point
+        _, pup, pdn, bup, bdn = STATES[state_name]
+        name = point_name(tag, *point)
         for source, level in (("vpup", pup), ("vpdn", pdn), ("vbup", bup), ("vbdn", bdn)):
-            lines.append(f"alter {source} dc = {'$high' if level else '0'}")
+            lines.append(f"alter {source} dc = {corner.vdd if level else 0}")
         lines += [f"alter vint dc = {vint}",
-                  f"let level = 0.4725 * v(vdd) + ({offset})", "set level = \"$&level\"",
-                  "alter vprop dc = $level", "op",
+                  f"alter vprop dc = {0.4725 * corner.vdd + offset:.6f}",
+                  f"tran {TSTEP:.4g} {HOLD:.6g} {HOLD - AVERAGE - 2 * TSTEP:.6g}",
                   "let power = -i(vdd) * v(vdd)", "let error = v(xcp.dump) - v(vint)",
-                  "let follow = v(xcp.pdump) - v(vprop)",
-                  f"echo \"{name}_i = $&i(vint)\"",
-                  f"echo \"{name}_q = $&i(vprop)\"",
-                  f"echo \"{name}_c = $&i(vctrl)\"",
-                  f"echo \"{name}_p = $&power\"",
-                  f"echo \"{name}_d = $&error\"",
-                  f"echo \"{name}_f = $&follow\""]
+                  "let follow = v(xcp.pdump) - v(vprop)"]
+        for kind, vector in (("i", "i(vint)"), ("q", "i(vprop)"), ("c", "i(vctrl)"), ("p", "power"),
+                             ("d", "error"), ("f", "follow"), ("s", "v(isc)")):
+            lines.append(f"meas tran {name}_{kind} avg {vector} {window}")
+        lines.append("destroy all")
     lines += [".endc", ".end"]
     return "\n".join(lines)
 
 
-def operating_points(corner, folder):
-    """Currents into VINT, VPROP and VCTRL, power and buffer errors at every point asked for."""
+def operating_points(corner, folder, state, isc):
+    """Currents into VINT, VPROP and VCTRL, power and buffer errors at every point asked for.
+
+    Fails where the ISC line is more than SETTLED from its settled level.
+    """
     track = [(state, vint, 0.0) for state in ("up", "dn", "hold") for vint in VINT]
     at_charge = [(state, vint, offset) for state in ("up", "dn") for vint, offset in CHARGE_AT]
     plans = (("mid", MID_CODE, track), ("low", LOW_CODE, track + at_charge),
@@ -124,27 +197,31 @@ def operating_points(corner, folder):
              ("acqlow", LOW_CODE, [(state, 0.7, 0.0) for state in ("aup", "adn")]))
     points = {}
     for tag, code, plan in plans:
-        log = sim.run(dc_deck(corner, folder, tag, code, plan), folder, f"dc_{tag}")
-        names = [f"{point_name(tag, *point)}_{kind}" for point in plan for kind in "iqcpdf"]
+        log = sim.run(dc_deck(corner, folder, tag, code, plan, state), folder, f"dc_{tag}")
+        names = [f"{point_name(tag, *point)}_{kind}" for point in plan for kind in "iqcpdfs"]
         found = sim.measures(log, names)
+        for point in plan:
+            line = found[f"{point_name(tag, *point)}_s"]
+            if abs(line - isc) > SETTLED:
+                raise sim.SimulationError(f"ISC moved {(line - isc) * 1e3:.3g} mV at {point_name(tag, *point)}")
         points.update({name: found[name] for name in names})
     return points
 
 
 # ---- alternating decisions ----------------------------------------------------------
 
-def charge_deck(corner, folder, tag, code, vint, offset, wave):
+def charge_deck(corner, folder, tag, code, vint, offset, wave, state):
     period = 2 * HALF
     stop = HALF + (max(PAIRS) + 1) * period + HALF
     up = f"pulse(0 {{vdd}} {HALF:.4g} {EDGE:.4g} {EDGE:.4g} {HALF - EDGE:.4g} {period:.4g})"
     down = f"pulse({{vdd}} 0 {HALF:.4g} {EDGE:.4g} {EDGE:.4g} {HALF - EDGE:.4g} {period:.4g})"
     lines = [f"* alternating decisions, {tag} code at VINT = {vint} V and VMID {offset:+} V, {corner.name}"]
-    lines += header(corner, folder) + fixture(code, vint=vint, offset=offset)
+    lines += header(corner, folder, state) + fixture(code, vint=vint, offset=offset)
     lines += steering({"bup": up, "bdn": down})
     lines += [".control", "set wr_singlescale", "set wr_vecnames",
               f"tran {STEP:.4g} {stop:.6g}",
-              "let integral = i(vint)", "let proportional = i(vprop)",
-              f"wrdata {wave} integral proportional", ".endc", ".end"]
+              "let integral = i(vint)", "let proportional = i(vprop)", "let line = v(isc)",
+              f"wrdata {wave} integral proportional line", ".endc", ".end"]
     return "\n".join(lines)
 
 
@@ -153,6 +230,15 @@ def windows():
     period = 2 * HALF
     first = HALF + EDGE / 2 + min(PAIRS) * period
     return [first + index * HALF for index in range(2 * len(PAIRS) + 1)]
+
+
+def line_mean(record, start, stop):
+    """Time average of the ISC line between start and stop."""
+    samples = [(time, level) for time, level in zip(record["time"], record["line"]) if start <= time <= stop]
+    if len(samples) < 2:
+        raise sim.SimulationError("the charge run holds no ISC samples in its windows")
+    area = sum((t2 - t1) * (v1 + v2) / 2 for (t1, v1), (t2, v2) in zip(samples, samples[1:]))
+    return area / (samples[-1][0] - samples[0][0])
 
 
 def path_errors(record, column, ideal_up, ideal_down):
@@ -207,8 +293,9 @@ def worst_mismatch(currents):
 def main():
     corner = sim.corner()
     folder = sim.workdir("cp")
-    points = operating_points(corner, folder)
-    figures = {}
+    state, isc, drift = settle_bias(corner, folder)
+    points = operating_points(corner, folder, state, isc)
+    figures = {"isc_line_v": isc, "isc_drift_mv": drift * 1e3}
 
     for label, code in (("mid", MID_CODE), ("low", LOW_CODE), ("high", HIGH_CODE), ("acq", ACQ_CODE)):
         figures[f"{label}_range"], figures[f"{label}_mantissa"] = code
@@ -267,10 +354,13 @@ def main():
         for vint, offset in where:
             name = point_name(tag, "x", vint, offset).replace("_x_", "_")
             wave = f"charge_{name}.txt"
-            sim.run(charge_deck(corner, folder, tag, code, vint, offset, wave), folder, f"charge_{name}")
+            sim.run(charge_deck(corner, folder, tag, code, vint, offset, wave, state), folder, f"charge_{name}")
             record = waves.read_wrdata(Path(folder) / wave)
-            if not {"time", "integral", "proportional"} <= set(record):
+            if not {"time", "integral", "proportional", "line"} <= set(record):
                 raise sim.SimulationError(f"{wave} lacks a column")
+            moved = line_mean(record, windows()[0], windows()[-1]) - isc
+            if abs(moved) > SETTLED:
+                raise sim.SimulationError(f"ISC moved {moved * 1e3:.3g} mV in {wave}")
             up, down = (points[f"{point_name(tag, state, vint, offset)}_i"] for state in ("up", "dn"))
             integral += path_errors(record, "integral", up, -down)
             up, down = (points[f"{point_name(tag, state, vint, offset)}_q"] for state in ("up", "dn"))
