@@ -104,7 +104,7 @@ xcsc52 plate 0 bias_csc_unit
 * ---- level load --------------------------------------------------------------
 * The loop filter, released. A 25 uA test load is drawn from VMID from 11.5 us
 * to 12.7 us and pushed into it from 12.7 us to 13.9 us.
-xlf      vctrl vprop 0 vmid vlo vhi preset psel lf
+xlf      vctrl vint vprop 0 vmid vlo vhi preset psel lf
 rpreset  preset 0 1k
 rpsel    psel   0 1k
 itest    vmid   0 pwl(0 0 11.5u 0 11.501u 25u 12.7u 25u 12.701u -25u 13.9u -25u 13.901u 0)
