@@ -36,6 +36,7 @@ MIN_SETTLED = 50              # settled cycles for the correlation
 MIN_ERRORS  = 20              # settled cycles for the detector error, as many as the lock rows ask
 SEED        = 20261221
 SUBSTITUTED = ("ss", "ff")   # corners where the two-run substitute stands in
+SUB_CYCLES  = 420             # the behavioural settling run is cheap, and ss settles in about 290 cycles
 
 # ---- pump currents, bias and pump alone
 PUMP_SETTLE = 1.5e-6          # for the switched-capacitor line from the bias block's start
@@ -684,7 +685,7 @@ def main():
     if corner.name in SUBSTITUTED and not (args.whole or os.environ.get("LEAJIT_WHOLE_DECK") == "1"):
         import substitute
         print(f"run = two-run substitute (behavioural ring and divider fitted at {corner.name}, then ten cycles on transistors)")
-        substitute.run(folder, header, netlist, settings)
+        substitute.run(folder, header, netlist, settings, SUB_CYCLES)
         print(f"bench_minutes = {(time.monotonic() - started) / 60:.3g}")
         return 0
 
