@@ -47,3 +47,14 @@ loop-corner-%: setup
 	LEAJIT_WHOLE_DECK=1 signoff sim -j 1 --out build/signoff/loop_$* signoff/leajit.toml loop --corner $* > build/loop-corners/$*.log 2>&1; \
 	status=$$?; grep -E '^ *(band|dt_code|icp_range|icp_mantissa|ip_up_na|ip_dn_na|locked_cycles|settle_us|power_mw|run_minutes|bench_minutes) =' \
 	build/loop-corners/$*.log; exit $$status
+
+# ---- Python environment, made once and kept until requirements.txt changes
+setup: $(VENV)/ready
+
+$(VENV)/ready: requirements.txt
+	python3 -m venv $(VENV)
+	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
+	touch $@
+
+clean:
+	rm -rf build
