@@ -146,18 +146,21 @@ make test     # the tests of the measurement code (the project's test command)
 ```
 
 Both first make a Python environment under build/venv from `requirements.txt` and reuse it after.
-`make test` takes about half a minute on a fresh clone, most of it the set-up. `make` takes about
-50 minutes, because the closed loop runs 390 reference cycles of the whole transistor deck; the run
-prints its progress once a minute. `make bench BENCH=ring CORNER=ss` runs one block bench, `make timing`
-times the loop deck, `make crossings` runs each block's shortest bench at the crossings of the corner
-ranges, and `make signoff` runs the whole sign-off.
+`make test` takes about half a minute on a fresh clone, most of it the set-up. `make` takes about an
+hour, because the closed loop runs 300 reference cycles of the whole transistor deck (62 minutes at tt
+on the revision-2 blocks); the run prints its progress once a minute. `make bench BENCH=ring CORNER=ss`
+runs one block bench, `make timing` times the loop deck, `make loop-corners` runs the whole deck at tt,
+ss and ff (the sign-off runs the two-run substitute at ss and ff), `make crossings` runs each block's
+shortest bench at the crossings of the corner ranges, and `make signoff` runs the whole sign-off.
 
 The project needs ngspice 45 and the SKY130 PDK under `$PDK_ROOT`, Python 3 with its venv module, and
 `signoff`, the sign-off command installed on this machine. `signoff run signoff/leajit.toml` judges
 every row of the specification at the tt, ss and ff corners. Its last line is the verdict, and only
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that every item that failed is listed in
 `signoff/pending` with its reason. `.ci/run` runs the tests and the sign-off, and prints the open list
-and its own wall time (3765 s in the clean-clone run on 8 cores, set by the three closed-loop runs, which start about 17 minutes in).
+and its own wall time. The whole transistor deck at tt alone takes about 62 minutes, so CI does not
+fit in 60 minutes on 8 cores, and the benches' simulation minutes (about 400 by the design runs' times)
+do not fit in 120 minutes on 2 cores; both are listed in `signoff/pending`.
 
 ## 4. Repository
 
