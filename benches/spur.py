@@ -455,13 +455,14 @@ def threshold(folder, header, netlist, text, vdd, point, code):
     """DIV's source offset from REF at which the detector's decision turns from down to up.
 
     REFD comes through the DTC and DIV through a gate, so their edges differ and the detector's
-    threshold is not at zero spacing. Two short runs with the ring held off step DIV across it,
-    coarse and then fine, and the first cycle of each presets the latch. Near the threshold the
+    threshold is not at zero spacing. Three short runs with the ring held off step DIV across it,
+    wide, coarse and then fine, and the first cycle of each presets the latch. Near the threshold the
     decisions can scatter over a few picoseconds, so the threshold is the middle of the span from
     the first up to the last down, and that span must stay within SKEW.
     """
     centre = 0.0
-    for name, step, count in (("coarse", 8e-12, 6), ("fine", 1e-12, 10)):
+    # the wide step covers the DTC's own delay, which moves REFD by hundreds of picoseconds
+    for name, step, count in (("wide", 64e-12, 12), ("coarse", 8e-12, 6), ("fine", 1e-12, 10)):
         offsets = centre + step * np.arange(-count, count + 1)
         offsets = np.concatenate(([centre - 2 * count * step], offsets))
         ref = FIRST_REF + T_REF * np.arange(len(offsets))
