@@ -25,7 +25,7 @@ PAIRS  = (5, 6, 7, 8)        # up/down pairs measured, after the start-up pairs
 STEP   = 20e-12
 
 # ---- the bias block's ISC line --------------------------------------------------------
-SETTLE   = 1.5e-6            # REF running from the bias block's start, a whole number of cycles
+SETTLE   = 3e-6              # REF running from the bias block's start, a whole number of cycles; ss 125 C needs over 1.5 us
 CHECK    = 0.4e-6            # ISC is compared over the last cycles and this much earlier
 HOLD     = 4 * 2 * HALF      # each operating point runs on the released line for 4 REF cycles
 AVERAGE  = 2 * 2 * HALF      # and its currents are averaged over the last 2

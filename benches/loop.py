@@ -13,7 +13,7 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "tools"))
-from leajit import design, sim, waves  # noqa: E402
+from leajit import design, gain, sim, waves  # noqa: E402
 
 # ---- run settings
 F_REF       = design.F_REF
@@ -155,14 +155,6 @@ def band_search(folder, header, netlist, mid, target):
     return min((low, low + 1), key=lambda band: abs(at(band) - target))
 
 
-def kappa_chord(f_low, f_mid, f_high):
-    """kappa as the logic measures it: the frequencies at VLO and VHI over the span it takes them apart."""
-    if not 0 < f_low < f_mid < f_high:
-        raise sim.SimulationError(f"the band gives {f_low / 1e6:.3f}, {f_mid / 1e6:.3f} and {f_high / 1e6:.3f} MHz "
-                                  "at VLO, VMID and VHI, which do not rise")
-    return (f_high - f_low) / (design.KAPPA_SPAN * f_mid)
-
-
 def operating_point(folder, header, netlist, target):
     """(band, VCTRL, kappa at VCTRL, the logic's kappa chord) at the target frequency.
 
@@ -177,7 +169,7 @@ def operating_point(folder, header, netlist, target):
     # the logic's gain windows, VCTRL preset to VLO, VMID and VHI
     f_low, f_mid, f_high = ring_frequencies(folder, header, netlist, [(band, volts) for volts in (low, mid, high)],
                                             "chord", rises=(20, 36), stop=100e-9)
-    chord = kappa_chord(f_low, f_mid, f_high)
+    chord = gain.kappa_chord(f_low, f_mid, f_high)
     print(f"f_vlo_mhz = {f_low / 1e6:.3f}\nf_vmid_mhz = {f_mid / 1e6:.3f}\nf_vhi_mhz = {f_high / 1e6:.3f}")
     volts = mid + (target - f_mid) * (high - low) / (f_high - f_low)
     if not 0.4 <= volts <= 1.3:
@@ -232,14 +224,12 @@ def calibrated_current(dt_true, dt_code, kappa_meas, sigma=SIGMA_REF):
     true x. kappa_P is taken as KP_RATIO times the logic's kappa chord.
     """
     x = dt_true / sigma
-    sigma_table = design.U_TABLE_PS * 1e-12 * (dt_code + 1) / x
-    path = kappa_meas * design.KP_RATIO * design.R_P * (1 - design.TAU_P / design.T_REF)
-    return design.G_DESIGN * (sigma_table / design.SIGMA_REF) * math.exp(x * x / 2) / path, sigma_table, x
+    sigma_table = gain.table_dt(dt_code) / x
+    return gain.pump_target(sigma_table, x, kappa_meas), sigma_table, x
 
 
 def nominal_current(code):
-    rng, mantissa = code
-    return design.I_UNIT_NA * 1e-9 * mantissa * 2 ** rng
+    return gain.code_current(code)
 
 
 def pump_currents(folder, header, netlist, code, volts, state):
@@ -321,8 +311,7 @@ def pump_code(folder, header, netlist, target, volts, state):
     follow C_SC*V_SC, which is what cancels the DTC's R*C in the loop gain, so the code is never
     corrected by a measured current.
     """
-    codes = ((rng, mantissa) for rng in design.RANGES for mantissa in design.MANTISSAS)
-    best = min(codes, key=lambda code: abs(math.log(nominal_current(code) / target)))
+    best = gain.nearest_code(target)
     found, drift = pump_currents(folder, header, netlist, best, volts, state)
     up, down = found["prop"]
     print(f"pump_{best[0]}_{best[1]}_na = {(up + down) / 2 * 1e9:.2f}\npump_{best[0]}_{best[1]}_drift_pct = {drift:.3g}")
@@ -731,6 +720,6 @@ def plot(run, errors, ref, figures, corner, path):
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (sim.SimulationError, waves.WaveformError) as error:
+    except (sim.SimulationError, waves.WaveformError, gain.GainError) as error:
         print(f"error: {error}", file=sys.stderr)
         sys.exit(1)

@@ -12,22 +12,15 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "tools"))
-from leajit import sim, spur, waves  # noqa: E402
+from leajit import design, gain, sim, spur, waves  # noqa: E402
 
-# ---- loop design values (Leajit architecture, section 3)
-F_REF       = 50e6
-T_REF       = 1 / F_REF
+# ---- loop design values
+F_REF       = design.F_REF
+T_REF       = design.T_REF
 VMID        = 0.85
-SIGMA       = 10e-12
+SIGMA       = design.SIGMA_REF
 X_DITHER    = 1.0             # dt/sigma at the centre of the calibration's window
-G_DESIGN    = 1.2e-4          # proportional gain at sigma = 10 ps
-R_P         = 10e3
-C_P         = 0.1e-12
-I_UNIT      = 10e-9           # proportional current per mantissa LSB at range 0
-LOOP_GAIN   = 1.1e-4          # single-path pump: I_cp * R' * kappa at sigma = 10 ps
-R_ZERO      = 20e3
-C_ONE       = 40e-12
-C_TWO       = 0.8e-12
+I_UNIT      = design.I_UNIT_NA * 1e-9
 
 # ---- stimulus
 EDGE        = 100e-12         # REF and DIV source edges, through 50 ohm
@@ -97,22 +90,14 @@ def instance(text, block, nets, name=None):
     return f"x{name or block} {' '.join(table[port] for port in found)} {block}"
 
 
-def pump_kind(text):
-    """'two-path' for the pump with VINT and VPROP and a 9-bit code, 'single' for the 7-bit one."""
-    found = ports(text, "cp")
-    if {"VINT", "VPROP", "C8"} <= set(found):
-        return "two-path"
-    if "C6" in found and "C7" not in found and "VINT" not in found:
-        return "single"
-    raise BenchError(f"the pump's ports ({' '.join(found)}) are neither revision's")
-
-
 def code_bits(text, code):
-    """{C0: bit, ...} of a (range, mantissa) code, laid out as the pump's revision has it."""
+    """{C0: bit, ...} of a (range, mantissa) code: a 6-bit mantissa on C0..C5 and the range above."""
+    found = ports(text, "cp")
+    if not {"VINT", "VPROP", "C8"} <= set(found):
+        raise BenchError(f"the pump's ports ({' '.join(found)}) are not the two-path pump's")
     rng, mantissa = code
-    width = 6 if pump_kind(text) == "two-path" else 5
-    count = len([port for port in ports(text, "cp") if re.fullmatch(r"C\d", port)])
-    bits = [(mantissa >> i) & 1 for i in range(width)] + [(rng >> i) & 1 for i in range(count - width)]
+    count = len([port for port in found if re.fullmatch(r"C\d", port)])
+    bits = [(mantissa >> i) & 1 for i in range(6)] + [(rng >> i) & 1 for i in range(count - 6)]
     return {f"C{i}": bit for i, bit in enumerate(bits)}
 
 
@@ -121,13 +106,9 @@ def statics(levels, vdd):
     return "\n".join(f"v{net} {net}_s 0 {vdd if bit else 0}\nr{net} {net}_s {net} 1k" for net, bit in levels.items())
 
 
-def bias_lines(text, ref_source, always=False):
-    """The bias block, the REF clock where the bias or the deck takes one, and the pump's line."""
-    found = ports(text, "bias")
-    lines = [instance(text, "bias", {})]
-    if "REF" in found or always:
-        lines.append(ref_source)
-    return "\n".join(lines), "isc" if "ISC" in found else "iref"
+def bias_lines(text, ref_source):
+    """The bias block with its REF clock, and the pump's line."""
+    return "\n".join([instance(text, "bias", {}), ref_source]), "isc"
 
 
 def pwl(points):
@@ -249,56 +230,10 @@ def ring_point(folder, header, netlist, text, target):
 # ==============================================================================
 
 def proportional_code(kappa_p):
-    """(range, mantissa) for I_P = G exp(x^2/2) / (kappa_P R_P (1 - tau_P/T_ref)) at sigma = 10 ps."""
-    current = G_DESIGN * (SIGMA / 10e-12) * math.exp(X_DITHER ** 2 / 2) / (kappa_p * R_P * (1 - R_P * C_P / T_REF))
-    units = current / I_UNIT
-    rng = int(min(7, max(0, math.floor(math.log2(units / 32)))))
-    mantissa = int(min(63, max(32, round(units / 2 ** rng))))
-    return (rng, mantissa), current
-
-
-def pump_current(folder, header, netlist, text, code, volts, up):
-    """Current that the single-path pump drives into VCTRL held at volts."""
-    vdd = sim.corner().vdd
-    ref = f"vref refs 0 {clock(FIRST_REF + T_REF * np.arange(4), vdd)}\nrref refs ref 50"
-    bias, line = bias_lines(text, ref)
-    levels = {"en": 1, "acq": 0, "pup": 0, "pdn": 0, "bup": int(up), "bdn": int(not up),
-              **{f"code{i}": bit for i, bit in enumerate(code_bits(text, code).values())}}
-    nets = {port: f"code{i}" for i, port in enumerate(code_bits(text, code))} | {"ISC": line, "IREF": line}
-    deck = f"""* spur bench: pump current
-.include {header}
-.include {netlist}
-vsupply vdd 0 {vdd}
-{bias}
-{statics(levels, vdd)}
-{instance(text, "cp", nets)}
-vhold   vctrl 0 {volts:.6f}
-.control
-op
-print i(vhold)
-.endc
-"""
-    log = sim.run(deck, folder, f"pump_{code[0]}_{code[1]}_{'up' if up else 'dn'}")
-    current = sim.measures(log.replace("i(vhold)", "pump"), ["pump"])["pump"]
-    return current if up else -current
-
-
-def single_path_code(folder, header, netlist, text, kappa, volts):
-    """The single-path code whose up current is nearest I = LOOP_GAIN exp(x^2/2) / (R' kappa)."""
-    r_prime = R_ZERO * (C_ONE / (C_ONE + C_TWO)) ** 2
-    target = LOOP_GAIN * (SIGMA / 10e-12) * math.exp(X_DITHER ** 2 / 2) / (r_prime * kappa)
-    candidates = []
-    for rng in range(4):
-        full = pump_current(folder, header, netlist, text, (rng, 31), volts, True)
-        if full <= 0:
-            raise BenchError(f"the pump sources no current at range {rng} and full mantissa")
-        mantissa = int(round(31 * target / full))
-        if 1 <= mantissa <= 31:
-            candidates.append((abs(math.log(mantissa * full / 31 / target)), -mantissa, rng, mantissa))
-    if not candidates:
-        raise BenchError(f"no pump code reaches {target * 1e9:.2f} nA")
-    _, _, rng, mantissa = min(candidates)
-    return (rng, mantissa), target
+    """(range, mantissa) and I_P for G exp(x^2/2) / (kappa_P R_P (1 - tau_P/T_ref)) at sigma = 10 ps,
+    with the measured kappa_P in place of the logic's kappa_meas * KP_RATIO."""
+    current = gain.pump_target(SIGMA, X_DITHER, kappa_p / design.KP_RATIO)
+    return gain.nearest_code(current), current
 
 
 # ==============================================================================
@@ -324,14 +259,14 @@ def lock_deck(header, netlist, text, vdd, point, code, ref_edges, div_edges, sto
     dt_ports = [port for port in ports(text, "dtc") if re.fullmatch(r"DT\d", port)]
     bits = code_bits(text, code)
     ref = f"vref ref_s 0 {clock(ref_edges, vdd)}\nrref ref_s ref 50\ncw_ref ref 0 4f"
-    bias, line = bias_lines(text, ref, always=True)
+    bias, line = bias_lines(text, ref)
     levels = {"en": 1, "rstb": 0, "acq": 0, "pfden": 0, "preset": 0, "psel": 0, "dsign": 0,
               **{f"n{i}": (16 >> i) & 1 for i in range(5)},
               **{f"band{i}": (point["band"] >> i) & 1 for i in range(4)},
               **{f"dt{i}": (DT_CODE >> i) & 1 for i in range(len(dt_ports))},
               **{f"code{i}": bit for i, bit in enumerate(bits.values())}}
     code_nets = {port: f"code{i}" for i, port in enumerate(bits)}
-    hold = "vint" if "VINT" in ports(text, "lf") else "xlf.hold"
+    hold = "vint"
     kept = " ".join(dict.fromkeys(f"v({node})" for node in
                                   ("ref", "refd", "div", "bup", "bdn", "vctrl", "vprop", "ck", hold, line, "vmid", *probes)))
     initial = "\n".join(f".ic v({node})={volts:.6f}" for node, volts in (start or {}).items())
@@ -353,7 +288,7 @@ cw_div  div  0 8f
 * ---- detectors, pump and filter
 {instance(text, "bbpd", {})}
 {instance(text, "pfd", {"EN": "pfden"})}
-{instance(text, "cp", {**code_nets, "ISC": line, "IREF": line})}
+{instance(text, "cp", {**code_nets, "ISC": line})}
 {instance(text, "lf", {}, "lf")}
 cw_bup   bup   0 4f
 cw_bdn   bdn   0 4f
@@ -405,8 +340,6 @@ def settle_bias(folder, header, netlist, text, vdd, point, code):
     pump at its code and the filter) and ends with REF low, as the lock run begins. The detector
     and the ring are left out, so a step of SETTLE_STEP serves.
     """
-    if "REF" not in ports(text, "bias"):
-        return {}
     bits = code_bits(text, code)
     ref = FIRST_REF + T_REF * np.arange(int(round(BIAS_SETTLE / T_REF)))
     stop = ref[-1] + T_REF / 2 + EDGE
@@ -427,9 +360,9 @@ vsupply vdd 0 {vdd}
 {bias}
 {statics(levels, vdd)}
 {decided}
-{instance(text, "cp", {**{port: f"code{i}" for i, port in enumerate(bits)}, "ISC": line, "IREF": line})}
+{instance(text, "cp", {**{port: f"code{i}" for i, port in enumerate(bits)}, "ISC": line})}
 {instance(text, "lf", {}, "lf")}
-.ic v(vctrl)={point['volts']:.6f} v({"vint" if "VINT" in ports(text, "lf") else "xlf.hold"})={point['volts']:.6f}
+.ic v(vctrl)={point['volts']:.6f} v(vint)={point['volts']:.6f}
 .options klu
 .tran {SETTLE_STEP:.3e} {stop:.6e}
 .control
@@ -535,12 +468,8 @@ def main():
     print(f"kappa_p_ratio = {point['kappa_p'] / point['kappa']:.5f}")
 
     # ---- pump code at sigma = 10 ps
-    kind = pump_kind(text)
-    if kind == "two-path":
-        code, current = proportional_code(point["kappa_p"])
-    else:
-        code, current = single_path_code(folder, header, netlist, text, point["kappa"], point["volts"])
-    print(f"pump_two_path = {int(kind == 'two-path')}\nicp_target_na = {current * 1e9:.3f}")
+    code, current = proportional_code(point["kappa_p"])
+    print(f"icp_target_na = {current * 1e9:.3f}")
     print(f"icp_range = {code[0]}\nicp_mantissa = {code[1]}")
 
     # ---- DIV either side of REFD at the detector, alternately
@@ -576,8 +505,7 @@ def main():
     ends = np.interp(ref_edges[SETTLE:] + 0.95 * T_REF, run["time"], run["v(vprop)"])
     up = decisions(run, vdd, ref_edges[SETTLE:])
     print(f"vprop_step_mv = {(ends[up].mean() - ends[~up].mean()) / 2 * 1e3:.3f}")
-    if kind == "two-path":
-        print(f"vprop_step_design_mv = {I_UNIT * code[1] * 2 ** code[0] * R_P * 1e3:.3f}")
+    print(f"vprop_step_design_mv = {I_UNIT * code[1] * 2 ** code[0] * design.R_P * 1e3:.3f}")
     print(f"vctrl_drift_mv_per_us = {ctrl[1] * 1e-3:.4f}\nvprop_drift_mv_per_us = {prop[1] * 1e-3:.4f}")
     print(f"vctrl_mean_v = {float(np.mean(run['v(vctrl)'][run['time'] >= stop - CYCLES * T_REF])):.4f}")
     _, line = bias_lines(text, "")
@@ -589,6 +517,6 @@ def main():
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (sim.SimulationError, waves.WaveformError, spur.SpurError, BenchError) as error:
+    except (sim.SimulationError, waves.WaveformError, spur.SpurError, gain.GainError, BenchError) as error:
         print(f"spur bench failed: {error}", file=sys.stderr)
         sys.exit(1)

@@ -590,6 +590,6 @@ def main():
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (sim.SimulationError, waves.WaveformError, SubstituteError) as error:
+    except (sim.SimulationError, waves.WaveformError, loop.gain.GainError, SubstituteError) as error:
         print(f"error: {error}", file=sys.stderr)
         sys.exit(1)
