@@ -143,8 +143,7 @@ cw_ph2  ph2  VSS 3f
 * ---- switched capacitor --------------------------------------------------------
 * 53 units, 0.49 pF at tt. ph1 charges the plate from vsc through an LVT
 * transmission gate, ph2 dumps it. The switches settle the plate to 0.1% in
-* the 9 ns phase at ss and add about 1% of junction charge. Switches settle the plate within 1 ns at ss
-* and add under 1% of junction charge.
+* the 9 ns phase at ss and add about 1% of junction charge.
 xsn1   sc     ph1   vsc VSS sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xsp1   sc     ph1b  vsc VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xsn2   sc     ph2   VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
@@ -210,7 +209,7 @@ xcres1 vsc VSS sky130_fd_pr__cap_mim_m3_1 w=28.15 l=28.15
 xcres2 vsc VSS sky130_fd_pr__cap_mim_m3_1 w=28.15 l=28.15
 cw_vsc vsc VSS 5f
 
-* Amplifier: LVT PMOS pair, long so that its gm stays low Its output ng drives the PMOS diode
+* Amplifier: LVT PMOS pair, long so that its gm stays low. Its output ng drives the PMOS diode
 * through ndrv, so the diode, not the amplifier, sets the gate level of the
 * units at every corner.
 xpi1   ma     vtgt  tsc VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -277,7 +276,8 @@ xnoff5 vsc    enb   VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.
 
 * ---- level divider -----------------------------------------------------------
 * Ratiometric to VDD (0.361, 0.472 and 0.583 of VDD), 90 uA at tt. The Thevenin
-* resistance of about 4.9 kohm at each tap is what the lf preset settles through.
+* resistance of about 4.9 kohm at VLO and VHI is what the lf preset settles
+* through; the middle tap only feeds the VMID buffer.
 xpdiv  top  enb VDD VDD sky130_fd_pr__pfet_01v8_hvt w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xrtop  top  VHI  VSS sky130_fd_pr__res_high_po w=0.69 l=16.23
 xrhm   VHI  tap  VSS sky130_fd_pr__res_high_po w=0.69 l=3.645
