@@ -118,7 +118,7 @@ def netlist(folder, blocks=BLOCKS):
 
 
 def _spiceinit(folder):
-    Path(folder, ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\nset numdgt=10\n")
+    Path(folder, ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\nset numdgt=15\n")
 
 
 def _with_progress(source, folder):
@@ -142,6 +142,9 @@ def run(deck, folder, name, minutes=30, progress=None):
     """
     folder = Path(folder)
     path = folder / f"{name}.sp"
+    # signoff's init prints 11 digits, which at microseconds cannot tell apart the femtosecond steps
+    # ngspice takes at a breakpoint, and a waveform would then repeat a time
+    deck = re.sub(r"(?im)^\.control[ \t]*$", ".control\nset numdgt=15", deck, count=1)
     path.write_text(deck if deck.endswith("\n") else deck + "\n")
     env = dict(os.environ, OMP_NUM_THREADS="1")
     if "SPICE_USERINIT_DIR" not in env:
