@@ -59,7 +59,7 @@ The figures against the specification's rows are listed in the table below.
 | power | ≤ 14 mW | 2.58 mW in lock, 50 fF on CLKOUT | met | loop bench at tt, whole deck |
 | lock_corners | ≥ 20 cycles | 34 at tt and 41 at ff (whole deck), 27 at ss (two-run substitute's settling run) | met | loop bench at every corner |
 | bandwidth, peaking, jitter, lock_time, cal_time, model_agreement | | not measured | model not built | |
-| ref_spur | ≤ −32 dBc | −77.0 dBc (ss, −40 °C), −89.7 dBc (ss, 125 °C) in design runs with the four-bit DTC | open: the bench stopped at ss in the clean-clone run, its threshold search since widened | spur bench at ss |
+| ref_spur | ≤ −32 dBc | −78.0 dBc (ss, −40 °C); ss 125 °C gave −89.7 dBc with the four-bit DTC and has not finished a run with the five-bit one | open until one sign-off run meets both temperatures | spur bench at ss |
 | logic and flow rows | | not measured | logic not written | |
 
 The project's own rows hold the blocks to the figures that each bench exists for. They are listed in
@@ -82,9 +82,9 @@ the table below, with the worst case over the corners and both temperatures.
 | bias_startup | ≤ 1 µs | 0.72 µs (ss, −40 °C), ISC included | met | bias bench |
 | bias_isc_error | ±2% | +0.89% worst (ff, −40 °C) | met | bias bench |
 | bias_isc_ripple | ≤ 1% | 0.098% worst (ff, −40 °C) | met | bias bench |
-| cp_charge_int | ±5% at the lowest code | −12.6% (ss, 125 °C) to +12.0% (ff, −40 °C) | missed | cp bench |
-| cp_charge_prop | ±5% at the lowest code | −2.0% to +4.4% at tt and ss, −9.5% at ff 125 °C (run to be repeated) | missed at ff | cp bench |
-| cp_power | ≤ 500 µW at the highest code | 564 µW (tt, 125 °C) | missed | cp bench |
+| cp_charge_int | ±5% at the lowest code | −11.6% (ss, 125 °C) to +15.3% (ff, −40 °C) | missed | cp bench on the ISC line |
+| cp_charge_prop | ±5% at the lowest code | −3.4% to +3.2%, but +5.4% at ff −40 °C | missed at ff −40 °C | cp bench on the ISC line |
+| cp_power | ≤ 500 µW at the highest code | 505 µW (ss, 125 °C), 417 to 483 µW elsewhere | missed at ss 125 °C | cp bench on the ISC line |
 | gain_error | ±14% | −12.2% (tt, 27 °C), −2.1% (ss, −40 °C), −4.4% (ff, −40 °C), +17.3% (ff, 125 °C) | missed at ff 125 °C | gain bench |
 | lf_preset_settle | ≤ 2 µs | 1.86 µs (ss, −40 °C) | met | lf bench |
 | lf_leakage | ≤ 700 pA | 371 pA (125 °C) | met | lf bench |
