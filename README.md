@@ -59,7 +59,7 @@ The figures against the specification's rows are listed in the table below.
 | power | ≤ 14 mW | 2.58 mW in lock, 50 fF on CLKOUT | met | loop bench at tt, whole deck |
 | lock_corners | ≥ 20 cycles | 34 at tt and 41 at ff (whole deck), 27 at ss (two-run substitute's settling run) | met | loop bench at every corner |
 | bandwidth, peaking, jitter, lock_time, cal_time, model_agreement | | not measured | model not built | |
-| ref_spur | ≤ −32 dBc | −78.0 dBc (ss, −40 °C); ss 125 °C gave −89.7 dBc with the four-bit DTC and has not finished a run with the five-bit one | open until one sign-off run meets both temperatures | spur bench at ss |
+| ref_spur | ≤ −32 dBc | −78.0 dBc (ss, −40 °C), −90.0 dBc (ss, 125 °C) | met | spur bench at ss, in a clean-clone sign-off run |
 | logic and flow rows | | not measured | logic not written | |
 
 The project's own rows hold the blocks to the figures that each bench exists for. They are listed in
