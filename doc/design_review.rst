@@ -489,3 +489,177 @@ The low passive corner puts the loop gain at +40%, outside both the -28% to +27%
 temperature the present pump's I R moves by -19% and +31%, far outside 8% either way. In the window arithmetic the calibration sees x directly
 from m, so the measured steps are used and not the table's. The old window spans a ratio of 1.71
 and fails only between DT = 0 and DT = 1, where the step ratio is 2.
+
+6. Third revision
+-----------------
+
+The second revision's netlists and benches were read by one reviewer, who showed each fault with a
+short run, and a second reader followed every judged figure to its source and added up what CI costs.
+One more reviewer read the revised plan by hand calculation and small scripts (faults 29 to 33). The
+faults are listed in the table below. Faults 23 to 25, 29, 30 and 33 belong to the ring's next
+revision, which is not built yet, and stay open in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 20 8
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covering test or run
+     - exists
+   * - 22
+     - R_P returned to VMID, whose buffer is tens of kohm above a few MHz. Under alternating
+       decisions VMID moved +33/-37 mV a cycle at tt and +62/-71 mV at ff, so the ring's
+       proportional step was 1.24 to 1.55 times kappa_P I_P R_P. The gain bench stepped kappa_P
+       through an ideal source on VMID and never saw it.
+     - serious
+     - R_P returns to a node that is stiff at the decision rate, decoupled and with its buffer
+       compensated for that load. The ring's VPROP converter will take the same node as its
+       reference, so that what it still carries cancels.
+     - gain bench: the ring's frequency step under alternating decisions through the real pump,
+       filter and return, as a term of gain_error (project row prop_step, 3%); lf bench: the
+       return node's move per cycle (lf.vmid_step_pct, printed)
+     - STATUS22
+   * - 23
+     - The ring's filter shorts were a PMOS on the low fixed line and an NMOS on the high one, so
+       neither closed. From a cold start the ring ran 3.4 times slow at 2 us at ss, -40 C, and
+       drifted for about 30 us through band search and the kappa windows.
+     - serious
+     - Transmission-gate shorts, and the sequencer keeps EN low until the lines are settled.
+     - ring bench: the filtered lines within 1 mV of settled when EN rises (project row); the
+       model's lock time includes the wait
+     - no (ring's next revision)
+   * - 24
+     - A band's frequency at fixed VCTRL moved 1.455 times from -40 to 125 C at tt, mostly through
+       the VCTRL converter's threshold, so a loop that chose band 13 cold lost lock near 42 C.
+     - serious
+     - Degenerated differential converters referenced to quiet mid-level nodes, and a fixed
+       current from a temperature-flat line.
+     - ring bench: the band chosen at one end of the temperature range reaches its target at the
+       other, for 400, 600 and 800 MHz at every corner (project row)
+     - no (ring's next revision)
+   * - 25
+     - kappa_P/kappa was 1/50 only at VCTRL = VMID (+20% at 0.538 V, +53% at 0.475 V), against 3%
+       in the gain budget.
+     - serious
+     - As 24, with both converters referenced alike.
+     - ring bench: kappa_P/kappa at the operating point of every target and temperature (project
+       row, 1/50 within 3%)
+     - no (ring's next revision)
+   * - 26
+     - The calibration's kappa chord was divided by f(VMID) and taken between VLO and VHI, while
+       the loop runs where f = N f_ref. At ff, 125 C it read 8.8% above the tangent, and the gain
+       error reached +17.3%.
+     - serious
+     - kappa is the slope at N f_ref of a fit through f(VLO), f(VMID) and f(VHI), divided by
+       N f_ref.
+     - gain_error (gain bench, with the kappa term printed); logic-bench cases at kappa = 0.3 and
+       0.62 with curved tuning
+     - STATUS26
+   * - 27
+     - From a cold start the pump's mirror gate line (about 130 pF) settled in about 12 us from one
+       10 uA copy of ISC, while acquisition needs the pump about 7 us after enable.
+     - serious
+     - A start-up drive on the gate line that hands over near the final level, so that the pump's
+       current is within 1% of settled 3 us after EN.
+     - cp bench: cold start of the bias block and the pump (project row isc_start); the model's
+       lock time
+     - STATUS27
+   * - 28
+     - The two-run substitute's ten transistor cycles printed count and sign errors that no row
+       judged, and its sign was judged against the behavioural run's mean error.
+     - serious
+     - Locked rows lock_transistor_count and lock_transistor_sign, with each correction judged
+       against the decision that caused it.
+     - loop bench at every corner (the substitute's transistor run at ss and ff, the last ten
+       cycles of the whole deck at tt)
+     - STATUS28
+   * - 29
+     - An LVT NMOS differential converter needs about 0.60 V gate-source at ss, -40 C, plus its
+       tail, so it is linear only above about 0.7 V, while VCTRL must work from 0.4 V.
+     - serious
+     - The converters work over the range they serve at 1.71 V and -40 C, with the VCTRL range
+       and the levels re-cut to them or another form.
+     - ring bench: both converters swept at ss, 1.71 V, -40 C (kappa_P linearity and kappa over
+       the range)
+     - no (ring's next revision)
+   * - 30
+     - kappa is measured once, and a drift after calibration that moves the operating point
+       across the band moves kappa_P with it (+49% at a fixed code from 27 to 125 C).
+     - serious
+     - A project row holds kappa_P at the target within 6% from one end of the temperature range
+       to the other, or the logic measures kappa again when VINT leaves a window.
+     - ring bench: that row at every corner for 400, 600 and 800 MHz; the model's drift rows
+     - no (ring's next revision)
+   * - 31
+     - f(VMID) from the band search's 32-cycle count enters the fit's curvature term about ten
+       times amplified, and the kappa window spans 0.222 VDD, so kappa reads 5% off at 1.71 and
+       1.89 V.
+     - serious
+     - f(VMID) gets its own 64-cycle window with the divider's position read, and V_SC is derived
+       so that I_SC R_P/(dt (VHI - VLO)) is flat, which absorbs the span.
+     - gain_error at 1.71 and 1.89 V (gain bench); logic-bench cases with N f_ref near VHI
+     - STATUS31
+   * - 32
+     - With the substitute at every corner, no CI run closed the loop through the transistor
+       ring, whose band-bank plate creep once kept the whole deck from locking.
+     - serious
+     - The whole deck at tt stays in CI from about 150 ps, within 20 minutes and ending with at
+       least 40 locked cycles. The 1 ns whole deck at every corner is a recorded make target.
+     - lock_tt, lock_short_tt, power and the transistor rows at tt (loop bench);
+       ``make loop-corners`` (doc/loop_corners.rst)
+     - STATUS32
+   * - 33
+     - A differential converter's tail biased from an unfiltered line reaches the frequency at
+       about -89 dBc/Hz at 1 MHz, against -102.
+     - serious
+     - Every tail or bias of the tuning converters comes from a filtered line.
+     - ring_bias_noise with the converters' tails among the lines
+     - no (ring's next revision)
+
+The second reader's audit found four faults in the benches themselves. They are listed in the table
+below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 20 8
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covering test or run
+     - exists
+   * - A1
+     - Several benches drove a block from a hand copy of its neighbour (obuf from a copy of the
+       ring's CK inverter, others in dtc, lf, bias, div, spur, ring and the substitute), which goes
+       stale when a block changes.
+     - minor
+     - Every bench takes its neighbours from the netlist that sign-off gives it.
+     - every bench
+     - STATUSA1
+   * - A2
+     - The band arithmetic fixed VMID at 0.85 V, while the bias block gives about 0.81 V at ss and
+       0.89 V at ff, and the cp bench held VPROP at 0.4725 VDD.
+     - minor
+     - Benches take VMID from the bias block at the corner.
+     - ring, gain, cp and loop benches
+     - STATUSA2
+   * - A3
+     - One sign-off cost about 490 simulation minutes, so CI needed about 70 minutes on 8 cores and
+       could not end on 2.
+     - serious
+     - Every bench together within 200 simulation minutes by the design runs' times, no run over
+       30, and CI within 40 minutes on 8 cores.
+     - doc/ci_minutes.rst, from the clean-clone run
+     - STATUSA3
+   * - A4
+     - pd_offset drove both detector inputs with identical 100 ps edges, while REFD's edge is about
+       60 ps and DIV's about 125 ps, and the loop settled 9.5 to 27 ps off centre.
+     - serious
+     - The offset is measured with REFD from the dtc and DIV from the divider at the corner, and
+       the edges are equalised if the row is then missed.
+     - pd_offset (bbpd bench)
+     - STATUSA4
