@@ -8,6 +8,19 @@
 xcap   SC VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 .ends bias_csc_unit
 
+* ---- decoupling unit ----------------------------------------------------------
+* Eight 1.6 pF plates, 12.8 pF a unit
+.subckt bias_cdec_unit TOP VSS
+xcap0 TOP VSS sky130_fd_pr__cap_mim_m3_1 w=28.15 l=28.15
+xcap1 TOP VSS sky130_fd_pr__cap_mim_m3_1 w=28.15 l=28.15
+xcap2 TOP VSS sky130_fd_pr__cap_mim_m3_1 w=28.15 l=28.15
+xcap3 TOP VSS sky130_fd_pr__cap_mim_m3_1 w=28.15 l=28.15
+xcap4 TOP VSS sky130_fd_pr__cap_mim_m3_1 w=28.15 l=28.15
+xcap5 TOP VSS sky130_fd_pr__cap_mim_m3_1 w=28.15 l=28.15
+xcap6 TOP VSS sky130_fd_pr__cap_mim_m3_1 w=28.15 l=28.15
+xcap7 TOP VSS sky130_fd_pr__cap_mim_m3_1 w=28.15 l=28.15
+.ends bias_cdec_unit
+
 .subckt bias VDD VSS EN REF IREF ISC VMID VLO VHI
 
 
@@ -51,33 +64,30 @@ xnoff2 IREF  enb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122
 xnoff3 kick  enb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * ---- bias currents for the reference ----------------------------------------
-* Copies of the beta multiplier's PMOS, 5 uA each at tt
+* Copy of the beta multiplier's PMOS, 5 uA at tt
 xptsc  tsc    pgate VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xptrep vrep   pgate VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * Tail of the VMID amplifier, half of IREF
 xntmid tmid   IREF  VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 cw_tsc  tsc  VSS 2f
 cw_tmid tmid VSS 2f
 
 * ---- V_SC ----------------------------------------------------------------------
-* The DTC step's non-R*C part (rho) varies by under 4% over corners and
-* temperature and rises 1.2% for 5% more VDD. V_SC follows it as 0.6 of a nearly
-* flat level plus 0.4 of VDD: the falling Vgs of an NMOS diode and the rising
-* drop of a copy of the beta multiplier's current in res_high_po make vrep, and
-* the three resistors into vtgt weigh vrep, VDD and ground (xpvb opens the
-* VDD leg while EN is low). vtgt is 0.60 V at
-* tt, which leaves the charge switch 1 V of gate drive at ss 1.71 V.
-xrrep  vrep   vdio  VSS sky130_fd_pr__res_high_po w=0.35 l=28
-xnrep  vdio   vdio  VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xrva   vrep   vtgt  VSS sky130_fd_pr__res_high_po w=0.35 l=275
+* I_SC*R_P/(dt*(VHI - VLO)) must stay flat, and VHI - VLO is 0.222 of VDD, so
+* V_SC is a fixed share of VDD less a drop that rises with temperature: an IREF
+* copy through res_high_po, the beta multiplier's own I*R. That drop takes out
+* R_P's steeper temperature slope against the DTC's wide resistor and the fall
+* of the DTC's rho when hot. xpvb opens the leg while EN is low. vtgt is 0.62 V
+* at tt and 0.60 V at ss 1.71 V -40 C, which leaves the charge switch 1 V of
+* gate drive.
 xpvb   vbt    enb   VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xrvb   vbt    vtgt  VSS sky130_fd_pr__res_high_po w=0.35 l=899
-cw_vbt vbt VSS 1f
+xrx    vbt    vpt   VSS sky130_fd_pr__res_high_po w=0.69 l=25
+xnpt   vpt    IREF  VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrvb   vpt    vtgt  VSS sky130_fd_pr__res_high_po w=0.35 l=400
 xrvc   vtgt   VSS   VSS sky130_fd_pr__res_high_po w=0.35 l=276
 * filters the amplifier's kick back at REF edges
 xcvt   vtgt   VSS   sky130_fd_pr__cap_mim_m3_1 w=16 l=16
-cw_vrep vrep VSS 2f
-cw_vdio vdio VSS 1f
+cw_vbt vbt VSS 1f
+cw_vpt vpt VSS 2f
 cw_vtgt vtgt VSS 4f
 
 * ---- phase generator ---------------------------------------------------------
@@ -287,28 +297,47 @@ cw_top top VSS 2f
 cw_tap tap VSS 2f
 
 * ---- VMID buffer ---------------------------------------------------------------
-* Two stages: an LVT NMOS pair (tap near 0.85 V at 1.71 V) into an LVT PMOS
-* output, whose gate then sits high enough to leave the pair saturated at ss.
-* The long load keeps the first stage's gain when the output sinks at 125 C.
-* The 35 uA sink is one IREF copy, so VMID settles before ISC is up, and
-* 2.5 ISC copies, which hold the sink above 25 uA at every corner.
-xnm1   mb     VMID  tmid VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xnm2   mo     tap   tmid VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* R_P returns its +-I_P (up to 17 uA, switched every REF cycle) here, so VMID is
+* held by a super source follower into a decoupling bank, and a slow amplifier
+* only trims its level to the tap. The bank holds VMID within a cycle, and the
+* follower pulls a run of equal decisions back within a few cycles.
+* Trim amplifier, LVT NMOS pair into a PMOS mirror
+xnm1   mb     tap   tmid VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xnm2   mo     VMID  tmid VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xpm1   mb     mb    VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=6 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xpm2   mo     mb    VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=6 ad=2.32 as=2.32 pd=16.58 ps=16.58
 cw_mb  mb VSS 2f
 cw_mo  mo VSS 2f
-xpmo   VMID   mo    VDD VDD sky130_fd_pr__pfet_01v8_lvt w=28 l=2 ad=8.12 as=8.12 pd=56.58 ps=56.58
+* Dominant pole of the trim loop, well under the follower's bandwidth
+xctrim mo     VSS   sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+
+* Follower: xnf carries a fixed IREF copy, and the shunt PMOS takes whatever
+* VMID draws or returns. The sinks (an IREF copy and five ISC copies) hold the
+* shunt near 55 uA at tt, so it still conducts with 17 uA pushed in.
+xndx   pdx    IREF  VSS   VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpdx   pdx    pdx   VDD   VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xpfx   vx     pdx   VDD   VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+cw_pdx  pdx  VSS 2f
+xnf    vx     mo    VMID  VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xpsh   VMID   vx    VDD   VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xnmo1  VMID   IREF  VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xnmo2  VMID   ISC   VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
-* Miller compensation. The 58 kohm puts its zero on the output pole with the
-* lf's preset switch onto C1 (40 pF), which otherwise rang and left a slow tail.
-xrmz   mo     mz    VSS sky130_fd_pr__res_high_po w=0.35 l=57
-xcmc   mz     VMID  sky130_fd_pr__cap_mim_m3_1 w=32 l=32
-cw_mz  mz VSS 2f
+xnmo2  VMID   ISC   VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+cw_vx   vx   VSS 3f
+* Decoupling bank, 102 pF at tt
+xdec0 VMID VSS bias_cdec_unit
+xdec1 VMID VSS bias_cdec_unit
+xdec2 VMID VSS bias_cdec_unit
+xdec3 VMID VSS bias_cdec_unit
+xdec4 VMID VSS bias_cdec_unit
+xdec5 VMID VSS bias_cdec_unit
+xdec6 VMID VSS bias_cdec_unit
+xdec7 VMID VSS bias_cdec_unit
 cw_vmid VMID VSS 5f
-* EN low: output off and VMID to ground
-xpoff4 mo     EN    VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+
+* EN low: follower and shunt off, VMID to ground
+xnoff8 mo     enb   VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xpoff5 pdx    EN    VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xpoff4 vx     EN    VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xnoff6 VMID   enb   VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 .ends bias
