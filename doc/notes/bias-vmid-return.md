@@ -45,3 +45,21 @@ follower's loop gain to about 6. The PMOS follower needed its gate 0.66 V below 
 below the trim amplifier's range. The kept version feeds the follower from a W=16 L=1 diode pair on
 half of IREF, which stays in weak inversion, and sizes the shunt so that the follower keeps at least
 about 0.18 V of drain-source voltage at ss 1.71 V -40 °C in the design deck.
+
+## 4. Bias bench
+
+The bias testbench (`signoff sim signoff/leajit.toml bias --corner C --at temp=T`, schematic with wire
+loads) gives the figures below for the kept design, with the new V_SC network in place. vmid_load is
+VMID's move under the bench's ±25 µA load steps, which reached 2.4 mV with the former buffer.
+
+| corner | temp (°C) | startup (µs) | isc_err | isc_ripple | V_SC (V) | ISC (µA) | VMID (V) | vmid_load (mV) | power (µW) | CPU time |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | -40 | 0.535 | +0.13% | 0.050% | 0.6351 | 10.45 | 0.8452 | 0.140 | 435 | 64 s |
+| tt | 125 | 0.638 | +0.19% | 0.025% | 0.5960 | 9.82 | 0.8455 | 0.194 | 456 | 56 s |
+| ss | -40 | 0.703 | -0.66% | 0.036% | 0.5970 | 11.85 | 0.8010 | 0.182 | 395 | 58 s |
+| ss | 125 | 0.589 | -0.64% | 0.024% | 0.5557 | 11.04 | 0.8017 | 0.202 | 407 | 61 s |
+| ff | -40 | 0.423 | +0.93% | 0.083% | 0.6703 | 9.04 | 0.8872 | 0.137 | 494 | 63 s |
+| ff | 125 | 0.505 | +0.77% | 0.036% | 0.6305 | 8.49 | 0.8877 | 0.284 | 529 | 50 s |
+
+The block now draws 395 to 529 µW, against 342 to 454 µW before, because the shunt runs near 55 µA
+and the follower and its current source add two IREF halves. Both figures are over the 300 µW budget.

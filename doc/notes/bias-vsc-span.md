@@ -71,7 +71,9 @@ rho at -40 °C (ss above ff), which no term of V_SC follows.
 
 ## 4. Limits of these figures
 
-V_SC is taken as vtgt. The ISC line's error against C_SC·V_SC·f_REF is the bias_isc_error row, which
+V_SC is taken as vtgt. In the bias testbench (six points, the note on VMID as the return of R_P, section 4) the held
+V_SC sits 0.3% to 1.3% under vtgt, most at ss 125 °C, which moves the figure by under 1% against the
+others. The ISC line's error against C_SC·V_SC·f_REF is the bias_isc_error row, which
 adds its own ±2% at most. The dtc bench's rho table replaces the scratch DTC deck of the earlier design
 of V_SC, so its weights are now fitted to the committed DTC. A change of the DTC, of R_P's width or of
 the divider needs the fit again.
