@@ -73,6 +73,36 @@ xc8inv         VDD VSS C8          c8_bar                 cp_inv
 * the ISC copy is the bias block's diode, 10 uA at tt, split into 625 units of 16 nA
 xisccopy       man_ref       ISC           VSS           VSS  sky130_fd_pr__nfet_01v8      w=4     l=2     ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmanref        man_ref       man_ref       VDD           VDD  sky130_fd_pr__pfet_01v8      w=2     l=4     ad=0.58 as=0.58 pd=4.58 ps=4.58 m=625
+* ---- mantissa start-up ---------------------------------------------------------
+* From a cold start the one ISC copy alone pulls the 130 pF line down at 0.08 V/us. A sense copy of
+* 62 units is compared with a stack of eight ISC copies (0.101 to 0.108 of ISC); while it carries
+* less, eight times the difference, less a second stack's current, drives a pull-down of six units
+* on the line. The drive fades out as the line's units reach 0.89 to 0.95 of their settled current,
+* and the second stack then empties the pull-down's gate, so nothing is left on the line. Six
+* units slew the line at about 2 V/us, and twenty overshot it by 0.13 V at tt
+xsusense       su_sense      man_ref       VDD           VDD  sky130_fd_pr__pfet_01v8      w=2     l=4     ad=0.58 as=0.58 pd=4.58 ps=4.58 m=62
+xsuref0        su_sense      ISC           xsuref_s0     VSS  sky130_fd_pr__nfet_01v8      w=4     l=2     ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsuref1        xsuref_s0     ISC           xsuref_s1     VSS  sky130_fd_pr__nfet_01v8      w=4     l=2     ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsuref2        xsuref_s1     ISC           xsuref_s2     VSS  sky130_fd_pr__nfet_01v8      w=4     l=2     ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsuref3        xsuref_s2     ISC           xsuref_s3     VSS  sky130_fd_pr__nfet_01v8      w=4     l=2     ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsuref4        xsuref_s3     ISC           xsuref_s4     VSS  sky130_fd_pr__nfet_01v8      w=4     l=2     ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsuref5        xsuref_s4     ISC           xsuref_s5     VSS  sky130_fd_pr__nfet_01v8      w=4     l=2     ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsuref6        xsuref_s5     ISC           xsuref_s6     VSS  sky130_fd_pr__nfet_01v8      w=4     l=2     ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsuref7        xsuref_s6     ISC           VSS           VSS  sky130_fd_pr__nfet_01v8      w=4     l=2     ad=1.16 as=1.16 pd=8.58 ps=8.58
+* hvt, so the diode's leakage at the sense copy's triode level stays far below 1% of ISC at 125 C
+xsudiode       su_sense      su_sense      VDD           VDD  sky130_fd_pr__pfet_01v8_hvt  w=1     l=0.5   ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsumirror      su_pull       su_sense      VDD           VDD  sky130_fd_pr__pfet_01v8_hvt  w=1     l=0.5   ad=0.29 as=0.29 pd=2.58 ps=2.58 m=8
+xsubleed0      su_pull       ISC           xsubleed_s0   VSS  sky130_fd_pr__nfet_01v8      w=4     l=2     ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsubleed1      xsubleed_s0   ISC           xsubleed_s1   VSS  sky130_fd_pr__nfet_01v8      w=4     l=2     ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsubleed2      xsubleed_s1   ISC           xsubleed_s2   VSS  sky130_fd_pr__nfet_01v8      w=4     l=2     ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsubleed3      xsubleed_s2   ISC           xsubleed_s3   VSS  sky130_fd_pr__nfet_01v8      w=4     l=2     ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsubleed4      xsubleed_s3   ISC           xsubleed_s4   VSS  sky130_fd_pr__nfet_01v8      w=4     l=2     ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsubleed5      xsubleed_s4   ISC           xsubleed_s5   VSS  sky130_fd_pr__nfet_01v8      w=4     l=2     ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsubleed6      xsubleed_s5   ISC           xsubleed_s6   VSS  sky130_fd_pr__nfet_01v8      w=4     l=2     ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsubleed7      xsubleed_s6   ISC           VSS           VSS  sky130_fd_pr__nfet_01v8      w=4     l=2     ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsupulld       su_pull       su_pull       VSS           VSS  sky130_fd_pr__nfet_01v8      w=1     l=0.5   ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsupull        man_ref       su_pull       VSS           VSS  sky130_fd_pr__nfet_01v8      w=1     l=0.5   ad=0.29 as=0.29 pd=2.58 ps=2.58 m=6
+
 * binary copies sum I_M = m x 16 nA into the range diode
 xman0          man0_drain    man_ref       VDD           VDD  sky130_fd_pr__pfet_01v8      w=2     l=4     ad=0.58 as=0.58 pd=4.58 ps=4.58
 xman1          man1_drain    man_ref       VDD           VDD  sky130_fd_pr__pfet_01v8      w=2     l=4     ad=0.58 as=0.58 pd=4.58 ps=4.58 m=2
@@ -297,6 +327,22 @@ xcpdump        pdump         VSS           sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 * ---- wire loads ----------------------------------------------------------------
 * 0.5 fF inside a stack, 1 to 2 fF between neighbours, 3 to 5 fF on lines across the block
 cw_man_ref            man_ref       VSS 5f
+cw_su_sense           su_sense      VSS 2f
+cw_su_pull            su_pull       VSS 2f
+cw_xsuref_s0          xsuref_s0     VSS 0.5f
+cw_xsuref_s1          xsuref_s1     VSS 0.5f
+cw_xsuref_s2          xsuref_s2     VSS 0.5f
+cw_xsuref_s3          xsuref_s3     VSS 0.5f
+cw_xsuref_s4          xsuref_s4     VSS 0.5f
+cw_xsuref_s5          xsuref_s5     VSS 0.5f
+cw_xsuref_s6          xsuref_s6     VSS 0.5f
+cw_xsubleed_s0        xsubleed_s0   VSS 0.5f
+cw_xsubleed_s1        xsubleed_s1   VSS 0.5f
+cw_xsubleed_s2        xsubleed_s2   VSS 0.5f
+cw_xsubleed_s3        xsubleed_s3   VSS 0.5f
+cw_xsubleed_s4        xsubleed_s4   VSS 0.5f
+cw_xsubleed_s5        xsubleed_s5   VSS 0.5f
+cw_xsubleed_s6        xsubleed_s6   VSS 0.5f
 cw_man0_drain         man0_drain    VSS 1f
 cw_man1_drain         man1_drain    VSS 1f
 cw_man2_drain         man2_drain    VSS 1f

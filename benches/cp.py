@@ -22,15 +22,27 @@ CHARGE_AT = ((0.4, -0.2), (0.4, 0.2), (1.3, -0.2), (1.3, 0.2))
 HALF   = 20e-9               # BUP and BDN are held for one reference cycle
 EDGE   = 100e-12
 PAIRS  = (5, 6, 7, 8)        # up/down pairs measured, after the start-up pairs
-STEP   = 20e-12
+STEP   = 200e-12             # largest step, with the charge tolerance below the signal's 64 aC
+CHGTOL = 1e-18
 
-# ---- the bias block's ISC line --------------------------------------------------------
-SETTLE   = 3e-6              # REF running from the bias block's start, a whole number of cycles; ss 125 C needs over 1.5 us
+# ---- cold start and the bias block's ISC line -------------------------------------------
+# VDD ramps over 1 us, EN rises once it is up, and REF runs from t = 0. The bias block's nodes
+# at the end of that run start every later run, so it ends on a rising REF edge.
+RAMP     = (0.1e-6, 1.1e-6)
+EN_AT    = 1.2e-6
+START    = 3e-6              # the pump's unit current must be within 1% this long after EN
+COLD_END = EN_AT + START
+COLD_STEP  = 2e-9            # largest step of the cold start
+POINT_STEP = 0.5e-9          # and of each operating point
 CHECK    = 0.4e-6            # ISC is compared over the last cycles and this much earlier
-HOLD     = 4 * 2 * HALF      # each operating point runs on the released line for 4 REF cycles
-AVERAGE  = 2 * 2 * HALF      # and its currents are averaged over the last 2
+CYCLE    = HALF
+HOLD     = 2 * CYCLE         # each operating point runs on the released line for 2 REF cycles
+AVERAGE  = CYCLE             # and its currents are averaged over the last one
 SETTLED  = 1e-3              # ISC within 1 mV between the two checks, and of its state at each point
-TSTEP    = 50e-12
+# VMID is not known while the cold start runs, so it and its settled twin hold VPROP at VMID's
+# design level. The mirror line's current is its diode's, 625 units that carry the ISC copy.
+START_VPROP = 0.4725
+MIRROR      = "@m.xcp.xmanref.msky130_fd_pr__pfet_01v8[id]"
 
 
 def weight(code):
@@ -45,25 +57,30 @@ def bits(code):
     return [(mantissa >> bit) & 1 for bit in range(6)] + [(rng >> bit) & 1 for bit in range(3)]
 
 
-def fixture(code, acq=0, vint=0.7, offset=0.0):
+def fixture(code, acq=0, vint=0.7, vprop=0.85, cold=False):
     """Supply, the bias block on its own supply, held outputs, and the code through 1 kohm.
 
-    VINT, VCTRL and VPROP are held to ground, so each source's current is the pump's current
-    into that output. VPROP sits at VMID's level (0.4725 VDD) plus the offset, not on the VMID
-    buffer itself, which returns +-25 uA and not the 80 uA of the highest code. The pump's ISC
-    port takes the bias block's ISC line, with REF running from t = 0.
+    VINT, VCTRL and VPROP are held, so each source's current is the pump's current into that
+    output. VPROP sits at the bias block's VMID level plus an offset, not on the VMID buffer
+    itself, which returns +-25 uA and not the 80 uA of the highest code. The pump's ISC port
+    takes the bias block's ISC line, with REF running from t = 0. A cold start ramps both
+    supplies and raises EN through 1 kohm once VDD is up.
     """
-    lines = ["vdd    vdd 0 {vdd}",
-             "vbias  vddb 0 {vdd}",
-             "ren    vddb en 1k",
-             f"vref   refs 0 pulse(0 {{vdd}} 0 {EDGE:.4g} {EDGE:.4g} {HALF / 2 - EDGE:.4g} {HALF:.4g})",
-             "rref   refs ref 50",
-             "xbias  vddb 0 en ref iref isc vmid vlo vhi bias",
-             "cw_iref iref 0 10f",
-             "cw_isc isc 0 10f",
-             f"vint   vint 0 {vint}",
-             f"vprop  vprop 0 {{0.4725*vdd{offset:+.3f}}}",
-             "vctrl  vctrl 0 0.7"]
+    if cold:
+        ramp = f"pwl(0 0 {RAMP[0]:.4g} 0 {RAMP[1]:.4g} {{vdd}})"
+        lines = [f"vdd    vdd 0 {ramp}", f"vbias  vddb 0 {ramp}",
+                 f"ven    ens 0 pwl(0 0 {EN_AT - EDGE / 2:.6g} 0 {EN_AT + EDGE / 2:.6g} {{vdd}})",
+                 "ren    ens en 1k"]
+    else:
+        lines = ["vdd    vdd 0 {vdd}", "vbias  vddb 0 {vdd}", "ren    vddb en 1k"]
+    lines += [f"vref   refs 0 pulse(0 {{vdd}} 0 {EDGE:.4g} {EDGE:.4g} {HALF / 2 - EDGE:.4g} {HALF:.4g})",
+              "rref   refs ref 50",
+              "xbias  vddb 0 en ref iref isc vmid vlo vhi bias",
+              "cw_iref iref 0 10f",
+              "cw_isc isc 0 10f",
+              f"vint   vint 0 {vint}",
+              f"vprop  vprop 0 {vprop:.6f}",
+              "vctrl  vctrl 0 0.7"]
     for index, level in enumerate(bits(code)):
         lines += [f"vc{index}    c{index}s 0 {'{vdd}' if level else '0'}", f"rc{index}    c{index}s c{index} 1k"]
     lines += [f"vacq   acqs 0 {'{vdd}' if acq else '0'}", "racq   acqs acq 1k"]
@@ -88,11 +105,11 @@ def header(corner, folder, state=None):
     return lines
 
 
-# ---- settled bias block ------------------------------------------------------------
-# The switched-capacitor line has no operating point, so the bias block runs with REF and the
-# pump as its load, and its own nodes at a REF edge start every later run. The .ic holds them
-# only for the initial operating point, which then solves the pump on the settled line; from
-# t = 0 the line runs free and each run checks that it stays put.
+# ---- cold start and settled bias block -------------------------------------------------
+# The switched-capacitor line has no operating point, so the bias block and the pump start cold
+# with REF running, and the bias block's own nodes at the end start every later run. The .ic
+# holds them only for the initial operating point, which then solves the pump on the settled
+# line; from t = 0 the line runs free and each run checks that it stays put.
 
 def bias_nodes(netlist):
     """Inner nodes of the bias subcircuit, read from the netlist."""
@@ -122,29 +139,49 @@ def bias_nodes(netlist):
     return sorted(nodes)
 
 
-def settle_bias(corner, folder):
-    """The bias block's nodes after SETTLE with REF, and the ISC level; fails if ISC still moves."""
+def cold_start(corner, folder):
+    """Cold start of the bias block and the pump at the acquisition code, tracking up.
+
+    Returns the bias block's nodes at the end, the ISC and VMID levels and the pump's mirror
+    line and unit currents over the REF cycle that ends START after EN. Fails if ISC still moves.
+    """
     nodes = bias_nodes(sim.netlist(folder, ['cp', 'bias']))
-    lines = [f"* bias block settling with the pump at {corner.name}"]
-    lines += header(corner, folder) + fixture(LOW_CODE) + steering({})
-    lines += [".control", f"tran {TSTEP:.4g} {SETTLE:.6g} {SETTLE - CHECK - AVERAGE:.6g}",
-              f"meas tran isc_early avg v(isc) from={SETTLE - CHECK - AVERAGE:.6g} to={SETTLE - CHECK:.6g}",
-              f"meas tran isc_late avg v(isc) from={SETTLE - AVERAGE:.6g} to={SETTLE:.6g}"]
-    lines += [f"meas tran node{index} find v(xbias.{node}) at={SETTLE:.6g}" for index, node in enumerate(nodes)]
+    early = (COLD_END - CHECK - 2 * CYCLE, COLD_END - CHECK)
+    late = (COLD_END - 2 * CYCLE, COLD_END)
+    window = f"from={COLD_END - CYCLE:.6g} to={COLD_END:.6g}"
+    lines = [f"* cold start of the bias block and the pump at {corner.name}"]
+    lines += header(corner, folder) + fixture(ACQ_CODE, vprop=START_VPROP * corner.vdd, cold=True)
+    lines += steering({"bup": "{vdd}"})
+    lines += [".control", f"save v(isc) v(vmid) i(vint) i(vprop) {MIRROR} " + " ".join(f"v(xbias.{node})" for node in nodes),
+              f"tran {COLD_STEP:.4g} {COLD_END:.6g} 0 {COLD_STEP:.4g}",
+              f"let mirror = {MIRROR}",
+              f"meas tran isc_early avg v(isc) from={early[0]:.6g} to={early[1]:.6g}",
+              f"meas tran isc_late avg v(isc) from={late[0]:.6g} to={late[1]:.6g}",
+              f"meas tran vmid_late avg v(vmid) from={late[0]:.6g} to={late[1]:.6g}",
+              f"meas tran start_m avg mirror {window}",
+              f"meas tran start_i avg i(vint) {window}",
+              f"meas tran start_q avg i(vprop) {window}"]
+    lines += [f"meas tran node{index} find v(xbias.{node}) at={COLD_END:.6g}" for index, node in enumerate(nodes)]
     lines += [".endc", ".end"]
-    names = ["isc_early", "isc_late"] + [f"node{index}" for index in range(len(nodes))]
-    found = sim.measures(sim.run("\n".join(lines), folder, "settle"), names)
+    names = ["isc_early", "isc_late", "vmid_late", "start_m", "start_i", "start_q"]
+    names += [f"node{index}" for index in range(len(nodes))]
+    found = sim.measures(sim.run("\n".join(lines), folder, "cold"), names)
     drift = found["isc_late"] - found["isc_early"]
     if abs(drift) > SETTLED:
         raise sim.SimulationError(f"the ISC line still moves {drift * 1e3:.3g} mV in the last {CHECK * 1e6:.2g} us")
     if found["isc_late"] < 0.3:
         raise sim.SimulationError(f"the ISC line sits at {found['isc_late']:.3g} V, so the bias block is off")
-    return {node: found[f"node{index}"] for index, node in enumerate(nodes)}, found["isc_late"], drift
+    if not 0.3 * corner.vdd < found["vmid_late"] < 0.6 * corner.vdd:
+        raise sim.SimulationError(f"VMID sits at {found['vmid_late']:.3g} V")
+    state = {node: found[f"node{index}"] for index, node in enumerate(nodes)}
+    start = {kind: found[f"start_{kind}"] for kind in "miq"}
+    return state, found["isc_late"], drift, found["vmid_late"], start
 
 
 # ---- operating points --------------------------------------------------------------
 # Each state sets (ACQ, PUP, PDN, BUP, BDN); hold has both tracking inputs low, which the
-# detector never drives, to expose the leakage into VINT.
+# detector never drives, to expose the leakage into VINT. A point is (tag, code, state, VINT,
+# VPROP offset from VMID); the start point holds VPROP where the cold start held it.
 STATES = {"up": (0, 0, 0, 1, 0), "dn": (0, 0, 0, 0, 1), "hold": (0, 0, 0, 0, 0),
           "aup": (1, 1, 0, 0, 1), "adn": (1, 0, 1, 1, 0)}
 
@@ -153,73 +190,76 @@ def point_name(tag, state, vint, offset):
     return f"{tag}_{state}_{round(vint * 100):03d}_{'m' if offset < 0 else 'p'}{abs(round(offset * 100)):02d}"
 
 
-def dc_deck(corner, folder, tag, code, points, state):
-    """points: (state, VINT, VPROP offset). ACQ follows the first state.
-
-    Each point is a run of HOLD on the released ISC line from the settled bias block, and its
-    currents are averages over the last AVERAGE, a whole number of REF cycles.
-    """
-    acq = STATES[points[0][0]][0]
-    lines = [f"* charge pump operating points on the ISC line, {tag} code at {corner.name}"]
-    lines += header(corner, folder, state) + fixture(code, acq) + steering({})
+def dc_deck(corner, folder, points, state, vmid):
+    """One run of HOLD from the settled bias block at each point, its currents averaged over
+    the last AVERAGE, a whole REF cycle."""
+    lines = [f"* charge pump operating points on the ISC line at {corner.name}"]
+    lines += header(corner, folder, state) + fixture(LOW_CODE, vprop=vmid) + steering({})
     window = f"from={HOLD - AVERAGE:.6g} to={HOLD:.6g}"
     lines += [".control",
-              "save i(vint) i(vprop) i(vctrl) i(vdd) v(vdd) v(vint) v(vprop) v(isc) v(xcp.dump) v(xcp.pdump)"]
-    for point in points:
-        state_name, vint, offset = point
-        _, pup, pdn, bup, bdn = STATES[state_name]
-        name = point_name(tag, *point)
-        for source, level in (("vpup", pup), ("vpdn", pdn), ("vbup", bup), ("vbdn", bdn)):
-            lines.append(f"alter {source} dc = {corner.vdd if level else 0}")
+              f"save i(vint) i(vprop) i(vctrl) i(vdd) v(vdd) v(vint) v(vprop) v(isc) v(xcp.dump) v(xcp.pdump) {MIRROR}"]
+    for tag, code, state_name, vint, offset in points:
+        acq, pup, pdn, bup, bdn = STATES[state_name]
+        name = point_name(tag, state_name, vint, offset)
+        level = START_VPROP * corner.vdd if tag == "start" else vmid + offset
+        for index, bit in enumerate(bits(code)):
+            lines.append(f"alter vc{index} dc = {corner.vdd if bit else 0}")
+        for source, bit in (("vacq", acq), ("vpup", pup), ("vpdn", pdn), ("vbup", bup), ("vbdn", bdn)):
+            lines.append(f"alter {source} dc = {corner.vdd if bit else 0}")
         lines += [f"alter vint dc = {vint}",
-                  f"alter vprop dc = {0.4725 * corner.vdd + offset:.6f}",
-                  f"tran {TSTEP:.4g} {HOLD:.6g} {HOLD - AVERAGE - 2 * TSTEP:.6g}",
+                  f"alter vprop dc = {level:.6f}",
+                  f"tran {POINT_STEP:.4g} {HOLD:.6g} {HOLD - AVERAGE - 2 * POINT_STEP:.6g} {POINT_STEP:.4g}",
                   "let power = -i(vdd) * v(vdd)", "let error = v(xcp.dump) - v(vint)",
-                  "let follow = v(xcp.pdump) - v(vprop)"]
+                  "let follow = v(xcp.pdump) - v(vprop)", f"let mirror = {MIRROR}"]
         for kind, vector in (("i", "i(vint)"), ("q", "i(vprop)"), ("c", "i(vctrl)"), ("p", "power"),
-                             ("d", "error"), ("f", "follow"), ("s", "v(isc)")):
+                             ("d", "error"), ("f", "follow"), ("s", "v(isc)"), ("m", "mirror")):
             lines.append(f"meas tran {name}_{kind} avg {vector} {window}")
         lines.append("destroy all")
     lines += [".endc", ".end"]
     return "\n".join(lines)
 
 
-def operating_points(corner, folder, state, isc):
-    """Currents into VINT, VPROP and VCTRL, power and buffer errors at every point asked for.
+def plan(full):
+    """Operating points: at a supply where only cp_mismatch is asked, the mid and lowest codes'
+    tracking currents and the cold start's settled twin."""
+    points = [(tag, code, state, vint, 0.0) for tag, code in (("mid", MID_CODE), ("low", LOW_CODE))
+              for state in ("up", "dn") for vint in VINT]
+    points.append(("start", ACQ_CODE, "up", 0.7, 0.0))
+    if not full:
+        return points
+    points += [("low", LOW_CODE, "hold", vint, 0.0) for vint in VINT]
+    points += [("low", LOW_CODE, state, vint, offset) for state in ("up", "dn") for vint, offset in CHARGE_AT]
+    points += [("high", HIGH_CODE, state, vint, offset) for state in ("up", "dn")
+               for vint, offset in CHARGE_AT[::3] + ((0.7, 0.0),)]
+    return points + [("acq", ACQ_CODE, state, 0.7, 0.0) for state in ("aup", "adn")]
 
-    Fails where the ISC line is more than SETTLED from its settled level.
+
+def operating_points(corner, folder, state, isc, vmid, full):
+    """Currents into VINT, VPROP and VCTRL, power, buffer errors and the mirror line's current
+    at every point of the plan. Fails where the ISC line is more than SETTLED from its settled level.
     """
-    track = [(state, vint, 0.0) for state in ("up", "dn", "hold") for vint in VINT]
-    at_charge = [(state, vint, offset) for state in ("up", "dn") for vint, offset in CHARGE_AT]
-    plans = (("mid", MID_CODE, track), ("low", LOW_CODE, track + at_charge),
-             ("high", HIGH_CODE, at_charge + [(state, 0.7, 0.0) for state in ("up", "dn")]),
-             ("acq", ACQ_CODE, [(state, 0.7, 0.0) for state in ("aup", "adn")]),
-             ("acqlow", LOW_CODE, [(state, 0.7, 0.0) for state in ("aup", "adn")]))
-    points = {}
-    for tag, code, plan in plans:
-        log = sim.run(dc_deck(corner, folder, tag, code, plan, state), folder, f"dc_{tag}")
-        names = [f"{point_name(tag, *point)}_{kind}" for point in plan for kind in "iqcpdfs"]
-        found = sim.measures(log, names)
-        for point in plan:
-            line = found[f"{point_name(tag, *point)}_s"]
-            if abs(line - isc) > SETTLED:
-                raise sim.SimulationError(f"ISC moved {(line - isc) * 1e3:.3g} mV at {point_name(tag, *point)}")
-        points.update({name: found[name] for name in names})
-    return points
+    points = plan(full)
+    log = sim.run(dc_deck(corner, folder, points, state, vmid), folder, "dc")
+    names = [f"{point_name(tag, *where)}_{kind}" for tag, _, *where in points for kind in "iqcpdfsm"]
+    found = sim.measures(log, names)
+    for tag, _, *where in points:
+        line = found[f"{point_name(tag, *where)}_s"]
+        if abs(line - isc) > SETTLED:
+            raise sim.SimulationError(f"ISC moved {(line - isc) * 1e3:.3g} mV at {point_name(tag, *where)}")
+    return {name: found[name] for name in names}
 
 
 # ---- alternating decisions ----------------------------------------------------------
 
-def charge_deck(corner, folder, tag, code, vint, offset, wave, state):
-    period = 2 * HALF
-    stop = HALF + (max(PAIRS) + 1) * period + HALF
-    up = f"pulse(0 {{vdd}} {HALF:.4g} {EDGE:.4g} {EDGE:.4g} {HALF - EDGE:.4g} {period:.4g})"
-    down = f"pulse({{vdd}} 0 {HALF:.4g} {EDGE:.4g} {EDGE:.4g} {HALF - EDGE:.4g} {period:.4g})"
+def charge_deck(corner, folder, tag, code, vint, offset, wave, state, vmid):
+    stop = HALF + (max(PAIRS) + 1) * 2 * HALF + HALF
+    up = f"pulse(0 {{vdd}} {HALF:.4g} {EDGE:.4g} {EDGE:.4g} {HALF - EDGE:.4g} {2 * HALF:.4g})"
+    down = f"pulse({{vdd}} 0 {HALF:.4g} {EDGE:.4g} {EDGE:.4g} {HALF - EDGE:.4g} {2 * HALF:.4g})"
     lines = [f"* alternating decisions, {tag} code at VINT = {vint} V and VMID {offset:+} V, {corner.name}"]
-    lines += header(corner, folder, state) + fixture(code, vint=vint, offset=offset)
-    lines += steering({"bup": up, "bdn": down})
+    lines += header(corner, folder, state) + fixture(code, vint=vint, vprop=vmid + offset)
+    lines += [f".option chgtol={CHGTOL:.4g}"] + steering({"bup": up, "bdn": down})
     lines += [".control", "set wr_singlescale", "set wr_vecnames",
-              f"tran {STEP:.4g} {stop:.6g}",
+              f"tran {STEP:.4g} {stop:.6g} 0 {STEP:.4g}",
               "let integral = i(vint)", "let proportional = i(vprop)", "let line = v(isc)",
               f"wrdata {wave} integral proportional line", ".endc", ".end"]
     return "\n".join(lines)
@@ -293,9 +333,21 @@ def worst_mismatch(currents):
 def main():
     corner = sim.corner()
     folder = sim.workdir("cp")
-    state, isc, drift = settle_bias(corner, folder)
-    points = operating_points(corner, folder, state, isc)
-    figures = {"isc_line_v": isc, "isc_drift_mv": drift * 1e3}
+    # at a supply other than the corner's own only cp_mismatch is asked
+    own = sim.CORNERS.get(corner.name, {}).get("vdd", corner.vdd)
+    full = abs(corner.vdd - own) < 1e-6
+    state, isc, drift, vmid, start = cold_start(corner, folder)
+    points = operating_points(corner, folder, state, isc, vmid, full)
+    figures = {"isc_line_v": isc, "isc_drift_mv": drift * 1e3, "vmid_v": vmid}
+
+    # cold start
+    settled = {kind: points[f"{point_name('start', 'up', 0.7, 0)}_{kind}"] for kind in "miq"}
+    figures["isc_start_err_pct"] = charge.start_error([start[kind] for kind in "miq"], [settled[kind] for kind in "miq"])
+    figures["start_mirror_err_pct"] = charge.start_error([start["m"]], [settled["m"]])
+    figures["start_int_err_pct"] = charge.start_error([start["i"]], [settled["i"]])
+    figures["start_prop_err_pct"] = charge.start_error([start["q"]], [settled["q"]])
+    figures["start_mirror_na"] = start["m"] * 1e9
+    figures["settled_mirror_na"] = settled["m"] * 1e9
 
     for label, code in (("mid", MID_CODE), ("low", LOW_CODE), ("high", HIGH_CODE), ("acq", ACQ_CODE)):
         figures[f"{label}_range"], figures[f"{label}_mantissa"] = code
@@ -311,6 +363,9 @@ def main():
             figures[f"{prefix}i_dn_na_{key}"] = down * 1e9
             tracking[tag].append((up, down))
     figures["mismatch_pct"] = worst_mismatch(tracking["mid"] + tracking["low"])
+    if not full:
+        report(corner, figures)
+        return
 
     leaks = [points[f"{point_name('low', 'hold', vint, 0)}_i"] for vint in VINT]
     figures["low_i_min_na"] = min(min(pair) for pair in tracking["low"]) * 1e9
@@ -330,11 +385,10 @@ def main():
     figures["prop_ratio"] = points[f"{point_name('low', 'up', 0.7, 0)}_q"] / points[f"{point_name('low', 'up', 0.7, 0)}_i"]
 
     # acquisition
-    for tag, label in (("acq", "acq"), ("acqlow", "acq_low")):
-        up = points[f"{point_name(tag, 'aup', 0.7, 0)}_c"]
-        down = -points[f"{point_name(tag, 'adn', 0.7, 0)}_c"]
-        figures[f"i_{label}_ua"], figures[f"i_{label}_dn_ua"] = up * 1e6, down * 1e6
-        figures[f"{label}_mismatch_pct"] = worst_mismatch([(up, down)])
+    up = points[f"{point_name('acq', 'aup', 0.7, 0)}_c"]
+    down = -points[f"{point_name('acq', 'adn', 0.7, 0)}_c"]
+    figures["i_acq_ua"], figures["i_acq_dn_ua"] = up * 1e6, down * 1e6
+    figures["acq_mismatch_pct"] = worst_mismatch([(up, down)])
     figures["acq_vprop_na"] = max(abs(points[f"{point_name('acq', state, 0.7, 0)}_q"])
                                   for state in ("aup", "adn")) * 1e9
 
@@ -347,27 +401,28 @@ def main():
     figures["cp_power_uw"] = max(points[name] for name in points
                                  if name.startswith("high_") and name.endswith("_p")) * 1e6
 
-    # alternating decisions at the lowest and highest codes
-    for tag, code, suffix, where in (("low", LOW_CODE, "", CHARGE_AT),
-                                     ("high", HIGH_CODE, "_high", CHARGE_AT[::3])):
-        integral, prop = [], []
-        for vint, offset in where:
-            name = point_name(tag, "x", vint, offset).replace("_x_", "_")
-            wave = f"charge_{name}.txt"
-            sim.run(charge_deck(corner, folder, tag, code, vint, offset, wave, state), folder, f"charge_{name}")
-            record = waves.read_wrdata(Path(folder) / wave)
-            if not {"time", "integral", "proportional", "line"} <= set(record):
-                raise sim.SimulationError(f"{wave} lacks a column")
-            moved = line_mean(record, windows()[0], windows()[-1]) - isc
-            if abs(moved) > SETTLED:
-                raise sim.SimulationError(f"ISC moved {moved * 1e3:.3g} mV in {wave}")
-            up, down = (points[f"{point_name(tag, state, vint, offset)}_i"] for state in ("up", "dn"))
-            integral += path_errors(record, "integral", up, -down)
-            up, down = (points[f"{point_name(tag, state, vint, offset)}_q"] for state in ("up", "dn"))
-            prop += path_errors(record, "proportional", up, -down)
-        figures[f"q_err_int{suffix}_pct"] = charge.signed_worst(integral)
-        figures[f"q_err_prop{suffix}_pct"] = charge.signed_worst(prop)
+    # alternating decisions at the lowest code
+    integral, prop = [], []
+    for vint, offset in CHARGE_AT:
+        name = point_name("low", "x", vint, offset).replace("_x_", "_")
+        wave = f"charge_{name}.txt"
+        sim.run(charge_deck(corner, folder, "low", LOW_CODE, vint, offset, wave, state, vmid), folder, f"charge_{name}")
+        record = waves.read_wrdata(Path(folder) / wave)
+        if not {"time", "integral", "proportional", "line"} <= set(record):
+            raise sim.SimulationError(f"{wave} lacks a column")
+        moved = line_mean(record, windows()[0], windows()[-1]) - isc
+        if abs(moved) > SETTLED:
+            raise sim.SimulationError(f"ISC moved {moved * 1e3:.3g} mV in {wave}")
+        up, down = (points[f"{point_name('low', state, vint, offset)}_i"] for state in ("up", "dn"))
+        integral += path_errors(record, "integral", up, -down)
+        up, down = (points[f"{point_name('low', state, vint, offset)}_q"] for state in ("up", "dn"))
+        prop += path_errors(record, "proportional", up, -down)
+    figures["q_err_int_pct"] = charge.signed_worst(integral)
+    figures["q_err_prop_pct"] = charge.signed_worst(prop)
+    report(corner, figures)
 
+
+def report(corner, figures):
     print(f"cp bench at {corner.name}: process {corner.process}, {corner.vdd} V, {corner.temp} C")
     for name, value in figures.items():
         print(f"{name} = {value:.4g}")

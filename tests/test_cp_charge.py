@@ -114,6 +114,17 @@ def test_swapped_codes_read_as_a_large_error():
     assert bench.code_error(low, mid, MID, LOW) == pytest.approx(100 * (1 - share ** 2))
 
 
+def test_start_error_of_a_known_pair():
+    assert charge.start_error([0.99e-6], [1.0e-6]) == pytest.approx(1.0)
+    assert charge.start_error([-1.05e-6], [-1.0e-6]) == pytest.approx(5.0)
+
+
+def test_a_start_at_half_or_twice_or_reversed_reads_large():
+    assert charge.start_error([0.5e-6], [1.0e-6]) == pytest.approx(50.0)
+    assert charge.start_error([2.0e-6], [1.0e-6]) == pytest.approx(100.0)
+    assert charge.start_error([-1.0e-6], [1.0e-6]) == pytest.approx(200.0)
+
+
 def test_leakage_share_of_a_known_pair():
     assert bench.leak_share([20e-12], [(4 * NA, 5 * NA)]) == pytest.approx(0.5)
 
@@ -154,6 +165,13 @@ def test_worst_leakage_in_both_orders(order):
 
 
 @pytest.mark.parametrize("order", [1, -1])
+def test_worst_start_error_in_both_orders(order):
+    values = [1.002e-6, 0.97e-6, 1.01e-6][::order]
+    settled = [1.0e-6, 1.0e-6, 1.0e-6]
+    assert charge.start_error(values, settled) == pytest.approx(3.0)
+
+
+@pytest.mark.parametrize("order", [1, -1])
 def test_worst_mismatch_in_both_orders(order):
     currents = [(4 * NA, 4 * NA), (4.4 * NA, 3.6 * NA), (3.9 * NA, 4.1 * NA)][::order]
     assert bench.worst_mismatch(currents) == pytest.approx(20.0)
@@ -191,6 +209,20 @@ def test_no_charges_or_bad_ideals_fail():
         charge.signed_worst([])
 
 
+@pytest.mark.parametrize("values, settled", [
+    ([], []),
+    ([1e-6], []),
+    ([1e-6, 1e-6], [1e-6]),
+    ([1e-6], [0.0]),
+    ([math.nan], [1e-6]),
+    ([1e-6], [math.inf]),
+    (["x"], [1e-6]),
+])
+def test_garbled_start_currents_fail(values, settled):
+    with pytest.raises(ChargeError):
+        charge.start_error(values, settled)
+
+
 def test_a_dead_pump_fails():
     with pytest.raises(SimulationError):
         bench.worst_mismatch([(4 * NA, 4 * NA), (4 * NA, -0.1 * NA)])
@@ -220,3 +252,21 @@ def test_windows_start_on_an_up_edge_and_tile_the_pairs():
     assert len(edges) == 2 * len(bench.PAIRS) + 1
     assert np.diff(edges) == pytest.approx([T] * (len(edges) - 1))
     assert round((edges[0] - T - bench.EDGE / 2) / (2 * T)) == min(bench.PAIRS)
+
+
+def test_the_reduced_plan_holds_every_mismatch_point_and_the_start():
+    points = bench.plan(False)
+    for code in ("mid", "low"):
+        for state in ("up", "dn"):
+            assert {vint for tag, _, kind, vint, _ in points if tag == code and kind == state} == set(bench.VINT)
+    assert [point for point in points if point[0] == "start"] == [("start", bench.ACQ_CODE, "up", 0.7, 0.0)]
+    assert set(bench.plan(False)) < set(bench.plan(True))
+
+
+def test_the_full_plan_holds_the_charge_points_and_the_highest_code():
+    points = set(bench.plan(True))
+    for vint, offset in bench.CHARGE_AT:
+        assert {("low", LOW, state, vint, offset) for state in ("up", "dn")} <= points
+    assert {("low", LOW, "hold", vint, 0.0) for vint in bench.VINT} <= points
+    assert sum(1 for point in points if point[0] == "high") == 6
+    assert len(points) == len(bench.plan(True))

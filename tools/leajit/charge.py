@@ -69,3 +69,13 @@ def signed_worst(errors):
     """The error of largest magnitude, with its sign."""
     errors = _finite(errors, "errors")
     return float(errors[np.argmax(np.abs(errors))])
+
+
+def start_error(values, settled):
+    """Largest |error| in % of each value against its settled twin, which must not be zero."""
+    values, settled = _finite(values, "values"), _finite(settled, "settled values")
+    if values.size != settled.size:
+        raise ChargeError("values and settled values differ in length")
+    if np.any(settled == 0):
+        raise ChargeError("a settled value is zero")
+    return float(np.max(100 * np.abs(values / settled - 1)))
