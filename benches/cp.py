@@ -2,7 +2,9 @@
 # ==============================================================================
 # cp.py                  charge pump currents, matching, charge and power
 # ==============================================================================
+import resource
 import sys
+import time
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "tools"))
@@ -19,26 +21,27 @@ VINT      = (0.4, 0.7, 1.0, 1.3)
 CHARGE_AT = ((0.4, -0.2), (0.4, 0.2), (1.3, -0.2), (1.3, 0.2))
 
 # ---- alternating decisions --------------------------------------------------------
-HALF   = 20e-9               # BUP and BDN are held for one reference cycle
-EDGE   = 100e-12
-PAIRS  = (5, 6, 7, 8)        # up/down pairs measured, after the start-up pairs
-STEP   = 200e-12             # largest step, with the charge tolerance below the signal's 64 aC
-CHGTOL = 1e-18
+HALF        = 20e-9              # BUP and BDN are held for one reference cycle
+EDGE        = 100e-12
+PAIRS       = (5, 6, 7, 8)       # up/down pairs measured, after the start-up pairs
+STEP        = 200e-12            # largest step, with the charge tolerance below the signal's 64 aC
+CHGTOL      = 1e-18
 
 # ---- cold start and the bias block's ISC line -------------------------------------------
 # VDD ramps over 1 us, EN rises once it is up, and REF runs from t = 0. The bias block's nodes
 # at the end of that run start every later run, so it ends on a rising REF edge.
-RAMP     = (0.1e-6, 1.1e-6)
-EN_AT    = 1.2e-6
-START    = 3e-6              # the pump's unit current must be within 1% this long after EN
-COLD_END = EN_AT + START
-COLD_STEP  = 2e-9            # largest step of the cold start
-POINT_STEP = 0.5e-9          # and of each operating point
-CHECK    = 0.4e-6            # ISC is compared over the last cycles and this much earlier
-CYCLE    = HALF
-HOLD     = 2 * CYCLE         # each operating point runs on the released line for 2 REF cycles
-AVERAGE  = CYCLE             # and its currents are averaged over the last one
-SETTLED  = 1e-3              # ISC within 1 mV between the two checks, and of its state at each point
+RAMP        = (0.1e-6, 1.1e-6)
+EN_AT       = 1.2e-6
+START       = 3e-6               # the pump's unit current must be within 1% this long after EN
+COLD_END    = EN_AT + START
+COLD_STEP   = 2e-9               # largest step of the cold start
+POINT_STEP  = 0.5e-9             # and of each operating point
+CHECK       = 0.4e-6             # ISC is compared over the last cycles and this much earlier
+CYCLE       = HALF
+HOLD        = 8 * CYCLE          # each operating point runs on the released line for 8 REF cycles
+AVERAGE     = 4 * CYCLE          # and its currents are averaged over the last 4, since at ss and -40 C
+                                 # the lowest code still moves 1.5% over the first two
+SETTLED     = 1e-3               # ISC within 1 mV between the two checks, and of its state at each point
 # VMID is not known while the cold start runs, so it and its settled twin hold VPROP at VMID's
 # design level. The mirror line's current is its diode's, 625 units that carry the ISC copy.
 START_VPROP = 0.4725
@@ -331,6 +334,7 @@ def worst_mismatch(currents):
 
 
 def main():
+    started = time.monotonic()
     corner = sim.corner()
     folder = sim.workdir("cp")
     # at a supply other than the corner's own only cp_mismatch is asked
@@ -364,7 +368,7 @@ def main():
             tracking[tag].append((up, down))
     figures["mismatch_pct"] = worst_mismatch(tracking["mid"] + tracking["low"])
     if not full:
-        report(corner, figures)
+        report(corner, figures, started)
         return
 
     leaks = [points[f"{point_name('low', 'hold', vint, 0)}_i"] for vint in VINT]
@@ -419,10 +423,14 @@ def main():
         prop += path_errors(record, "proportional", up, -down)
     figures["q_err_int_pct"] = charge.signed_worst(integral)
     figures["q_err_prop_pct"] = charge.signed_worst(prop)
-    report(corner, figures)
+    report(corner, figures, started)
 
 
-def report(corner, figures):
+def report(corner, figures, started):
+    # ngspice's own processor time, beside the wall-clock time that a shared machine stretches
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    figures["sim_cpu_min"] = (used.ru_utime + used.ru_stime) / 60
+    figures["sim_wall_min"] = (time.monotonic() - started) / 60
     print(f"cp bench at {corner.name}: process {corner.process}, {corner.vdd} V, {corner.temp} C")
     for name, value in figures.items():
         print(f"{name} = {value:.4g}")
