@@ -41,6 +41,9 @@ CYCLE       = HALF
 HOLD        = 8 * CYCLE          # each operating point runs on the released line for 8 REF cycles
 AVERAGE     = 4 * CYCLE          # and its currents are averaged over the last 4, since at ss and -40 C
                                  # the lowest code still moves 1.5% over the first two
+QUICK_HOLD  = 2 * CYCLE          # the highest and acquisition codes' points, whose power read the same
+QUICK_AVG   = CYCLE              # within 0.1 uW after two cycles at tt and 125 C
+QUICK       = ("high", "acq", "start")
 SETTLED     = 1e-3               # ISC within 1 mV between the two checks, and of its state at each point
 # VMID is not known while the cold start runs, so it and its settled twin hold VPROP at VMID's
 # design level. The mirror line's current is its diode's, 625 units that carry the ISC copy.
@@ -194,24 +197,25 @@ def point_name(tag, state, vint, offset):
 
 
 def dc_deck(corner, folder, points, state, vmid):
-    """One run of HOLD from the settled bias block at each point, its currents averaged over
-    the last AVERAGE, a whole REF cycle."""
+    """One run of HOLD (QUICK_HOLD) from the settled bias block at each point, its currents
+    averaged over the last AVERAGE (QUICK_AVG), whole REF cycles."""
     lines = [f"* charge pump operating points on the ISC line at {corner.name}"]
     lines += header(corner, folder, state) + fixture(LOW_CODE, vprop=vmid) + steering({})
-    window = f"from={HOLD - AVERAGE:.6g} to={HOLD:.6g}"
     lines += [".control",
               f"save i(vint) i(vprop) i(vctrl) i(vdd) v(vdd) v(vint) v(vprop) v(isc) v(xcp.dump) v(xcp.pdump) {MIRROR}"]
     for tag, code, state_name, vint, offset in points:
         acq, pup, pdn, bup, bdn = STATES[state_name]
         name = point_name(tag, state_name, vint, offset)
         level = START_VPROP * corner.vdd if tag == "start" else vmid + offset
+        hold, average = (QUICK_HOLD, QUICK_AVG) if tag in QUICK else (HOLD, AVERAGE)
+        window = f"from={hold - average:.6g} to={hold:.6g}"
         for index, bit in enumerate(bits(code)):
             lines.append(f"alter vc{index} dc = {corner.vdd if bit else 0}")
         for source, bit in (("vacq", acq), ("vpup", pup), ("vpdn", pdn), ("vbup", bup), ("vbdn", bdn)):
             lines.append(f"alter {source} dc = {corner.vdd if bit else 0}")
         lines += [f"alter vint dc = {vint}",
                   f"alter vprop dc = {level:.6f}",
-                  f"tran {POINT_STEP:.4g} {HOLD:.6g} {HOLD - AVERAGE - 2 * POINT_STEP:.6g} {POINT_STEP:.4g}",
+                  f"tran {POINT_STEP:.4g} {hold:.6g} {hold - average - 2 * POINT_STEP:.6g} {POINT_STEP:.4g}",
                   "let power = -i(vdd) * v(vdd)", "let error = v(xcp.dump) - v(vint)",
                   "let follow = v(xcp.pdump) - v(vprop)", f"let mirror = {MIRROR}"]
         for kind, vector in (("i", "i(vint)"), ("q", "i(vprop)"), ("c", "i(vctrl)"), ("p", "power"),
