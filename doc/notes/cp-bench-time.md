@@ -19,9 +19,9 @@ operating point on the released line and averages over the last four. Two cycles
 second read the same currents within 0.06% at tt and 125 C, but at ss and -40 C the lowest code's
 integral currents still fell by up to 1.5% after the second cycle, which read as 2.8% of mismatch and
 1.3% of code error where the eight-cycle runs read 0.92% and 0.24%. The points of the highest and
-acquisition codes run two cycles and average over the second. Their supply power read 463.5 uW after
-three cycles at tt and 125 C against 461.7 uW after eight in the earlier bench, and the difference is
-the start-up drive's 1.8 uW. With eight cycles at every point the deck took 7.9 minutes at ff and -40 C
+acquisition codes run two cycles and average over the second. Their supply power read 463.5 uW after two
+cycles at tt and 125 C against 461.7 uW after eight in the earlier bench, and the difference is the
+start-up drive's 1.8 uW. With eight cycles at every point the deck took 7.9 minutes at ff and -40 C
 against 3.7 with two, while the sixteen points of the mid and lowest codes took only 10 s more with
 eight cycles than with two at ss and -40 C, so most of that time went to these nine points. All the
 points now share one deck, which saves a start of ngspice and the model parsing for each code. The
@@ -32,7 +32,7 @@ The alternating decisions set the step. With ngspice's default charge tolerance 
 times the integral path's 64 aC a cycle, the step control does not follow the steering edges, and a 100
 ps largest step moved cp_charge_int from -5.82% to -5.40% at tt and 125 C against 20 ps (40 ps failed
 with a time step too small). With chgtol = 1e-18 and a 200 ps largest step the four runs read within
-0.05% of the 20 ps figures on both paths (-5.79% and +1.34% against -5.83% and +1.32%) with a third of
+0.05% of the 20 ps figures on both paths (-5.79% and +1.34% against -5.83% and +1.34%) with a third of
 the time points. The start-up pairs stay, because the integral charge still rises from 57 to 62 aC a
 cycle over the eight pairs.
 

@@ -18,8 +18,24 @@ return source feeds the down units, which dump into pdump, so the supply carries
 decision the up units dump into pdump and the return sinks their current, so it carries I_P once.
 
 The start-up drive of the mantissa line adds about 1.8 uW (its reference stack's 1 uA), so the figure
-rose from 505.4 to 507.6 uW. No design change has been simulated for this row yet. The present figure
-needs about 8 uW (4.5 uA at 1.71 V) less at the highest code. The candidates are the matching
-amplifier's tails (eight integral units each way, 15 uA at ss and 125 C, which set its correction range)
-and the second master diode of the return lines (I_C / 2 each way). Each changes a loop or a line that
-cp_mismatch and cp_charge_prop depend on, so each needs the whole bench at every corner.
+rose from 505.4 to 507.6 uW. The figure needs about 8 uW (4.5 uA at 1.71 V) less at the highest code.
+
+One change has been tried on the operating points alone: the matching amplifier's tails halved, from
+eight integral units each way to four, which halves the range of its correction. The table below gives
+it against the present pump (the same decks with only the four tail devices changed, run from the
+bench's settled bias block at each point).
+
+| corner | figure | present | tails of four units |
+|---|---|---|---|
+| ss, 125 C | cp_power_uw | 507.6 uW | 485.1 uW |
+| ss, 125 C | mismatch_pct | 0.395% | 0.398% |
+| ss, -40 C | cp_power_uw | 487.1 uW | 467.5 uW |
+| ss, -40 C | mismatch_pct | 0.918% | 0.772% |
+| ff, 125 C, 1.71 V | mismatch_pct | 3.085% | 40.6% |
+
+Halving the tails saved 22.5 uW at ss and 125 C, with their folds, and the steady output currents there
+moved by under 0.02%. At ff and 125 C at 1.71 V, however, the integral sink at VINT 0.4 V needs more
+correction than four units give, the loop runs out of range and the lowest code sinks 3.93 nA against
+2.61 nA up (40.6%), so the change would break cp_mismatch and is not in the pump. A cut in power must
+come from the return path itself, for example a return that takes over the dumping unit's current
+instead of drawing a second I_P.

@@ -2,10 +2,11 @@
 
 The proportional path must deliver I_P for the whole 20 ns of each decision, so that VPROP holds its
 step over the cycle. Its current into the held VPROP was read in 1 to 5 ns slices of every measured
-cycle of the alternating-decision runs at tt and 125 C (cp bench before the highest code's runs were
-dropped, schematic with wire loads), against the up current of the steady tracking point at VINT 0.7 V.
-The table below gives the slices of the fifth pair. After the first 2 ns the sixth to eighth pairs
-differ from it by under 0.5%.
+cycle of the alternating-decision runs at tt and 125 C (the previous revision's cp bench, which still
+ran the highest code, `signoff sim signoff/leajit.toml cp --corner tt --at temp=125`, before the
+mantissa line's start-up drive, schematic with wire loads), against the up current of the steady
+tracking point at VINT 0.7 V. The table below gives the slices of the fifth pair. After the first 2 ns
+the sixth to eighth pairs differ from it by under 0.5%.
 
 | code | VINT, VPROP | decision | 0.5-2 ns | 2-5 ns | 5-10 ns | 10-15 ns | 15-19.9 ns |
 |---|---|---|---|---|---|---|---|
