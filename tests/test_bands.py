@@ -120,3 +120,38 @@ def test_unreachable_target_fails():
     table = {0: linear(300e6, 450e6), 1: linear(400e6, 600e6)}
     with pytest.raises(bands.BandError):
         bands.target(table, 800e6)
+
+
+# ---- operating point from a few points ------------------------------------------------
+
+def test_solve_is_exact_on_a_parabola():
+    volts = np.array([0.4, 0.6, 0.85, 1.0, 1.3])
+    freq = 500e6 + 400e6 * (volts - 0.4) + 300e6 * (volts - 0.4) ** 2
+    # 800 MHz at 0.4 + x with 3x^2 + 4x - 3 = 0
+    expected = 0.4 + (-4 + np.sqrt(16 + 36)) / 6
+    assert bands.solve({3: (volts, freq)}, 3, 800e6) == pytest.approx(expected, abs=1e-9)
+
+
+def test_solve_on_an_exponential_band():
+    volts = np.array([0.75, 0.80, 0.85])
+    freq = 700e6 * np.exp(0.5 * (volts - 0.85))
+    assert bands.solve({0: (volts, freq)}, 0, 690e6) == pytest.approx(0.85 + 2 * np.log(690 / 700), abs=1e-5)
+
+
+def test_solve_uses_the_points_about_the_target():
+    # linear below 0.85 V and steeper above, so only the upper points give the answer
+    volts = np.array([0.4, 0.6, 0.85, 1.0, 1.3])
+    freq = np.where(volts <= 0.85, 400e6 + 200e6 * volts, 570e6 + 600e6 * (volts - 0.85))
+    assert bands.solve({0: (volts, freq)}, 0, 840e6) == pytest.approx(0.85 + 270 / 600, abs=1e-6)
+    assert bands.solve({0: (volts, freq)}, 0, 500e6) == pytest.approx(0.5, abs=1e-6)
+
+
+@pytest.mark.parametrize("volts, freq, target", [
+    ((0.4, 1.3), (500e6, 900e6), 800e6),
+    ((0.4, 0.85, 1.3), (500e6, 700e6, 900e6), 950e6),
+    ((0.4, 0.85, 1.3), (500e6, 700e6, 900e6), 450e6),
+    ((0.4, 0.85, 1.3), (500e6, 950e6, 900e6), 800e6),
+])
+def test_solve_refuses_what_it_cannot_place(volts, freq, target):
+    with pytest.raises(bands.BandError):
+        bands.solve({0: (np.array(volts), np.array(freq))}, 0, target)

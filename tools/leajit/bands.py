@@ -3,6 +3,7 @@
 # ==============================================================================
 import numpy as np
 
+# Nominal mid level at 1.8 V. Benches pass the bias block's level at the corner.
 VMID = 0.85
 STEP = 0.05
 
@@ -110,3 +111,30 @@ def target(table, freq, vmid=VMID):
     if not values[0] <= freq <= values[-1]:
         raise BandError(f"band {band} spans {values[0]:.4g} to {values[-1]:.4g} Hz and misses {freq:.4g} Hz")
     return band, float(np.interp(freq, values, grid))
+
+
+def solve(table, band, freq):
+    """VCTRL at which band reaches freq, from the parabola through the three points nearest to it.
+
+    The points must bracket freq, so the parabola only interpolates. A parabola that is not
+    monotonic between the bracketing points is refused.
+    """
+    grid, values = curve(table, band)
+    if len(grid) < 3:
+        raise BandError(f"band {band} needs three points to place {freq:.4g} Hz")
+    if not np.all(np.diff(values) > 0):
+        raise BandError(f"band {band}: frequency does not rise with VCTRL")
+    if not values[0] <= freq <= values[-1]:
+        raise BandError(f"band {band} spans {values[0]:.4g} to {values[-1]:.4g} Hz and misses {freq:.4g} Hz")
+    upper = int(np.clip(np.searchsorted(values, freq), 1, len(grid) - 1))
+    nearest = np.argsort(np.abs(grid - 0.5 * (grid[upper - 1] + grid[upper])), kind="stable")[:3]
+    picked = np.sort(nearest)
+    coeffs = np.polyfit(grid[picked], values[picked], 2)
+    low, high = grid[upper - 1], grid[upper]
+    if np.polyval(np.polyder(coeffs), [low, high]).min() <= 0:
+        raise BandError(f"band {band}: the parabola through {grid[picked]} V does not rise between {low} and {high} V")
+    roots = np.roots(coeffs - np.array([0, 0, freq]))
+    inside = [float(root.real) for root in roots if abs(root.imag) < 1e-12 and low - 1e-9 <= root.real <= high + 1e-9]
+    if len(inside) != 1:
+        raise BandError(f"band {band}: no single VCTRL between {low} and {high} V gives {freq:.4g} Hz")
+    return inside[0]
