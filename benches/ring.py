@@ -13,25 +13,28 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "tools"))
 from leajit import bands, ring_noise, sim, waves  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
-VOLTS = np.round(np.linspace(0.4, 1.3, 10), 3)
+LOW, HIGH = 0.4, 1.3     # control range of VCTRL
 TARGET = 800e6
 OFFSET = 1e6             # of the bias lines' FM noise
 
 # Sweep and timing
-START = 15e-9            # EN rises at 1 ns, the ring and its bias start before the first level
-HOLD_SETTLE = 5e-9       # after each VCTRL step, for the converter and its tuning line
-HOLD_CYCLES = 4          # averaged at each level, at least
+HOLD_SETTLE = 2e-9       # after each VCTRL step, for the converter and its tuning line,
+SETTLE_PER_VOLT = 12e-9  # and this much more a volt of step, since a 0.9 V step rings for 10 ns
+HOLD_CYCLES = 3          # averaged at each level, at least
+SETTLED = 2e-3           # largest change between the two halves of a level's cycles
 EDGE = 0.5e-9            # of each VCTRL step
-PROBE_CYCLES = 8         # after START, for the end bands' rough frequencies
-STEPS = 50               # time steps a cycle in the sweep
-SETTLE = 15e-9           # before the first fixed-VCTRL window
-CYCLES = 120             # averaged for f_800 and the power
-STEP_SETTLE = 10e-9      # after each step of the fixed-point run
-STEP_CYCLES = 40         # averaged after each step
-FINE_STEPS = 100         # time steps a cycle in the fixed-point runs
+STEPS = 50               # time steps a cycle
+START = 4e-9             # EN rises at 1 ns, and the bias lines and the stage supply settle
+LOCAL = 0.06             # either side of the first estimate of the 800 MHz point
+SETTLE = 10e-9           # before the first fixed-VCTRL window
+CYCLES = 30              # averaged for f_800 and the power
+STEP_SETTLE = 6e-9       # after a step of VCTRL or of the tuning line's injection
+PROP_SETTLE = 10e-9      # after a step of VPROP, 10 tau of R_P and C_P
+STEP_CYCLES = 16         # averaged after each step
 
 # Steps of the fixed-point run. Every step there is a difference against the first window of the
-# same run on the same time grid, so the grid's own error cancels.
+# same run on the same time grid, so the grid's own error cancels. The swing of VPROP is read in
+# the same run.
 KAPPA_STEP = bands.STEP  # VCTRL +- this for kappa at the 800 MHz point
 PROP_SPAN = 0.2          # VPROP +- this about VMID for kappa_P and its linearity
 
@@ -45,11 +48,14 @@ INJECT = {"pfix": 1.5e-6, "nfix": 1.5e-6, "ptun": 16e-6}
 FILTERED = ("pfix", "nfix")
 LEAST_STEP = 2e-3
 
-# Upper guess of each band's frequency, used only to size the probe runs. The top band runs at
-# most about 2.4 GHz, and every band below it adds a unit capacitor of at least 0.2 of the fixed
-# load. The slowest corner runs a band at no less than a third of its guess.
+# Upper guess of each band's frequency, which sets the end bands' time steps. The top band runs
+# at most about 2.4 GHz, and every band below it adds a unit capacitor of at least 0.2 of the
+# fixed load. LEAST bounds the end bands from below, for the length of their levels (band 0 at
+# 0.4 V runs at about 110 MHz at ss and -40 C).
 TOP_GUESS = 2.6e9
-SPREAD = 3
+LEAST = {0: 80e6, 15: 650e6}
+MARGIN = 1.2             # a level's frequency may fall this far below its estimate
+NEAR = 1.25              # a band whose rough span reaches TARGET within this factor is swept at VMID
 
 
 class RingError(RuntimeError):
@@ -62,9 +68,10 @@ def frequency_guess(band):
 
 # ---- deck ----------------------------------------------------------------------
 
-def deck(header, netlist, control, vctrl, options="method=trap", enable=None, inject=None, prop="dc 0"):
+def deck(header, netlist, control, vctrl, options="method=trap", enable=None, inject=None, prop="dc 0", loads=True):
     """The bench deck. enable replaces the EN pulse, inject maps a line to its injection source's
-    value, and prop is the source that offsets VPROP from VMID."""
+    value, prop is the source that offsets VPROP from VMID, and loads=False leaves out the loads
+    on CK."""
     enable = enable or "pulse(0 {vdd} 1n 100p 100p 1 2)"
     inject = {node: "dc 0" for node in PROBES} | (inject or {})
     sources = "\n".join(f"iinj_{node:5s} 0 xring.{node} {inject[node]}" for node in PROBES)
@@ -84,11 +91,16 @@ vref   ref_src 0 pulse(0 {{vdd}} 0 100p 100p 9.9n 20n)
 rref   ref_src ref 50
 xbias  vdd_load 0 ben ref ib isc vmid vlo vhi bias
 
-* VPROP at VMID through the loop filter's R_P and C_P, offset by vpofs for kappa_P. The
-* filter's own resistors are the loop's noise, so they are kept quiet here.
-vpofs  vpofs_n vmid {prop}
-rprop  vpofs_n vprop 10k noisy=0
-xcprop vprop 0 sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+* VPROP from the loop filter's R_P and C_P, returned to VMID through vpofs, which offsets it
+* for kappa_P. A current into R_P would have to be sunk by the VMID buffer, which cannot take
+* tens of microamperes before ISC is up. The filter's integral part follows the VCTRL source
+* on its own resistor, and its preset is released.
+vpofs  vmid_ofs vmid {prop}
+rhold  vctrl_src lfctrl 1k noisy=0
+vpre   pre_src 0 dc 0
+rpre   pre_src lfpre 1k
+rsel   pre_src lfsel 1k
+xlf    lfctrl lfctrl vprop 0 vmid_ofs vlo vhi lfpre lfsel lf
 
 * static codes and enable through 1 kohm
 vb0    b0_src 0 dc 0
@@ -111,9 +123,20 @@ rctrl  vctrl_src vctrl 1k noisy=0
 
 xring  vdd_ring 0 vctrl vprop ib b0 b1 b2 b3 en ck ring
 
-* loads: divider held in reset at N = 16, output buffer into 50 fF
+{LOADS if loads else ''}
+.options {options}
+.control
+set wr_singlescale
+set wr_vecnames
+{control}
+.endc
+.end
+"""
+
+
+LOADS = """* loads: divider held in reset at N = 16, output buffer into 50 fF
 vlow   low_src 0 dc 0
-vhigh  high_src 0 {{vdd}}
+vhigh  high_src 0 {vdd}
 rrstb  low_src rstb 1k
 rn0    low_src n0 1k
 rn1    low_src n1 1k
@@ -123,14 +146,6 @@ rn4    high_src n4 1k
 xdiv   vdd_load 0 ck rstb n0 n1 n2 n3 n4 div_out div
 xobuf  vdd_load 0 ck clkout obuf
 cout   clkout 0 50f
-
-.options {options}
-.control
-set wr_singlescale
-set wr_vecnames
-{control}
-.endc
-.end
 """
 
 
@@ -143,7 +158,7 @@ def edges(path):
     """Rising CK edges at mid-swing, with the control voltage at each, after a full-swing check."""
     data = waves.read_wrdata(path)
     time, ck = data["time"], data["v(ck)"]
-    late = time > START / 2
+    late = time > time[-1] / 4
     low, high = np.percentile(ck[late], [1, 99])
     if high - low < 0.8 * sim.corner().vdd:
         raise RingError(f"{path.name}: CK swings only {high - low:.3f} V, the ring does not run")
@@ -151,32 +166,58 @@ def edges(path):
     return rising, time, data.get("v(vctrl)")
 
 
+# ---- levels of the bias block ------------------------------------------------------
+
+def converters(folder, header, netlist):
+    """VMID, VLO and VHI of the bias block, kappa_P/kappa from the two converters' currents
+    into their shared diode, and the VPROP converter's linearity over VMID +- PROP_SPAN.
+
+    Both converters drive the ptun diode, so the ratio of d(ptun)/dVPROP to d(ptun)/dVCTRL is the
+    ratio of their transconductances. The voltage across the VPROP degeneration (pvs0) is its
+    current times a fixed resistor, so its slope gives the linearity. The ring is stopped.
+    """
+    folder = Path(folder)
+    control = ["op"]
+    for name in ("vmid", "vlo", "vhi"):
+        control += [f"let {name}_v = v({name})", f"print {name}_v"]
+    # both converters at VMID, so that both slopes see the same tuning diode
+    control += ["alter vctrl dc = $&vmid_v", "let ctrl_from = vmid_v - 0.02", "let ctrl_to = vmid_v + 0.021",
+                "dc vctrl $&ctrl_from $&ctrl_to 0.01", "wrdata ctrl.txt v(xring.ptun) v(vctrl)", "destroy all",
+                f"dc vpofs {-PROP_SPAN - 0.05:.3f} {PROP_SPAN + 0.05:.3f} 0.01",
+                "wrdata prop.txt v(xring.pvs0) v(xring.ptun) v(vprop)", "destroy all"]
+    # The loads on CK draw no DC current, and with the divider's devices each DC point takes about
+    # five times as long, so this deck leaves them out.
+    log = sim.run(deck(header, netlist, "\n".join(control), f"dc {bands.VMID}", enable="dc 0", loads=False),
+                  folder, "ring_converters")
+    found = sim.measures(log, ["vmid_v", "vlo_v", "vhi_v"])
+    levels = {name: found[f"{name}_v"] for name in ("vmid", "vlo", "vhi")}
+    if not LOW + 0.1 < levels["vmid"] < HIGH - 0.1:
+        raise RingError(f"VMID from the bias block is {levels['vmid']:.4f} V, outside the control range")
+
+    prop = waves.read_wrdata(folder / "prop.txt")
+    ctrl = waves.read_wrdata(folder / "ctrl.txt")
+    vprop = prop["v(vprop)"]
+    if not np.all(np.diff(vprop) > 0):
+        raise RingError("VPROP does not rise with its offset")
+    centre = float(np.interp(0.0, prop["v-sweep"], vprop))
+    slope_prop = float(np.interp(centre, vprop, np.gradient(prop["v(xring.ptun)"], vprop)))
+    slope_ctrl = float(np.interp(levels["vmid"], ctrl["v(vctrl)"], np.gradient(ctrl["v(xring.ptun)"], ctrl["v(vctrl)"])))
+    if slope_ctrl == 0:
+        raise RingError("VCTRL does not move the tuning line")
+    lin = ring_noise.linearity(vprop, prop["v(xring.pvs0)"], centre, PROP_SPAN)
+    return levels, slope_prop / slope_ctrl, lin
+
+
 # ---- tuning sweep ----------------------------------------------------------------
 
-def probe(folder, header, netlist, low, high):
-    """Rough frequency of every band at both ends of the sweep, from the end bands.
+def rough_ends(table):
+    """Rough frequency of every band at both ends of the control range, from the end bands.
 
     The period is close to linear in the node capacitance, and so in the band code. The estimate
-    only sets the time step and the length of each band's ramp.
+    only sets the time step and the length of each band's levels.
     """
-    vdd = sim.corner().vdd
-    control, runs = [], []
-    for band in (0, 15):
-        guess = frequency_guess(band)
-        step = 1 / (STEPS * guess)
-        stop = START + (PROBE_CYCLES + 2) * SPREAD / guess
-        for end, volts in (("lo", low), ("hi", high)):
-            control += band_control(band, vdd)
-            control += [f"alter @vctrl[pwl] = [ 0 {volts:.4f} 1 {volts:.4f} ]",
-                        f"tran {step:.3e} {stop:.4e} 0 {step:.3e}",
-                        f"wrdata probe_b{band:02d}_{end}.txt v(ck)", "destroy all"]
-            runs.append((band, end))
-    sim.run(deck(header, netlist, "\n".join(control), f"pwl(0 {low:.4f} 1 {low:.4f})"), folder, "ring_probe")
-
-    period = {}
-    for band, end in runs:
-        rising, _, _ = edges(Path(folder) / f"probe_b{band:02d}_{end}.txt")
-        period[band, end] = 1 / waves.frequency(rising, start=START)
+    period = {(band, end): 1 / bands.frequency_at(table, band, volts)
+              for band in (0, 15) for end, volts in (("lo", LOW), ("hi", HIGH))}
     rough = {}
     for band in range(16):
         share = band / 15
@@ -184,53 +225,107 @@ def probe(folder, header, netlist, low, high):
     return rough
 
 
-def tuning(folder, header, netlist, bands=range(16), volts=None):
-    """{band: (volts, freq in Hz)} from one transient a band, VCTRL stepped through the grid.
+def tuning(folder, header, netlist, grids, rough, name, fastest=None):
+    """{band: (volts, freq in Hz)} from one transient a band, VCTRL stepped through its grid.
 
-    Each level is held for HOLD_SETTLE and then for at least HOLD_CYCLES cycles, whose mean
-    frequency is the band's frequency there.
+    grids maps each band to its levels and rough to its estimated frequencies at LOW and HIGH,
+    and fastest to a bound on its frequency where the estimates are no more than lower bounds.
+    Each level is held for its settling time and then for at least HOLD_CYCLES cycles, whose mean
+    frequency is the band's frequency there. A level whose two halves differ by more than
+    SETTLED stops the bench.
     """
     folder = Path(folder)
-    grid = np.asarray(VOLTS if volts is None else volts, dtype=float)
-    if grid.ndim != 1 or len(grid) < 2 or not np.all(np.diff(grid) > 0):
-        raise RingError("the sweep needs at least two rising voltages")
     vdd = sim.corner().vdd
-    rough = probe(folder, header, netlist, grid[0], grid[-1])
-
     control, levels = [], {}
-    for band in bands:
-        slow, fast = min(rough[band]), max(rough[band])
-        hold = HOLD_SETTLE + 1.2 * (HOLD_CYCLES + 1) / slow
-        begin = START + np.arange(len(grid)) * hold
-        end = begin + hold - EDGE
-        starts = begin + HOLD_SETTLE
-        starts[0] = START
-        levels[band] = (starts, end)
+    for band, grid in grids.items():
+        grid = np.asarray(grid, dtype=float)
+        if grid.ndim != 1 or len(grid) < 2 or not np.all(np.diff(grid) > 0):
+            raise RingError(f"band {band}: the sweep needs at least two rising voltages")
+        low_guess, high_guess = rough[band]
+        guess = np.interp(grid, [LOW, HIGH], [low_guess, high_guess]) / (1 if fastest else MARGIN)
+        first = START + 2 / guess[0]
+        settle = HOLD_SETTLE + SETTLE_PER_VOLT * np.abs(np.diff(grid, prepend=grid[0]))
+        lengths = settle + (HOLD_CYCLES + 1) / guess
+        lengths[0] = first + (HOLD_CYCLES + 1) / guess[0]
+        begin = np.concatenate(([0.0], np.cumsum(lengths[:-1])))
+        end = begin + lengths - EDGE
+        starts = begin + settle
+        starts[0] = first
+        levels[band] = (grid, starts, end)
         points = [f"0 {grid[0]:.4f}"]
         for index, value in enumerate(grid):
             if index:
                 points.append(f"{begin[index] - EDGE:.4e} {grid[index - 1]:.4f}")
-            points.append(f"{begin[index]:.4e} {value:.4f}")
+                points.append(f"{begin[index]:.4e} {value:.4f}")
         points.append(f"{end[-1] + EDGE:.4e} {grid[-1]:.4f}")
-        step = 1 / (STEPS * 1.1 * fast)
+        step = 1 / (STEPS * (fastest[band] if fastest else 1.1 * max(rough[band])))
         control += band_control(band, vdd)
         control += [f"alter @vctrl[pwl] = [ {' '.join(points)} ]",
                     f"tran {step:.3e} {end[-1] + EDGE:.4e} 0 {step:.3e}",
-                    f"wrdata tune_b{band:02d}.txt v(ck)", "destroy all"]
-    steady = f"pwl(0 {grid[0]:.4f} 1 {grid[0]:.4f})"
-    sim.run(deck(header, netlist, "\n".join(control), steady), folder, "ring_tuning", minutes=60)
+                    f"wrdata {name}_b{band:02d}.txt v(ck)", "destroy all"]
+    first_grid = next(iter(grids.values()))
+    steady = f"pwl(0 {first_grid[0]:.4f} 1 {first_grid[0]:.4f})"
+    sim.run(deck(header, netlist, "\n".join(control), steady), folder, f"ring_{name}")
 
     table = {}
-    for band in bands:
-        rising, _, _ = edges(folder / f"tune_b{band:02d}.txt")
+    for band, (grid, starts, stops) in levels.items():
+        rising, _, _ = edges(folder / f"{name}_b{band:02d}.txt")
         freq = []
-        for value, start, stop in zip(grid, *levels[band]):
+        for value, start, stop in zip(grid, starts, stops):
             inside = rising[(rising >= start) & (rising <= stop)]
             if len(inside) < HOLD_CYCLES + 1:
-                raise RingError(f"band {band}: {len(inside)} CK edges at {value} V, fewer than {HOLD_CYCLES + 1}")
+                raise RingError(f"band {band}: {len(inside)} CK edges at {value:.4f} V, fewer than {HOLD_CYCLES + 1}")
+            part = max(2, (len(inside) - 1) // 2)
+            early, late = waves.frequency(inside[:part + 1]), waves.frequency(inside[-part - 1:])
+            if abs(early / late - 1) > SETTLED:
+                raise RingError(f"band {band} at {value:.4f} V: {early / 1e6:.2f} MHz in the first half of the level "
+                                f"and {late / 1e6:.2f} MHz in the second, not settled")
             freq.append(waves.frequency(inside))
         table[band] = (grid.copy(), np.array(freq))
     return table
+
+
+def sweep(folder, header, netlist, vmid):
+    """Every band at both ends of the control range, and the bands near TARGET at VMID as well.
+
+    The end bands run first, sized from the guesses, and give the other bands' sizes. A band is
+    swept at VMID when its rough span reaches TARGET within NEAR, since only those can be the
+    band search's choice, and an end band among them runs again with the others.
+    """
+    least = {band: (LEAST[band],) * 2 for band in (0, 15)}
+    table = tuning(folder, header, netlist, {0: (LOW, HIGH), 15: (LOW, HIGH)}, least, "ends",
+                   {band: frequency_guess(band) for band in (0, 15)})
+    rough = rough_ends(table)
+    near = [band for band in range(16) if rough[band][0] / NEAR <= TARGET <= rough[band][1] * NEAR]
+    grids = {band: (LOW, vmid, HIGH) if band in near else (LOW, HIGH) for band in range(16)
+             if band in near or 0 < band < 15}
+    table |= tuning(folder, header, netlist, grids, rough, "tune")
+    return dict(sorted(table.items())), rough, near
+
+
+def operating_point(folder, header, netlist, table, rough, vmid, near):
+    """Band and VCTRL for TARGET: the band nearest at VMID, then three levels about the first
+    estimate in that band, and the parabola through the points nearest to TARGET.
+
+    The choice holds only if the bands on both sides of TARGET at VMID were swept there.
+    """
+    swept = {band: table[band] for band in near}
+    if not swept:
+        raise RingError(f"no band's rough span reaches {TARGET / 1e6:.0f} MHz")
+    at_mid = {band: bands.frequency_at(swept, band, vmid) for band in swept}
+    below = [band for band in swept if at_mid[band] <= TARGET]
+    above = [band for band in swept if at_mid[band] > TARGET]
+    if (not below and min(near) > 0) or (not above and max(near) < 15) or not (below or above):
+        raise RingError(f"the bands swept at VMID ({', '.join(map(str, near))}) do not bracket {TARGET / 1e6:.0f} MHz")
+    band, estimate = bands.target(swept, TARGET, vmid)
+    local = np.unique(np.clip(np.round([estimate - LOCAL, estimate, estimate + LOCAL], 4), LOW, HIGH))
+    found = tuning(folder, header, netlist, {band: local}, rough, "local")[band]
+    grid, freq = table[band]
+    keep = np.array([np.min(np.abs(local - value)) > 1e-3 for value in grid])
+    volts = np.concatenate((grid[keep], found[0]))
+    order = np.argsort(volts)
+    merged = {band: (volts[order], np.concatenate((freq[keep], found[1]))[order])}
+    return band, bands.solve(merged, band, TARGET)
 
 
 # ---- fixed-point runs --------------------------------------------------------------
@@ -268,31 +363,33 @@ def fixed_point(folder, header, netlist, band, volts):
     """Figures at one band and VCTRL: frequency, power, kappa, kappa_P and the lines' df/dV.
 
     One transient holds the operating point for CYCLES cycles and then steps VCTRL, VPROP and
-    the tuning lines' injections in turn. The filtered lines settle over tens of microseconds,
-    so each of them gets its own run, with its injection already in the operating point.
+    the tuning line's injection in turn. The filtered lines settle over tens of
+    microseconds, so each of them gets its own run, with its injection already in the operating
+    point.
     """
     folder = Path(folder)
     vdd = sim.corner().vdd
     fast, slow = 1.03 * TARGET, 0.97 * TARGET
-    step = 1 / (FINE_STEPS * fast)
+    step = 1 / (STEPS * fast)
     base = (SETTLE, SETTLE + (CYCLES + 2) / slow)
     changes = [("vctrl+", dict(vctrl=volts + KAPPA_STEP)), ("vctrl-", dict(vctrl=volts - KAPPA_STEP)),
                ("vprop+", dict(prop=PROP_SPAN)), ("vprop-", dict(prop=-PROP_SPAN)),
                *[(node, {node: INJECT[node]}) for node in PROBES if node not in FILTERED]]
-    length = STEP_SETTLE + (STEP_CYCLES + 2) / slow
     stepped = [node for node in PROBES if node not in FILTERED]
     spans, levels = [base], {"vctrl": [(0, volts)], "prop": [(0, 0.0)]} | {node: [(0, 0.0)] for node in stepped}
     when = base[1]
     for _, setting in changes:
+        settle = PROP_SETTLE if "prop" in setting else STEP_SETTLE
+        length = settle + (STEP_CYCLES + 2) / slow
         for name in levels:
             levels[name].append((when + EDGE, setting.get(name, volts if name == "vctrl" else 0.0)))
-        spans.append((when + EDGE + STEP_SETTLE, when + EDGE + length))
+        spans.append((when + EDGE + settle, when + EDGE + length))
         when += EDGE + length
     probes = " ".join(f"v(xring.{line})" for line in LINES)
-    names = ["i(vring)"] + [f"v(xring.{line})" for line in LINES]
+    names = ["i(vring)", "v(vprop)"] + [f"v(xring.{line})" for line in LINES]
 
     control = band_control(band, vdd) + [f"tran {step:.3e} {when:.4e} 0 {step:.3e}",
-                                         f"wrdata steps.txt v(ck) i(vring) {probes}", "destroy all"]
+                                         f"wrdata steps.txt v(ck) i(vring) v(vprop) {probes}", "destroy all"]
     sim.run(deck(header, netlist, "\n".join(control), _pwl(levels["vctrl"]), prop=_pwl(levels["prop"]),
                  inject={node: _pwl(levels[node]) for node in stepped}), folder, "ring_steps")
     data = waves.read_wrdata(folder / "steps.txt")
@@ -305,8 +402,13 @@ def fixed_point(folder, header, netlist, band, volts):
     means = [_window_means(data, window, names) for window in windows]
     result = {"freq": freq, "power": power}
     shifted = {name: waves.frequency(window) for (name, _), window in zip(changes, windows[1:])}
+    moved = {name: mean["v(vprop)"] for (name, _), mean in zip(changes, means[1:])}
+    swing = moved["vprop+"] - moved["vprop-"]
+    if abs(swing / (2 * PROP_SPAN) - 1) > 0.02:
+        raise RingError(f"VPROP moved by {swing * 1e3:.1f} mV peak to peak for {2 * PROP_SPAN * 1e3:.0f} mV of offset")
     result["kappa"] = (shifted["vctrl+"] - shifted["vctrl-"]) / (2 * KAPPA_STEP * reference)
-    result["kappa_p"] = (shifted["vprop+"] - shifted["vprop-"]) / (2 * PROP_SPAN * reference)
+    result["kappa_p"] = (shifted["vprop+"] - shifted["vprop-"]) / (swing * reference)
+    result["prop_swing"] = swing
 
     # sensitivities: a run of its own for each filtered line, a step above for each tuning line
     steps, shifts = {}, {}
@@ -324,7 +426,7 @@ def fixed_point(folder, header, netlist, band, volts):
         data = waves.read_wrdata(folder / f"{name}.txt")
         rising, _, _ = edges(folder / f"{name}.txt")
         window = _windows(rising, [(SETTLE, stop)], STEP_CYCLES, name)[0]
-        mean = _window_means(data, window, names[1:])
+        mean = _window_means(data, window, names[2:])
         steps[node] = [mean[f"v(xring.{line})"] - means[0][f"v(xring.{line})"] for line in LINES]
         shifts[node] = waves.frequency(window) - reference
     for node, line in zip(PROBES, LINES):
@@ -336,32 +438,6 @@ def fixed_point(folder, header, netlist, band, volts):
 
 
 # ---- converters and noise ------------------------------------------------------------
-
-def converters(folder, header, netlist):
-    """kappa_P/kappa from the two converters' currents into their shared diode, and the VPROP
-    converter's linearity over VMID +- PROP_SPAN.
-
-    Both converters drive the ptun diode, so the ratio of d(ptun)/dVPROP to d(ptun)/dVCTRL is the
-    ratio of their transconductances. The voltage across the VPROP degeneration (pvs0) is its
-    current times a fixed resistor, so its slope gives the linearity.
-    """
-    folder = Path(folder)
-    control = ["op",
-               f"dc vpofs {-PROP_SPAN - 0.05:.3f} {PROP_SPAN + 0.05:.3f} 0.01",
-               "wrdata prop.txt v(xring.pvs0) v(xring.ptun) v(vprop)", "destroy all",
-               f"dc vctrl {bands.VMID - 0.02:.3f} {bands.VMID + 0.02:.3f} 0.01",
-               "wrdata ctrl.txt v(xring.ptun) v(vctrl)", "destroy all"]
-    sim.run(deck(header, netlist, "\n".join(control), f"dc {bands.VMID}", enable="dc 0"), folder, "ring_converters")
-    prop = waves.read_wrdata(folder / "prop.txt")
-    ctrl = waves.read_wrdata(folder / "ctrl.txt")
-    centre = float(np.interp(0.0, prop["v-sweep"], prop["v(vprop)"]))
-    slope_prop = float(np.interp(centre, prop["v(vprop)"], np.gradient(prop["v(xring.ptun)"], prop["v(vprop)"])))
-    slope_ctrl = float(np.interp(bands.VMID, ctrl["v(vctrl)"], np.gradient(ctrl["v(xring.ptun)"], ctrl["v(vctrl)"])))
-    if slope_ctrl == 0:
-        raise RingError("VCTRL does not move the tuning line")
-    lin = ring_noise.linearity(prop["v(vprop)"], prop["v(xring.pvs0)"], centre, PROP_SPAN)
-    return slope_prop / slope_ctrl, lin
-
 
 def fm_noise(folder, header, netlist, band, volts, weights):
     """One-sided frequency noise in Hz/sqrt(Hz) at OFFSET, of the weighted sum of the lines and of
@@ -400,7 +476,7 @@ def fm_noise(folder, header, netlist, band, volts, weights):
 
 # ---- report ----------------------------------------------------------------------
 
-def plot(table, path):
+def plot(table, path, vmid):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
@@ -409,9 +485,9 @@ def plot(table, path):
     colours = plt.cm.viridis(np.linspace(0, 1, len(table)))
     for colour, band in zip(colours, sorted(table)):
         volts, freq = table[band]
-        axes.plot(volts, freq / 1e6, color=colour, lw=1.2, label=f"{band}")
+        axes.plot(volts, freq / 1e6, color=colour, lw=1.2, marker=".", label=f"{band}")
     axes.axhline(TARGET / 1e6, color="grey", lw=0.8, ls="--")
-    axes.axvline(bands.VMID, color="grey", lw=0.8, ls=":")
+    axes.axvline(vmid, color="grey", lw=0.8, ls=":")
     where = sim.corner()
     axes.set_title(f"ring tuning, {where.name} {where.vdd:g} V {where.temp:g} C (schematic)", fontsize=9)
     axes.set_xlabel("VCTRL (V)")
@@ -431,29 +507,29 @@ def main():
     where = sim.corner()
     folder = sim.workdir("ring")
     header = sim.header(where, folder)
-    netlist = sim.netlist(folder, ["ring", "div", "obuf", "bias"])
+    netlist = sim.netlist(folder, ["ring", "div", "obuf", "bias", "lf"])
 
-    table = tuning(folder, header, netlist)
+    # Both converters feed one diode, so kappa_P/kappa at DC is their transconductance ratio.
+    # The fixed-point run below measures kappa_P directly at 800 MHz.
+    levels, ratio, lin = converters(folder, header, netlist)
+    vmid = levels["vmid"]
+    for name, value in levels.items():
+        print(f"{name}_v = {value:.4f}")
+    print(f"kappa_p_ratio_dc = {ratio:.6f}")
+    print(f"kappa_p_lin_pct = {100 * lin:.3f}")
+
+    table, rough, near = sweep(folder, header, netlist, vmid)
     least, _ = bands.overlap(table)
     print(f"f_min_mhz = {bands.f_min(table) / 1e6:.2f}")
     print(f"f_max_mhz = {bands.f_max(table) / 1e6:.2f}")
     print(f"overlap_pct = {100 * least:.2f}")
-    for band in sorted(table):
-        low = bands.frequency_at(table, band, VOLTS[0])
-        high = bands.frequency_at(table, band, VOLTS[-1])
-        print(f"f_b{band:02d}_lo_mhz = {low / 1e6:.2f}")
-        print(f"f_b{band:02d}_hi_mhz = {high / 1e6:.2f}")
-        print(f"kappa_b{band:02d} = {bands.kappa(table, band):.4f}")
+    for band, (volts, freq) in table.items():
+        print(f"f_b{band:02d}_lo_mhz = {bands.frequency_at(table, band, LOW) / 1e6:.2f}")
+        if len(volts) > 2:
+            print(f"f_b{band:02d}_mid_mhz = {bands.frequency_at(table, band, vmid) / 1e6:.2f}")
+        print(f"f_b{band:02d}_hi_mhz = {bands.frequency_at(table, band, HIGH) / 1e6:.2f}")
 
-    # Both converters feed one diode, so each band's kappa_P is its kappa times their
-    # transconductance ratio. The fixed-point run below measures kappa_P directly at 800 MHz.
-    band, volts = bands.target(table, TARGET)
-    ratio, lin = converters(folder, header, netlist)
-    for key in sorted(table):
-        print(f"kappa_p_b{key:02d} = {bands.kappa(table, key) * ratio:.6f}")
-    print(f"kappa_p_ratio_dc = {ratio:.6f}")
-    print(f"kappa_p_lin_pct = {100 * lin:.3f}")
-
+    band, volts = operating_point(folder, header, netlist, table, rough, vmid, near)
     point = fixed_point(folder, header, netlist, band, volts)
     print(f"band_800 = {band}")
     print(f"vctrl_800_v = {volts:.4f}")
@@ -462,6 +538,7 @@ def main():
     print(f"kappa_800 = {point['kappa']:.4f}")
     print(f"kappa_p_800 = {point['kappa_p']:.6f}")
     print(f"kappa_p_ratio = {point['kappa_p'] / point['kappa']:.6f}")
+    print(f"vprop_swing_mv = {point['prop_swing'] * 1e3:.1f}")
     for line, weight in zip(LINES, point["weights"]):
         print(f"dfdv_{line}_mhz_per_v = {weight / 1e6:.3f}")
 
@@ -473,7 +550,7 @@ def main():
     print(f"bias_fm_dbc = {ring_noise.fm_to_dbc(spectrum['sum'], OFFSET):.2f}")
 
     picture = folder / "ring_tuning.png"
-    plot(table, picture)
+    plot(table, picture, vmid)
     if options.plot:
         shutil.copy(picture, ROOT / "doc" / "ring_tuning.png")
 
