@@ -19,15 +19,16 @@ DETECTORS = {"bbpd": "xbbpd  vddl 0 refd div bup bdn bbpd",
 # ---- stimulus ------------------------------------------------------------------
 RING_BAND     = 15           # fastest band
 RING_VCTRL    = 1.3          # top of the usable control range (V)
-RING_SETTLE   = 15e-9        # ring start-up before RSTB is released (s)
+RING_SETTLE   = 15e-9        # ring start-up before RSTB is first released (s)
+RESET_HOLD    = 4e-9         # RSTB low between moduli, the next code set as it falls (s)
 PULSE_SETTLE  = 8            # pulse clock cycles before RSTB is released
 PULSE_MHZ     = {"ss": 1500, "tt": 3000, "ff": 3000}
 PULSE_EDGE    = 50e-12       # pulse clock edges (placeholder ring, or --clock)
 POWER_MHZ     = 800
 POWER_EDGE    = 100e-12
 POWER_PERIODS = 2            # DIV periods averaged for power
-PERIODS       = 3            # DIV periods counted for every modulus
-STEPS         = 50           # time steps a CK cycle
+PERIODS       = 2            # DIV periods counted for every modulus, after its first edge
+STEPS         = 40           # time steps a CK cycle, for counting; the frequency comes from many cycles
 
 
 def placeholder(block):
@@ -37,7 +38,7 @@ def placeholder(block):
 
 def netlist(folder):
     """The cells' netlist, with the real detectors where they have been written."""
-    blocks = ["ring", "div", "bias"] + [name for name in DETECTORS if not placeholder(name)]
+    blocks = ["ring", "div", "bias", "lf", "obuf"] + [name for name in DETECTORS if not placeholder(name)]
     return sim.netlist(folder, blocks)
 
 
@@ -52,23 +53,24 @@ def header_lines(corner, folder):
 
 
 def divider_instance(bits, real):
-    """The divider on its own supply, its code through 1 kohm, and its loads."""
+    """The divider on its own supply, its code through 1 kohm, and its loads. bits holds one
+    level or one source value for each code bit."""
     lines = ["vdiv   vddd 0 {vdd}", "vload  vddl 0 {vdd}", "xdiv   vddd 0 ck rstb n0 n1 n2 n3 n4 div div"]
     for index, value in enumerate(bits):
-        level = "{vdd}" if value else "0"
+        level = value if isinstance(value, str) else "{vdd}" if value else "0"
         lines += [f"vn{index}    n{index}s 0 {level}", f"rn{index}    n{index}s n{index} 1k"]
     return lines + load_lines(real)
 
 
 def load_lines(real):
-    """bbpd and pfd inputs on DIV, and the output buffer's input on CK."""
+    """bbpd and pfd inputs on DIV, and the output buffer into 50 fF on CK."""
     lines = ["vrefd  refds 0 0", "rrefd  refds refd 1k", "vpfden pfdens 0 0", "rpfden pfdens pfden 1k"]
     for name in DETECTORS:
         if name in real:
             lines.append(DETECTORS[name])
         else:
             lines += inverter(f"l{name}", "div", 1.0, 2.0)
-    lines += inverter("lobuf", "ck", 1.0, 2.0)
+    lines += ["xobuf  vddl 0 ck clkout obuf", "cout   clkout 0 50f"]
     return lines
 
 
@@ -84,7 +86,8 @@ def ring_clock():
     """The ring at its fastest band and the top of its control range, biased by the bias block.
 
     EN rises at 1 ns: a noiseless transient would otherwise stay at the ring's balanced operating point.
-    VPROP sits at VMID through the loop filter's R_P and C_P.
+    VPROP sits at the bias block's VMID through the loop filter's R_P and C_P, and the filter's
+    integral part follows the VCTRL source on its own resistor.
     """
     band = [(RING_BAND >> bit) & 1 for bit in range(4)]
     lines = ["vring  vddr 0 {vdd}",
@@ -92,8 +95,8 @@ def ring_clock():
              "rben   vddb ben 1k",
              "vref   refs 0 pulse(0 {vdd} 0 100p 100p 9.9n 20n)", "rref   refs ref 50",
              "xbias  vddb 0 ben ref iref isc vmid vlo vhi bias",
-             "xrprop vmid vprop 0 sky130_fd_pr__res_high_po w=0.69 l=20.12",
-             "xcprop vprop 0 sky130_fd_pr__cap_mim_m3_1 w=7 l=7",
+             "vlfoff lfoffs 0 0", "rlfoff lfoffs lfoff 1k", "rhold  vctrls lfctrl 1k",
+             "xlf    lfctrl lfctrl vprop 0 vmid vlo vhi lfoff lfoff lf",
              f"vctl   vctrls 0 {RING_VCTRL}", "rctl   vctrls vctrl 1k",
              "ven    ens 0 pwl(0 0 1n 0 1.1n {vdd})", "ren    ens en 1k",
              "xring  vddr 0 vctrl vprop iref b0 b1 b2 b3 en ck ring"]
@@ -144,24 +147,29 @@ def widths(time, value, level, start):
     return min(high, default=np.nan), min(low, default=np.nan)
 
 
-def measure_ratio(path, modulus, vdd, release):
-    data = waves.read_wrdata(path)
+def measure_ratio(source, modulus, vdd, release, end=None):
+    """Periods of one modulus between its release and the end of its window (by default the
+    waveform's). source is a waveform file or its columns."""
+    data = source if isinstance(source, dict) else waves.read_wrdata(source)
     time, clock, divider = data["time"], data["v(ck)"], data["v(div)"]
+    end = time[-1] if end is None else end
     level = vdd / 2
     clock_edges = waves.crossings(time, clock, level, "rise")
-    if len(clock_edges[clock_edges < release]) < PULSE_SETTLE - 3:
+    if np.count_nonzero((clock_edges > release - 2e-9) & (clock_edges < release)) < 2:
         raise waves.WaveformError(f"N = {modulus}: CK was not running before RSTB rose")
-    frequency = waves.frequency(clock_edges, start=release)
+    inside = (time > release) & (time <= end)
+    frequency = waves.frequency(clock_edges, start=release, stop=end)
     before = divider[(time > release - 1e-9) & (time < release)]
     stuck = len(before) == 0 or before.max() > 0.2 * vdd
     divider_edges = waves.crossings(time, divider, level, "rise")
-    divider_edges = divider_edges[divider_edges > release]
-    counts = count_periods(clock_edges, divider_edges)
+    divider_edges = divider_edges[(divider_edges > release) & (divider_edges <= end)]
+    window = clock_edges[clock_edges <= end]
+    counts = count_periods(window, divider_edges)
     if len(counts) < PERIODS:
         # with too few DIV edges the rest of the window counts as one more period
         last = divider_edges[-1] if len(divider_edges) else release
-        counts.append(int(np.count_nonzero(clock_edges > last)))
-    high, low = widths(time, divider, level, release)
+        counts.append(int(np.count_nonzero(window > last)))
+    high, low = widths(time[inside], divider[inside], level, release)
     return dict(counts=counts, frequency=frequency, stuck=stuck, high=high, low=low)
 
 
@@ -185,22 +193,50 @@ def ring_frequency(path, vdd):
     return waves.frequency(edges, start=RING_SETTLE / 2)
 
 
-def ratio_deck(corner, folder, modulus, mhz, use_ring, real):
-    """One modulus: RSTB rises once the clock runs, then the first DIV edge and PERIODS periods."""
+def schedule(moduli, period, settle):
+    """(modulus, release, end) of each modulus in one run: RSTB rises at release, and the window
+    holds the first DIV edge and PERIODS periods. RSTB falls again for RESET_HOLD before the next."""
+    found, release = [], settle
+    for modulus in moduli:
+        end = release + ((PERIODS + 1) * modulus + 8) * period
+        found.append((modulus, release, end))
+        release = end + RESET_HOLD
+    return found
+
+
+def ratio_deck(corner, folder, moduli, mhz, use_ring, real):
+    """Every modulus in one run from one start of the clock, each from its own reset. The code
+    changes while RSTB is low, 1 ns after it falls."""
     if use_ring:
         clock, settle = ring_clock(), RING_SETTLE
     else:
         clock, settle = pulse_clock(mhz, PULSE_EDGE), PULSE_SETTLE * 1e-6 / mhz
     period = 1e-6 / mhz
-    stop = settle + ((PERIODS + 1) * modulus + 8) * period
-    name = f"ratio{modulus:02d}"
-    lines = [f"* divider ratio N = {modulus} at {corner.name}"]
+    plan = schedule(moduli, period, settle)
+    stop = plan[-1][2]
+    edge = 100e-12
+    reset = [(0.0, 0)]
+    for _, release, end in plan:
+        reset += [(release, 0), (release + edge, 1), (end, 1), (end + edge, 0)]
+    bits = []
+    for bit in range(5):
+        points = [(0.0, bits_of(plan[0][0])[bit])]
+        for (_, _, end), (following, _, _) in zip(plan, plan[1:]):
+            points += [(end + 1e-9, points[-1][1]), (end + 1e-9 + edge, bits_of(following)[bit])]
+        bits.append(levels(points))
+    lines = [f"* divider ratios N = {', '.join(str(modulus) for modulus in moduli)} at {corner.name}"]
     lines += header_lines(corner, folder)
-    lines += clock + divider_instance(bits_of(modulus), real) + reset_lines(settle)
+    lines += clock + divider_instance(bits, real)
+    lines += [f"vrst   rstbs 0 {levels(reset)}", "rrst   rstbs rstb 1k"]
     lines += [".control", "set wr_singlescale", "set wr_vecnames",
               f"tran {period / STEPS:.4g} {stop:.6g} 0 {period / STEPS:.4g}",
-              f"wrdata {name}.txt v(ck) v(div)", ".endc", ".end"]
-    return name, "\n".join(lines), settle
+              "wrdata ratios.txt v(ck) v(div)", ".endc", ".end"]
+    return "\n".join(lines), plan
+
+
+def levels(points):
+    """PWL source text through (time, logic level) points."""
+    return "pwl(" + " ".join(f"{when:.6g} {'{vdd}' if value else 0}" for when, value in points) + ")"
 
 
 def power_deck(corner, folder, real):
@@ -248,13 +284,15 @@ def main():
     print(f"clock: {'ring band 15 at VCTRL = 1.3 V' if use_ring else 'pulse source'} at {mhz:.0f} MHz, "
           f"corner {corner.name} {corner.vdd} V {corner.temp} C")
     print(f"DIV load: {', '.join(real) or 'no detector'} as written, "
-          f"{', '.join(name for name in DETECTORS if name not in real) or 'none'} as kit inverters")
+          f"{', '.join(name for name in DETECTORS if name not in real) or 'none'} as kit inverters; "
+          f"CK load: the output buffer into 50 fF")
 
     errors, frequencies, highs, lows, figures = 0, [], [], [], {}
-    for modulus in moduli:
-        name, deck, release = ratio_deck(corner, folder, modulus, mhz, use_ring, real)
-        sim.run(deck, folder, name)
-        result = measure_ratio(folder / f"{name}.txt", modulus, corner.vdd, release)
+    deck, plan = ratio_deck(corner, folder, moduli, mhz, use_ring, real)
+    sim.run(deck, folder, "ratios")
+    data = waves.read_wrdata(folder / "ratios.txt")
+    for modulus, release, end in plan:
+        result = measure_ratio(data, modulus, corner.vdd, release, end)
         counts = result["counts"]
         bad = result["stuck"] or any(count != modulus for count in counts)
         errors += bad

@@ -120,3 +120,33 @@ def test_div_high_in_reset_is_flagged(tmp_path):
     path = tmp_path / "stuck.txt"
     write(path, time, {"v(ck)": clock, "v(div)": divider})
     assert bench.measure_ratio(path, 8, VDD, 15 * NS)["stuck"]
+
+
+# ---- several moduli in one run ---------------------------------------------------------
+
+def test_each_window_counts_its_own_modulus(tmp_path):
+    clock_pairs = [(k * NS, (k + 0.5) * NS) for k in range(120)]
+    time, clock = square(clock_pairs, 120 * NS)
+    # N = 8 released at 15 ns, then N = 9 released at 65 ns, DIV low between
+    eights = [((20 + 8 * k) * NS + 0.2 * NS, (24 + 8 * k) * NS + 0.2 * NS) for k in range(5)]
+    nines = [((70 + 9 * k) * NS + 0.2 * NS, (74 + 9 * k) * NS + 0.2 * NS) for k in range(5)]
+    _, divider = square(eights + nines, 120 * NS)
+    path = tmp_path / "two.txt"
+    write(path, time, {"v(ck)": clock, "v(div)": divider})
+    data = bench.waves.read_wrdata(path)
+    first = bench.measure_ratio(data, 8, VDD, 15 * NS, 61 * NS)
+    second = bench.measure_ratio(data, 9, VDD, 65 * NS, 117 * NS)
+    assert first["counts"] == [8, 8, 8, 8] and not first["stuck"]
+    assert second["counts"] == [9, 9, 9, 9] and not second["stuck"]
+    # read as N = 9, the first window miscounts
+    assert bench.worst(bench.measure_ratio(data, 9, VDD, 15 * NS, 61 * NS)["counts"], 9) == 8
+
+
+def test_schedule_gives_each_modulus_its_window():
+    plan = bench.schedule([8, 16], 1 * NS, 15 * NS)
+    assert [modulus for modulus, _, _ in plan] == [8, 16]
+    (_, release8, end8), (_, release16, end16) = plan
+    assert release8 == pytest.approx(15 * NS)
+    assert end8 - release8 == pytest.approx(((bench.PERIODS + 1) * 8 + 8) * NS)
+    assert release16 - end8 == pytest.approx(bench.RESET_HOLD)
+    assert end16 - release16 == pytest.approx(((bench.PERIODS + 1) * 16 + 8) * NS)
