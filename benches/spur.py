@@ -12,12 +12,11 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "tools"))
-from leajit import design, gain, sim, spur, waves  # noqa: E402
+from leajit import bands, design, gain, sim, spur, waves  # noqa: E402
 
 # ---- loop design values
 F_REF       = design.F_REF
 T_REF       = design.T_REF
-VMID        = 0.85
 SIGMA       = design.SIGMA_REF
 X_DITHER    = 1.0             # dt/sigma at the centre of the calibration's window
 I_UNIT      = design.I_UNIT_NA * 1e-9
@@ -27,12 +26,21 @@ EDGE        = 100e-12         # REF and DIV source edges, through 50 ohm
 SKEW        = 8e-12           # DIV either side of the detector's threshold, alternately
 DT_CODE     = 3
 FIRST_REF   = 20e-9
-SETTLE      = 10              # REF cycles before the window
-CYCLES      = 32              # REF cycles in the window, even
+SETTLE      = 8               # REF cycles before the window
+CYCLES      = 16              # REF cycles in the window, even, so every tone at k f_ref/2 falls on a bin
 TSTEP       = 25e-12          # largest time step, 50 a cycle at 800 MHz
+COARSE_STEP = 100e-12         # largest time step of the runs that only bracket the threshold
+OUT_PULSE   = 0.5e-9          # high time of the divider output flop's clock
 GAIN_VCTRL  = 0.01            # VCTRL +- this for kappa
 GAIN_VPROP  = 0.05            # VPROP +- this about VMID for kappa_P
-BIAS_SETTLE = 6e-6            # REF running before the lock run, for a switched-capacitor bias
+TUNE_SPAN   = 0.2             # VCTRL levels about VMID that place the target in its band
+RING_STEP   = 20e-12          # time step of the ring runs
+RING_START  = 6e-9            # after EN at 1 ns, before the first window
+SETTLE_CTRL = 3e-9            # after a VCTRL step
+SETTLE_PROP = 8e-9            # after a VPROP step, 8 tau of R_P and C_P
+WINDOW      = 12              # ring cycles a window
+BIAS_SETTLE = 4e-6            # REF running before the lock run, for a switched-capacitor bias
+BIAS_SETTLED = 50e-6          # largest change of the pump line over the last microsecond of it
 SETTLE_STEP = 1e-9
 
 NET = {"VDD": "vdd", "VSS": "0", "EN": "en", "REF": "ref", "IREF": "iref", "ISC": "isc", "VMID": "vmid",
@@ -137,12 +145,13 @@ def clock(rising, vdd):
 # Ring: band, operating VCTRL, kappa and kappa_P
 # ==============================================================================
 
-def ring_deck(header, netlist, text, vdd, control):
+def ring_deck(header, netlist, text, vdd, control, vctrl="dc 0", prop="dc 0"):
     band_nets = {f"B{i}": f"band{i}" for i in range(4)}
     modulus = {f"N{i}": f"n{i}" for i in range(5)}
     ref = f"vref refs 0 {clock(FIRST_REF + T_REF * np.arange(12), vdd)}\nrref refs ref 50"
     bias, _ = bias_lines(text, ref)
-    levels = {"en": 1, "rstb": 0, **{f"n{i}": (16 >> i) & 1 for i in range(5)}, **{f"band{i}": 0 for i in range(4)}}
+    levels = {"en": 1, "rstb": 0, "lfoff": 0, **{f"n{i}": (16 >> i) & 1 for i in range(5)},
+              **{f"band{i}": 0 for i in range(4)}}
     return f"""* spur bench: ring gains
 .include {header}
 .include {netlist}
@@ -151,11 +160,14 @@ vsupply vdd 0 {vdd}
 {statics(levels, vdd)}
 vosc    oscen_s 0 pulse(0 {vdd} 1n 100p 100p 1 2)
 rosc    oscen_s oscen 1k
-* VCTRL from a source, VPROP offset from the bias block's VMID, both through 1 kohm into gates
-vtune   vctrl_s 0 dc {VMID}
+* VCTRL from a source through 1 kohm. VPROP from the loop filter's R_P and C_P, returned to
+* the bias block's VMID through vpofs, which offsets it for kappa_P. The filter's integral part
+* follows the VCTRL source on its own resistor.
+vtune   vctrl_s 0 {vctrl}
 rtune   vctrl_s vctrl 1k
-vpofs   vprop_s vmid dc 0
-rpofs   vprop_s vprop 1k
+vpofs   vmid_ofs vmid {prop}
+rhold   vctrl_s lfctrl 1k
+{instance(text, "lf", {"VCTRL": "lfctrl", "VINT": "lfctrl", "VMID": "vmid_ofs", "PRESET": "lfoff", "PSEL": "lfoff"}, "lf")}
 {instance(text, "ring", {**band_nets, "EN": "oscen"})}
 {instance(text, "div", {**modulus, "DIV": "divout"})}
 {instance(text, "obuf", {})}
@@ -166,33 +178,76 @@ cload   clkout 0 50f
 """
 
 
-def ring_frequencies(folder, header, netlist, text, points, name, rises=(3, 11), stop=90e-9):
-    """Ring frequency at each (band, VCTRL, VPROP offset) between two rising edges, short runs."""
+def band_guess(band):
+    """Least frequency that band can have at VMID, for the length of its run: the top band runs
+    at no less than 600 MHz, and each band below adds at most a quarter of the fixed load."""
+    return 600e6 / (1 + 0.25 * (15 - band))
+
+
+def band_frequency(folder, header, netlist, text, band, vmid=None):
+    """Ring frequency in one band at VMID, between CK edges 3 and 9 of a short run. With vmid
+    unknown, the run reads VMID from the operating point first and holds VCTRL there."""
     vdd = sim.corner().vdd
-    first, last = rises
-    control = []
-    for index, (band, volts, offset) in enumerate(points):
-        control += [f"alter vband{bit} dc={vdd if band >> bit & 1 else 0}" for bit in range(4)]
-        control += [f"alter vtune dc={volts:.6f}", f"alter vpofs dc={offset:.6f}", f"tran 20p {stop:.4e}",
-                    f"meas tran first{index} when v(ck)={vdd / 2} rise={first}",
-                    f"meas tran last{index} when v(ck)={vdd / 2} rise={last}",
-                    f"let point{index} = {last - first}/(last{index} - first{index})", f"print point{index}"]
-    log = sim.run(ring_deck(header, netlist, text, vdd, "\n".join(control)), folder, name)
-    found = sim.measures(log, [f"point{index}" for index in range(len(points))])
-    return [found[f"point{index}"] for index in range(len(points))]
+    stop = 1e-9 + 10 / band_guess(band)
+    control = [f"alter vband{bit} dc={vdd if band >> bit & 1 else 0}" for bit in range(4)]
+    if vmid is None:
+        control += ["op", "let vmid_v = v(vmid)", "print vmid_v", "alter vtune dc = $&vmid_v"]
+    else:
+        control += [f"alter vtune dc = {vmid:.6f}"]
+    control += [f"tran {RING_STEP:.3g} {stop:.4e}",
+                f"meas tran first when v(ck)={vdd / 2} rise=3",
+                f"meas tran last when v(ck)={vdd / 2} rise=9",
+                "let point = 6/(last - first)", "print point"]
+    log = sim.run(ring_deck(header, netlist, text, vdd, "\n".join(control)), folder, f"band{band:02d}")
+    found = sim.measures(log, ["point"] + ([] if vmid is not None else ["vmid_v"]))
+    return found["point"], found.get("vmid_v", vmid)
+
+
+def ring_windows(folder, header, netlist, text, band, levels, name):
+    """Frequency and mean VPROP over WINDOW cycles at each (VCTRL, VPROP offset, settling time)
+    of levels, held in turn in one transient."""
+    vdd = sim.corner().vdd
+    hold = 1.3 * (WINDOW + 1) / (sim.corner().ndiv * F_REF)
+    edge = 0.2e-9
+    ctrl, prop, spans, when = [(0.0, levels[0][0])], [(0.0, levels[0][1])], [], 1e-9 + RING_START
+    for index, (volts, offset, settle) in enumerate(levels):
+        if index:
+            ctrl += [(when, levels[index - 1][0]), (when + edge, volts)]
+            prop += [(when, levels[index - 1][1]), (when + edge, offset)]
+            when += edge + settle
+        spans.append((when, when + hold))
+        when += hold
+    control = [f"alter vband{bit} dc={vdd if band >> bit & 1 else 0}" for bit in range(4)]
+    control += ["set wr_singlescale", "set wr_vecnames", f"tran {RING_STEP:.3g} {when:.4e} 0 {RING_STEP:.3g}",
+                f"wrdata {name}.txt v(ck) v(vprop)"]
+    sim.run(ring_deck(header, netlist, text, vdd, "\n".join(control), pwl(ctrl), pwl(prop)), folder, name)
+    run = waves.read_wrdata(folder / f"{name}.txt")
+    rising = edges_of(run, "v(ck)", vdd)
+    found = []
+    for index, (start, stop) in enumerate(spans):
+        inside = rising[(rising >= start) & (rising <= stop)]
+        if len(inside) < WINDOW + 1:
+            raise BenchError(f"{name}, window {index}: {len(inside)} CK edges, fewer than {WINDOW + 1}")
+        inside = inside[:WINDOW + 1]
+        picked = (run["time"] >= inside[0]) & (run["time"] <= inside[-1])
+        found.append((waves.frequency(inside), float(np.mean(run["v(vprop)"][picked]))))
+    return found
 
 
 def ring_point(folder, header, netlist, text, target):
-    """Band nearest the target at VMID, the VCTRL that gives the target there, kappa and kappa_P.
+    """Band nearest the target at the bias block's VMID, the VCTRL that gives the target there,
+    kappa and kappa_P.
 
-    The frequency rises with the band code, so the band is found by bisection, in five short runs
-    and not sixteen.
+    The frequency rises with the band code, so the band is found by bisection, in four or five
+    short runs and not sixteen. VCTRL is placed by the parabola through three levels, and kappa
+    and kappa_P come from steps about it in one run.
     """
-    at_mid = {}
+    at_mid, vmid = {}, None
 
     def at(band):
+        nonlocal vmid
         if band not in at_mid:
-            at_mid[band] = ring_frequencies(folder, header, netlist, text, [(band, VMID, 0)], f"band{band:02d}")[0]
+            at_mid[band], vmid = band_frequency(folder, header, netlist, text, band, vmid)
         return at_mid[band]
 
     low, high = 0, 15
@@ -205,24 +260,33 @@ def ring_point(folder, header, netlist, text, target):
     band = min({max(low - 1, 0), low}, key=lambda candidate: abs(at(candidate) - target))
     for key in sorted(at_mid):
         print(f"f_b{key:02d}_vmid_mhz = {at_mid[key] / 1e6:.3f}")
-    low, mid, high = ring_frequencies(folder, header, netlist, text, [(band, VMID + step, 0) for step in (-0.1, 0, 0.1)],
-                                      "tune", rises=(20, 36), stop=100e-9)
-    if not low < mid < high:
-        raise BenchError(f"band {band} does not tune upwards around {VMID} V")
-    volts = VMID + (target - mid) * 0.2 / (high - low)
+    print(f"vmid_v = {vmid:.4f}")
+
+    grid = vmid + TUNE_SPAN * np.arange(-1, 2)
+    tuned = ring_windows(folder, header, netlist, text, band, [(volts, 0.0, SETTLE_CTRL) for volts in grid], "tune")
+    freq = np.array([found for found, _ in tuned])
+    if not np.all(np.diff(freq) > 0):
+        raise BenchError(f"band {band} does not tune upwards around {vmid:.3f} V")
+    if freq[0] <= target <= freq[-1]:
+        volts = bands.solve({band: (grid, freq)}, band, target)
+    else:
+        # beyond the levels: straight on from the nearer pair, which the gains' step then corrects
+        near = [0, 1] if target < freq[0] else [1, 2]
+        slope = (grid[near[1]] - grid[near[0]]) / (freq[near[1]] - freq[near[0]])
+        volts = float(grid[near[0]] + (target - freq[near[0]]) * slope)
     if not 0.4 <= volts <= 1.3:
         raise BenchError(f"band {band} needs VCTRL = {volts:.3f} V for {target / 1e6:.1f} MHz, outside 0.4 to 1.3 V")
 
-    points = [(band, volts - GAIN_VCTRL, 0), (band, volts + GAIN_VCTRL, 0),
-              (band, volts, -GAIN_VPROP), (band, volts, GAIN_VPROP), (band, volts, 0)]
-    below, above, slow, fast, centre = ring_frequencies(folder, header, netlist, text, points, "gains",
-                                                        rises=(20, 36), stop=100e-9)
-    if not (below < above and slow < fast):
+    levels = [(volts, 0.0, 0), (volts - GAIN_VCTRL, 0.0, SETTLE_CTRL), (volts + GAIN_VCTRL, 0.0, SETTLE_CTRL),
+              (volts, -GAIN_VPROP, SETTLE_PROP), (volts, GAIN_VPROP, SETTLE_PROP)]
+    (centre, _), (below, _), (above, _), (slow, prop_low), (fast, prop_high) = \
+        ring_windows(folder, header, netlist, text, band, levels, "gains")
+    if not (below < above and slow < fast and prop_low < prop_high):
         raise BenchError(f"band {band} does not tune upwards on both inputs around {volts:.3f} V")
     kappa = (above - below) / (2 * GAIN_VCTRL * centre)
-    kappa_p = (fast - slow) / (2 * GAIN_VPROP * centre)
+    kappa_p = (fast - slow) / ((prop_high - prop_low) * centre)
     volts += (target - centre) / (kappa * centre)
-    return dict(band=band, volts=volts, kappa=kappa, kappa_p=kappa_p, f_centre=centre)
+    return dict(band=band, volts=volts, kappa=kappa, kappa_p=kappa_p, f_centre=centre, vmid=vmid)
 
 
 # ==============================================================================
@@ -240,16 +304,69 @@ def proportional_code(kappa_p):
 # Detector, pump, filter and ring in lock
 # ==============================================================================
 
-def gate(name, source, out):
-    """Two kit inverters between a 50 ohm source and a detector input, as the divider's output
-    stage drives it."""
-    return f"""* {name}: 1x then 2x inverter, minimum length, the second drives the detector pair and the PFD
-r{name}   {source}_s {source} 50
-x{name}1p {name}_b {source} vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-x{name}1n {name}_b {source} 0   0   sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-x{name}2p {out} {name}_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-x{name}2n {out} {name}_b 0   0   sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-cw_{name}b {name}_b 0 2f"""
+def subckt_lines(text, block):
+    """Device and instance lines of a subcircuit, continuation lines joined, as word lists."""
+    match = re.search(rf"(?ims)^\.subckt\s+{block}\s.*?^\.ends", text)
+    if not match:
+        raise BenchError(f"the netlist has no subcircuit {block}")
+    lines = match[0].replace("\n+", " ").splitlines()[1:-1]
+    return [line.split() for line in lines if line.split() and line.split()[0][0] not in "*."]
+
+
+def divider_output(text, div_edges, vdd):
+    """DIV from the divider's own output flop and driver, taken out of its subcircuit in the
+    netlist, the flop clocked from 50 ohm sources.
+
+    The flop takes D at each rising clock, at every DIV edge and half a REF cycle after it, with
+    D set between them, so DIV is high for half a REF cycle. The source edges lead DIV by the
+    flop's and the driver's delays, which the threshold search takes in with the rest.
+    """
+    lines = subckt_lines(text, "div")
+    drivers = [words for words in lines if words[0][0].lower() in "xm" and len(words) > 2 and words[1].upper() == "DIV"]
+    gates = {words[2].lower() for words in drivers}
+    if not drivers or len(gates) != 1:
+        raise BenchError("the divider's DIV is not driven by one stage with one input")
+    inner = gates.pop()
+    flops = []
+    for words in lines:
+        if words[0][0].lower() != "x" or any("=" in word for word in words):
+            continue
+        try:
+            found = ports(text, words[-1])
+        except BenchError:
+            continue
+        nets = dict(zip(found, (word.lower() for word in words[1:-1])))
+        if nets.get("Q") == inner and {"D", "CK", "CKB", "R", "RB"} <= set(nets):
+            flops.append((words, found))
+    if len(flops) != 1:
+        raise BenchError(f"the divider's node {inner} is not driven by one flop with D, CK, CKB, R, RB and Q")
+    (flop, found), = flops
+    names = {"VDD": "vdd", "VSS": "0", "D": "divd", "CK": "divck", "CKB": "divckb", "R": "0", "RB": "vdd",
+             "Q": "divq"}
+    rename = {"div": "div", inner: "divq", "vdd": "vdd", "vss": "0"}
+    copied = [f"xdivff {' '.join(names[port] for port in found)} {flop[-1]}"]
+    for words in drivers + [words for words in lines if words[0].lower().startswith("cw_")
+                            and words[1].lower() in (inner, "div")]:
+        nodes = [rename.get(word.lower(), word) for word in words[1:]]
+        copied.append(f"{words[0]}_divout {' '.join(nodes)}")
+    if any(word.lower() not in rename and word.lower() not in ("vdd", "vss")
+           for words in drivers for word in words[1:3]):
+        raise BenchError("the divider's output driver reaches a node of its own")
+
+    rising = sorted([div_edges[0] - T_REF / 2] + [edge + half for edge in div_edges for half in (0, T_REF / 2)])
+    ck, ckb = [(0.0, 0)], [(0.0, vdd)]
+    for when in rising:
+        ck += [(when - EDGE / 2, 0), (when + EDGE / 2, vdd), (when + OUT_PULSE - EDGE / 2, vdd),
+               (when + OUT_PULSE + EDGE / 2, 0)]
+        ckb += [(point, vdd - level) for point, level in ck[-4:]]
+    data = [(0.0, vdd)]
+    for edge in div_edges:
+        data += [(edge - T_REF / 4 - EDGE / 2, vdd), (edge - T_REF / 4 + EDGE / 2, 0),
+                 (edge + T_REF / 4 - EDGE / 2, 0), (edge + T_REF / 4 + EDGE / 2, vdd)]
+    sources = [f"vdivck divck_s 0 {pwl(ck)}", "rdivck divck_s divck 50",
+               f"vdivckb divckb_s 0 {pwl(ckb)}", "rdivckb divckb_s divckb 50",
+               f"vdivd divd_s 0 {pwl(data)}", "rdivd divd_s divd 50"]
+    return "\n".join(sources + copied)
 
 
 def lock_deck(header, netlist, text, vdd, point, code, ref_edges, div_edges, stop, save, ring=True, start=None,
@@ -267,8 +384,17 @@ def lock_deck(header, netlist, text, vdd, point, code, ref_edges, div_edges, sto
               **{f"code{i}": bit for i, bit in enumerate(bits.values())}}
     code_nets = {port: f"code{i}" for i, port in enumerate(bits)}
     hold = "vint"
-    kept = " ".join(dict.fromkeys(f"v({node})" for node in
-                                  ("ref", "refd", "div", "bup", "bdn", "vctrl", "vprop", "ck", hold, line, "vmid", *probes)))
+    kept = " ".join(dict.fromkeys(f"v({node})" for node in ("ref", "refd", "div", "bup", "bdn", "vctrl", "vprop",
+                                                            *(("ck",) if ring else ()), hold, line, "vmid", *probes)))
+    oscillator = f"""* ---- ring at its band, loaded by the divider (held) and the output buffer
+{instance(text, "ring", {**band_nets, "EN": "oscen"})}
+{instance(text, "div", {**modulus, "DIV": "divout"})}
+{instance(text, "obuf", {})}
+cload clkout 0 50f
+cw_ck ck 0 6f
+vosc  oscen_s 0 pulse(0 {vdd} 1n 100p 100p 1 2)
+rosc  oscen_s oscen 1k
+"""
     initial = "\n".join(f".ic v({node})={volts:.6f}" for node, volts in (start or {}).items())
     return f"""* spur bench: detector, pump, filter and ring in lock
 .include {header}
@@ -278,10 +404,9 @@ vsupply vdd 0 {vdd}
 * ---- bias and the reference clock
 {bias}
 
-* ---- REFD from the DTC, DIV from a gate, both sources 50 ohm with 100 ps edges
+* ---- REFD from the DTC, DIV from the divider's output flop and driver, 50 ohm sources with 100 ps edges
 {instance(text, "dtc", {port: f"dt{i}" for i, port in enumerate(dt_ports)})}
-vdiv div_src_s 0 {clock(div_edges, vdd)}
-{gate("gdiv", "div_src", "div")}
+{divider_output(text, div_edges, vdd)}
 cw_refd refd 0 8f
 cw_div  div  0 8f
 
@@ -297,15 +422,7 @@ cw_pdn   pdn   0 4f
 cw_vctrl vctrl 0 6f
 cw_vprop vprop 0 6f
 
-* ---- ring at its band, loaded by the divider (held) and the output buffer
-{instance(text, "ring", {**band_nets, "EN": "oscen"})}
-{instance(text, "div", {**modulus, "DIV": "divout"})}
-{instance(text, "obuf", {})}
-cload clkout 0 50f
-cw_ck ck 0 6f
-vosc  oscen_s 0 {f"pulse(0 {vdd} 1n 100p 100p 1 2)" if ring else 0}
-rosc  oscen_s oscen 1k
-
+{oscillator if ring else ""}
 * ---- static controls through 1 kohm
 {statics(levels, vdd)}
 
@@ -381,6 +498,8 @@ wrdata settle.txt {kept}
     time, isc = run["time"], run[f"v({line})"]
     late = [float(np.mean(isc[(time >= stop - span - 2 * T_REF) & (time < stop - span)])) for span in (1e-6, 0)]
     print(f"isc_settle_change_mv = {(late[1] - late[0]) * 1e3:.4f}")
+    if abs(late[1] - late[0]) > BIAS_SETTLED:
+        raise BenchError(f"the pump line moved {(late[1] - late[0]) * 1e3:.3f} mV over the last microsecond of the settling run")
     return {node: float(run[f"v({node})"][-1]) for node in nodes}
 
 
@@ -388,25 +507,47 @@ def threshold(folder, header, netlist, text, vdd, point, code):
     """DIV's source offset from REF at which the detector's decision turns from down to up.
 
     REFD comes through the DTC and DIV through a gate, so their edges differ and the detector's
-    threshold is not at zero spacing. Three short runs with the ring held off step DIV across it,
-    wide, coarse and then fine, and the first cycle of each presets the latch. Near the threshold the
-    decisions can scatter over a few picoseconds, so the threshold is the middle of the span from
-    the first up to the last down, and that span must stay within SKEW.
+    threshold is not at zero spacing. These runs leave out the ring, its divider and the output
+    buffer, which touch neither input path. One REF cycle gives both paths' delays, and so the
+    source offset at which the edges meet at the pins. Two short runs then step DIV across the
+    threshold about it, in 32 and 2 ps steps, and the first cycle of each presets the latch. Near
+    the threshold the decisions can scatter over a few picoseconds, so the threshold is the middle
+    of the span from the first up to the last down, and that span must stay within SKEW.
     """
-    centre = 0.0
-    # the wide step covers the DTC's own delay, which moves REFD by hundreds of picoseconds
-    for name, step, count in (("wide", 64e-12, 12), ("coarse", 8e-12, 6), ("fine", 1e-12, 10)):
-        offsets = centre + step * np.arange(-count, count + 1)
-        offsets = np.concatenate(([centre - 2 * count * step], offsets))
-        ref = FIRST_REF + T_REF * np.arange(len(offsets))
-        stop = ref[-1] + T_REF
-        sim.run(lock_deck(header, netlist, text, vdd, point, code, ref, ref + offsets, stop, f"{name}.txt", ring=False),
-                folder, name)
-        up = decisions(waves.read_wrdata(folder / f"{name}.txt"), vdd, ref)[1:]
-        offsets = offsets[1:]
-        pattern = "".join("U" if bit else "D" for bit in up)
-        if up[0] or not up[-1]:
-            raise BenchError(f"the {name} step across the detector's threshold decided {pattern}, which does not bracket it")
+    ref = np.array([FIRST_REF])
+    late = ref + 1e-9
+    sim.run(lock_deck(header, netlist, text, vdd, point, code, ref, late, ref[0] + T_REF / 2, "paths.txt", ring=False),
+            folder, "paths")
+    run = waves.read_wrdata(folder / "paths.txt")
+    refd = edges_of(run, "v(refd)", vdd)
+    pin = edges_of(run, "v(div)", vdd)
+    refd, pin = refd[refd > ref[0]], pin[pin > late[0]]
+    if not (len(refd) and len(pin)):
+        raise BenchError("no REFD or no DIV edge in the run that times the input paths")
+    centre = float((refd[0] - ref[0]) - (pin[0] - late[0]))
+    print(f"path_offset_ps = {centre * 1e12:.1f}")
+
+    # The coarse stages only bracket the threshold, so they take a longer largest step. The fine
+    # stage takes the lock run's, since the time grid moves the threshold by a picosecond or two.
+    stages = [("coarse", 32e-12, 4, COARSE_STEP), ("fine", 2e-12, 8, TSTEP)]
+    for name, step, count, largest in stages:
+        for attempt in range(3):
+            offsets = centre + step * np.arange(-count, count + 1)
+            offsets = np.concatenate(([centre - 2 * count * step], offsets))
+            ref = FIRST_REF + T_REF * np.arange(len(offsets))
+            stop = ref[-1] + T_REF
+            sim.run(lock_deck(header, netlist, text, vdd, point, code, ref, ref + offsets, stop, f"{name}.txt",
+                              ring=False, step=largest), folder, name)
+            up = decisions(waves.read_wrdata(folder / f"{name}.txt"), vdd, ref)[1:]
+            offsets = offsets[1:]
+            pattern = "".join("U" if bit else "D" for bit in up)
+            if not up[0] and up[-1]:
+                break
+            if name != "coarse" or up[0] != up[-1] or attempt == 2:
+                raise BenchError(f"the {name} step across the detector's threshold decided {pattern}, which does not bracket it")
+            # all up or all down: the next span lies beyond this one
+            centre += (-1 if up[0] else 1) * 2 * count * step
+            print(f"coarse_moved_ps = {centre * 1e12:.1f}")
         first_up, last_down = offsets[up].min(), offsets[~up].max()
         span = max(0.0, last_down - first_up) + step
         centre = float((first_up + last_down) / 2)
@@ -517,6 +658,7 @@ def main():
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (sim.SimulationError, waves.WaveformError, spur.SpurError, gain.GainError, BenchError) as error:
+    except (sim.SimulationError, waves.WaveformError, spur.SpurError, gain.GainError, bands.BandError,
+            BenchError) as error:
         print(f"spur bench failed: {error}", file=sys.stderr)
         sys.exit(1)
