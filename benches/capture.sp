@@ -70,7 +70,7 @@ while side < 2
     alterparam second = 0
   end
   reset
-  tran 2p 25n 0 10p
+  tran 5p 25n 0 25p
   let half = v(vdd)[0]/2
   let tref = -1
   let trefd = -1
@@ -111,7 +111,7 @@ alterparam delay = $&d0
 alterparam first = 1
 alterparam second = 0
 reset
-tran 2p 418n 0 10p
+tran 5p 418n 0 25p
 let half = v(vdd)[0]/2
 let errors = 0
 let cycle = 1
