@@ -68,10 +68,11 @@ def frequency_guess(band):
 
 # ---- deck ----------------------------------------------------------------------
 
-def deck(header, netlist, control, vctrl, options="method=trap", enable=None, inject=None, prop="dc 0", loads=True):
+def deck(header, netlist, control, vctrl, options="method=trap", enable=None, inject=None, prop="dc 0", loads=True,
+         ret="vmid"):
     """The bench deck. enable replaces the EN pulse, inject maps a line to its injection source's
-    value, prop is the source that offsets VPROP from VMID, and loads=False leaves out the loads
-    on CK."""
+    value, prop is the source that sets R_P's return against the node ret, and loads=False
+    leaves out the loads on CK."""
     enable = enable or "pulse(0 {vdd} 1n 100p 100p 1 2)"
     inject = {node: "dc 0" for node in PROBES} | (inject or {})
     sources = "\n".join(f"iinj_{node:5s} 0 xring.{node} {inject[node]}" for node in PROBES)
@@ -92,10 +93,11 @@ rref   ref_src ref 50
 xbias  vdd_load 0 ben ref ib isc vmid vlo vhi bias
 
 * VPROP from the loop filter's R_P and C_P, returned to VMID through vpofs, which offsets it
-* for kappa_P. A current into R_P would have to be sunk by the VMID buffer, which cannot take
-* tens of microamperes before ISC is up. The filter's integral part follows the VCTRL source
-* on its own resistor, and its preset is released.
-vpofs  vmid_ofs vmid {prop}
+* for kappa_P. In the fixed-point run vpofs holds the return at the bias block's VMID from
+* ground, since a step through the buffer's output moves VMID for tens of nanoseconds. The
+* filter's integral part follows the VCTRL source on its own resistor, and its preset is
+* released.
+vpofs  vmid_ofs {ret} {prop}
 rhold  vctrl_src lfctrl 1k noisy=0
 vpre   pre_src 0 dc 0
 rpre   pre_src lfpre 1k
@@ -359,7 +361,7 @@ def _window_means(data, edges, names):
             for name in names}
 
 
-def fixed_point(folder, header, netlist, band, volts):
+def fixed_point(folder, header, netlist, band, volts, vmid):
     """Figures at one band and VCTRL: frequency, power, kappa, kappa_P and the lines' df/dV.
 
     One transient holds the operating point for CYCLES cycles and then steps VCTRL, VPROP and
@@ -376,13 +378,15 @@ def fixed_point(folder, header, netlist, band, volts):
                ("vprop+", dict(prop=PROP_SPAN)), ("vprop-", dict(prop=-PROP_SPAN)),
                *[(node, {node: INJECT[node]}) for node in PROBES if node not in FILTERED]]
     stepped = [node for node in PROBES if node not in FILTERED]
-    spans, levels = [base], {"vctrl": [(0, volts)], "prop": [(0, 0.0)]} | {node: [(0, 0.0)] for node in stepped}
+    spans, levels = [base], {"vctrl": [(0, volts)], "prop": [(0, vmid)]} | {node: [(0, 0.0)] for node in stepped}
+    rest = {"vctrl": volts, "prop": vmid}
     when = base[1]
     for _, setting in changes:
         settle = PROP_SETTLE if "prop" in setting else STEP_SETTLE
         length = settle + (STEP_CYCLES + 2) / slow
         for name in levels:
-            levels[name].append((when + EDGE, setting.get(name, volts if name == "vctrl" else 0.0)))
+            value = setting.get(name, 0.0) + vmid if name == "prop" else setting.get(name, rest.get(name, 0.0))
+            levels[name].append((when + EDGE, value))
         spans.append((when + EDGE + settle, when + EDGE + length))
         when += EDGE + length
     probes = " ".join(f"v(xring.{line})" for line in LINES)
@@ -390,7 +394,7 @@ def fixed_point(folder, header, netlist, band, volts):
 
     control = band_control(band, vdd) + [f"tran {step:.3e} {when:.4e} 0 {step:.3e}",
                                          f"wrdata steps.txt v(ck) i(vring) v(vprop) {probes}", "destroy all"]
-    sim.run(deck(header, netlist, "\n".join(control), _pwl(levels["vctrl"]), prop=_pwl(levels["prop"]),
+    sim.run(deck(header, netlist, "\n".join(control), _pwl(levels["vctrl"]), prop=_pwl(levels["prop"]), ret="0",
                  inject={node: _pwl(levels[node]) for node in stepped}), folder, "ring_steps")
     data = waves.read_wrdata(folder / "steps.txt")
     rising, _, _ = edges(folder / "steps.txt")
@@ -530,7 +534,7 @@ def main():
         print(f"f_b{band:02d}_hi_mhz = {bands.frequency_at(table, band, HIGH) / 1e6:.2f}")
 
     band, volts = operating_point(folder, header, netlist, table, rough, vmid, near)
-    point = fixed_point(folder, header, netlist, band, volts)
+    point = fixed_point(folder, header, netlist, band, volts, vmid)
     print(f"band_800 = {band}")
     print(f"vctrl_800_v = {volts:.4f}")
     print(f"f_800_mhz = {point['freq'] / 1e6:.2f}")
