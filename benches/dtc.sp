@@ -123,7 +123,7 @@ echo "dt_max_ps = $&dt_max"
 * 1 there.
 let u = (dt_max - dt_min) / 31
 echo "u_ps = $&u"
-let rho_tt = 0.739386
+let rho_tt = 0.74138
 let r_ohm = r_dtc
 let c_ff = c_unit * 1e15
 let rho = u * 1e-12 / (r_dtc * c_unit)
