@@ -145,7 +145,7 @@ def clock(rising, vdd):
 # Ring: band, operating VCTRL, kappa and kappa_P
 # ==============================================================================
 
-def ring_deck(header, netlist, text, vdd, control, vctrl="dc 0", prop="dc 0"):
+def ring_deck(header, netlist, text, vdd, control, vctrl="dc 0", prop="dc 0", ret="vmid"):
     band_nets = {f"B{i}": f"band{i}" for i in range(4)}
     modulus = {f"N{i}": f"n{i}" for i in range(5)}
     ref = f"vref refs 0 {clock(FIRST_REF + T_REF * np.arange(12), vdd)}\nrref refs ref 50"
@@ -161,11 +161,12 @@ vsupply vdd 0 {vdd}
 vosc    oscen_s 0 pulse(0 {vdd} 1n 100p 100p 1 2)
 rosc    oscen_s oscen 1k
 * VCTRL from a source through 1 kohm. VPROP from the loop filter's R_P and C_P, returned to
-* the bias block's VMID through vpofs, which offsets it for kappa_P. The filter's integral part
-* follows the VCTRL source on its own resistor.
+* the bias block's VMID through vpofs. For kappa_P vpofs holds the return at VMID plus an offset
+* from ground, since a step through the buffer's output moves VMID for tens of nanoseconds. The
+* filter's integral part follows the VCTRL source on its own resistor.
 vtune   vctrl_s 0 {vctrl}
 rtune   vctrl_s vctrl 1k
-vpofs   vmid_ofs vmid {prop}
+vpofs   vmid_ofs {ret} {prop}
 rhold   vctrl_s lfctrl 1k
 {instance(text, "lf", {"VCTRL": "lfctrl", "VINT": "lfctrl", "VMID": "vmid_ofs", "PRESET": "lfoff", "PSEL": "lfoff"}, "lf")}
 {instance(text, "ring", {**band_nets, "EN": "oscen"})}
@@ -203,24 +204,24 @@ def band_frequency(folder, header, netlist, text, band, vmid=None):
     return found["point"], found.get("vmid_v", vmid)
 
 
-def ring_windows(folder, header, netlist, text, band, levels, name):
+def ring_windows(folder, header, netlist, text, band, levels, name, vmid):
     """Frequency and mean VPROP over WINDOW cycles at each (VCTRL, VPROP offset, settling time)
     of levels, held in turn in one transient."""
     vdd = sim.corner().vdd
     hold = 1.3 * (WINDOW + 1) / (sim.corner().ndiv * F_REF)
     edge = 0.2e-9
-    ctrl, prop, spans, when = [(0.0, levels[0][0])], [(0.0, levels[0][1])], [], 1e-9 + RING_START
+    ctrl, prop, spans, when = [(0.0, levels[0][0])], [(0.0, vmid + levels[0][1])], [], 1e-9 + RING_START
     for index, (volts, offset, settle) in enumerate(levels):
         if index:
             ctrl += [(when, levels[index - 1][0]), (when + edge, volts)]
-            prop += [(when, levels[index - 1][1]), (when + edge, offset)]
+            prop += [(when, vmid + levels[index - 1][1]), (when + edge, vmid + offset)]
             when += edge + settle
         spans.append((when, when + hold))
         when += hold
     control = [f"alter vband{bit} dc={vdd if band >> bit & 1 else 0}" for bit in range(4)]
     control += ["set wr_singlescale", "set wr_vecnames", f"tran {RING_STEP:.3g} {when:.4e} 0 {RING_STEP:.3g}",
                 f"wrdata {name}.txt v(ck) v(vprop)"]
-    sim.run(ring_deck(header, netlist, text, vdd, "\n".join(control), pwl(ctrl), pwl(prop)), folder, name)
+    sim.run(ring_deck(header, netlist, text, vdd, "\n".join(control), pwl(ctrl), pwl(prop), "0"), folder, name)
     run = waves.read_wrdata(folder / f"{name}.txt")
     rising = edges_of(run, "v(ck)", vdd)
     found = []
@@ -263,7 +264,8 @@ def ring_point(folder, header, netlist, text, target):
     print(f"vmid_v = {vmid:.4f}")
 
     grid = vmid + TUNE_SPAN * np.arange(-1, 2)
-    tuned = ring_windows(folder, header, netlist, text, band, [(volts, 0.0, SETTLE_CTRL) for volts in grid], "tune")
+    tuned = ring_windows(folder, header, netlist, text, band, [(volts, 0.0, SETTLE_CTRL) for volts in grid], "tune",
+                         vmid)
     freq = np.array([found for found, _ in tuned])
     if not np.all(np.diff(freq) > 0):
         raise BenchError(f"band {band} does not tune upwards around {vmid:.3f} V")
@@ -280,7 +282,7 @@ def ring_point(folder, header, netlist, text, target):
     levels = [(volts, 0.0, 0), (volts - GAIN_VCTRL, 0.0, SETTLE_CTRL), (volts + GAIN_VCTRL, 0.0, SETTLE_CTRL),
               (volts, -GAIN_VPROP, SETTLE_PROP), (volts, GAIN_VPROP, SETTLE_PROP)]
     (centre, _), (below, _), (above, _), (slow, prop_low), (fast, prop_high) = \
-        ring_windows(folder, header, netlist, text, band, levels, "gains")
+        ring_windows(folder, header, netlist, text, band, levels, "gains", vmid)
     if not (below < above and slow < fast and prop_low < prop_high):
         raise BenchError(f"band {band} does not tune upwards on both inputs around {volts:.3f} V")
     kappa = (above - below) / (2 * GAIN_VCTRL * centre)
