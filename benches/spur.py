@@ -3,7 +3,6 @@
 # spur.py                reference spur of detector, pump, filter and ring
 # ==============================================================================
 import argparse
-import math
 import re
 import sys
 from pathlib import Path
