@@ -42,7 +42,7 @@ In that run the return is now held at the bias block's VMID (from the DC run) pl
 by a source from ground, and the bench stops if the swing is more than 2% off. The band sweeps,
 the noise run and the injection runs keep R_P on the bias block's own VMID.
 
-The figures of the bench at five of its points are listed in the table below (signoff sim,
+The figures of the bench at its six points are listed in the table below (signoff sim,
 schematic, on a shared machine, minutes of wall time with processor time in parentheses).
 
 | point | VMID | f_min | f_max | overlap | band, VCTRL | kappa_800 | ratio (DC) | linearity | minutes |
@@ -50,6 +50,7 @@ schematic, on a shared machine, minutes of wall time with processor time in pare
 | ss, -40 C | 0.807 V | 100.5 MHz | 1313 MHz | 19.8% | 14, 0.837 V | 0.586 | 0.01999 | 18.4% | 5.5 (5.3) |
 | ss, 125 C | 0.808 V | 142.4 MHz | 1596 MHz | 20.4% | 12, 1.026 V | 0.553 | 0.01999 | 11.3% | 5.2 (5.2) |
 | tt, -40 C | 0.850 V | 144.6 MHz | 1731 MHz | 16.3% | 13, 0.795 V | 0.534 | 0.02000 | 11.9% | 4.8 (4.7) |
+| tt, 125 C | 0.851 V | 196.4 MHz | 2017 MHz | 34.3% | 11, 1.085 V | 0.367 | 0.02000 | 8.5% | 4.6 (4.6) |
 | ff, -40 C | 0.892 V | 217.6 MHz | 2327 MHz | 12.5% | 11, 0.860 V | 0.442 | 0.02001 | 8.5% | 5.6 (5.4) |
 | ff, 125 C | 0.894 V | 274.8 MHz | 2511 MHz | 39.5% | 9, 1.113 V | 0.315 | 0.02001 | 6.8% | 4.9 (4.8) |
 
