@@ -13,5 +13,6 @@ over eight cycles. The runs are listed in the table below (signoff sim, schemati
 
 | point | band, VCTRL | CK | edge_ps | power | minutes (processor) |
 |---|---|---|---|---|---|
+| ss, -40 C | 14, 0.839 V | 800.9 MHz | 73.0 | 214 uW | 1.0 (1.0) |
 | tt, -40 C | 13, 0.797 V | 801.0 MHz | 57.3 | 238 uW | 1.1 (1.1) |
 | ff, 125 C | 9, 1.107 V | 799.3 MHz | 50.6 | 275 uW | 1.1 (1.1) |
