@@ -12,6 +12,7 @@ from leajit.gain import GainError
 
 PS = 1e-12
 NA = 1e-9
+NS = 1e-9
 
 # ---- a ring at 800 MHz with kappa = 0.5 /V, chord equal to the tangent -------------
 F_MID = 800e6
@@ -40,12 +41,12 @@ def table_steps(unit):
 def measured(calibration, **changes):
     """Every block at its design value, the pump at the nominal current of the chosen code."""
     values = dict(sigma=10 * PS, i_p=gain.code_current(calibration.code), kappa=0.5, kappa_p=0.01,
-                  r_p=10e3, c_p=0.1e-12, i_sc=10e-6, v_sc=V_SC, c_sc=C_SC, sc_mirror=SC_MIRROR)
+                  r_p=10e3, c_p=0.1e-12, i_sc=10e-6, v_sc=V_SC, c_sc=C_SC, sc_mirror=SC_MIRROR, prop_step=1.0)
     return gain.Measured(**(values | changes))
 
 
 def design_calibration(unit=2 * PS):
-    return gain.calibrate(table_steps(unit), 10 * PS, F_LO, F_MID, F_HI)
+    return gain.calibrate(table_steps(unit), 10 * PS, F_LO, F_MID, F_HI, F_MID)
 
 
 def product_pct(terms):
@@ -77,7 +78,7 @@ def test_table_dtc_leaves_the_quantisation_only():
     error, terms = gain.gain_error(cal, measured(cal))
     assert error == pytest.approx(-0.1246, abs=PCT)
     assert terms["code"] == pytest.approx(-0.1246, abs=PCT)
-    for name in ("rho", "isc", "pump", "kp", "kappa"):
+    for name in ("rho", "isc", "pump", "kp", "prop", "kappa"):
         assert terms[name] == pytest.approx(0, abs=1e-9), name
 
 
@@ -121,19 +122,185 @@ def test_tangent_above_chord_raises_the_gain():
     assert terms["kp"] == pytest.approx(0, abs=1e-9)
 
 
-def test_chord_over_the_logic_span():
-    assert gain.kappa_chord(700e6, 800e6, 880e6) == pytest.approx(180 / 320)
-    assert gain.kappa_chord(700e6, 800e6, 880e6, span=0.38) == pytest.approx(180 / (0.38 * 800))
+def test_step_through_the_return_scales_the_gain():
+    # a ring step 8% above kappa_P I_P R_P's, times the quantisation 0.998754
+    cal = design_calibration()
+    error, terms = gain.gain_error(cal, measured(cal, prop_step=1.08))
+    assert error == pytest.approx(7.865, abs=PCT)
+    assert terms["prop"] == pytest.approx(8, abs=1e-9)
 
 
 def test_terms_reproduce_the_error():
     cal = design_calibration(1.7 * PS)
     meas = measured(cal, i_p=0.97 * gain.code_current(cal.code) * 10.4e-6 / 10e-6, i_sc=10.4e-6, v_sc=0.87,
-                    c_sc=1.05e-12, kappa=0.47, kappa_p=0.0097, r_p=10.6e3, c_p=0.11e-12)
+                    c_sc=1.05e-12, kappa=0.47, kappa_p=0.0097, r_p=10.6e3, c_p=0.11e-12, prop_step=0.93)
     error, terms = gain.gain_error(cal, meas)
     assert product_pct(terms) == pytest.approx(error, abs=1e-9)
     assert terms["pump"] == pytest.approx(-3, abs=1e-9)
     assert terms["isc"] == pytest.approx(100 * (10.4 / (SC_MIRROR * 1.05 * 0.87 * 50) - 1), abs=1e-9)
+
+
+# ==============================================================================
+# The logic's kappa: window counts and the fit's slope at N * f_ref
+# ==============================================================================
+
+def curved(u, centre=780e6, slope=0.5, bend=-0.3):
+    """A tuning law f = centre * (1 + slope u + bend u^2), u in volts from VMID."""
+    return centre * (1 + slope * u + bend * u * u)
+
+
+def law_points(**law):
+    return curved(-0.2, **law), curved(0.0, **law), curved(0.2, **law)
+
+
+def test_kappa_is_the_slope_at_the_target():
+    # 1 + 0.5 u - 0.3 u^2 = 800/780 at u = (0.5 - sqrt(0.219231)) / 0.6 = 0.052965 V, where the
+    # slope is 780 MHz * sqrt(0.219231) = 365.212 MHz/V, so kappa = 0.456515 /V. The chord over
+    # f(VMID) of the old calibration reads 156 / (0.4 * 780) = 0.5 /V.
+    kappa = gain.kappa_fit(*law_points(), 800e6)
+    assert kappa == pytest.approx(0.456515, rel=1e-5)
+    assert abs(kappa - 0.5) > 0.04
+
+
+@pytest.mark.parametrize("target, bend, expected", [
+    # kappa = sqrt(0.25 + 4 bend (target / 780 MHz - 1)) * 780 / target
+    (800e6, -0.3, 0.456515), (760e6, -0.3, 0.543821), (800e6, 0.3, 0.516630), (760e6, 0.3, 0.480542)])
+def test_kappa_either_side_of_vmid_and_either_bend(target, bend, expected):
+    assert gain.kappa_fit(*law_points(bend=bend), target) == pytest.approx(expected, rel=1e-5)
+
+
+def test_kappa_over_the_span_the_logic_takes():
+    # the fit's slope scales as 1 / span, so a window that is really 0.38 V apart reads low by 0.38 / 0.4
+    points = [curved(u * 0.38 / 0.4) for u in (-0.2, 0.0, 0.2)]
+    taken = gain.kappa_fit(*points, 800e6)
+    assert gain.kappa_fit(*points, 800e6, span=0.38) == pytest.approx(0.456515, rel=1e-5)
+    assert taken == pytest.approx(0.456515 * 0.38 / 0.4, rel=1e-5)
+
+
+def test_kappa_at_the_window_ends():
+    low, mid, high = law_points()
+    assert gain.kappa_fit(low, mid, high, low) == pytest.approx(780 * 0.62 / 692.64, rel=1e-6)
+    assert gain.kappa_fit(low, mid, high, high) == pytest.approx(780 * 0.38 / 848.64, rel=1e-6)
+    assert gain.kappa_fit(low, mid, high, high * 1.0001) is None
+    assert gain.kappa_fit(low, mid, high, low * 0.9999) is None
+
+
+def test_window_count():
+    # 64 REF cycles are 1.28 us, 1024 CK cycles at 800 MHz
+    assert gain.window_count(800e6, 0.0) == 1024
+    assert gain.window_count(800e6, 0.999) == 1024
+    assert gain.window_count(800.5e6, 0.35) == 1024
+    assert gain.window_count(800.5e6, 0.37) == 1025
+    assert gain.counted_frequency(800.5e6, 0.37) == pytest.approx(1025 / 1.28e-6)
+    assert gain.window_count(400e6, 0.5, cycles=32) == 256
+
+
+@pytest.mark.parametrize("freq, phase, cycles", [(800e6, 1.0, 64), (800e6, -0.1, 64), (800e6, math.nan, 64),
+                                                 (800e6, None, 64), (math.nan, 0.2, 64), (-800e6, 0.2, 64),
+                                                 (800e6, 0.2, 0), (800e6, 0.2, 64.0), (800e6, 0.2, True)])
+def test_window_count_garbled(freq, phase, cycles):
+    with pytest.raises(GainError):
+        gain.window_count(freq, phase, cycles)
+
+
+def test_counted_kappa_stays_near_the_tangent():
+    # one CK cycle in 1024 moves f(VMID) by 0.1%, which the fit's bend carries into kappa
+    points = law_points()
+    counted = [gain.counted_frequency(freq, 0.5) for freq in points]
+    assert gain.kappa_fit(*counted, 800e6) == pytest.approx(0.456515, rel=0.01)
+
+
+def test_parabola_crossing_beyond_the_window():
+    # f = 800 MHz * (1 + 0.5 u + 0.2 u^2): 880 MHz at u = (-0.5 + sqrt(0.33)) / 0.4 = 0.186141,
+    # 700 MHz at u = (-0.5 + sqrt(0.15)) / 0.4 = -0.281754
+    volts = [0.75, 0.85, 0.95]
+    freqs = [800e6 * (1 + 0.5 * (v - 0.85) + 0.2 * (v - 0.85) ** 2) for v in volts]
+    assert gain.parabola_crossing(volts, freqs, 880e6) is None
+    assert gain.parabola_crossing(volts, freqs, 880e6, beyond=True) == pytest.approx(0.85 + 0.186141, abs=1e-6)
+    assert gain.parabola_crossing(volts, freqs, 700e6, beyond=True) == pytest.approx(0.85 - 0.281754, abs=1e-6)
+    assert gain.parabola_crossing(volts, [800e6 * (1 + 0.5 * (v - 0.85) - 2 * (v - 0.85) ** 2) for v in volts],
+                                  900e6, beyond=True) is None
+
+
+# ==============================================================================
+# The ring's step under alternating decisions
+# ==============================================================================
+
+def test_alternating_share_of_an_rc():
+    # R_P C_P driven by +-I alternating every 20 ns, the mean over each decision from the RC itself
+    tau, period = 1e-9, 20e-9
+    grid = np.linspace(0, period, 20001)
+    level = -math.tanh(period / (2 * tau))
+    for _ in range(3):
+        wave = 1 + (level - 1) * np.exp(-grid / tau)
+        level = -wave[-1]
+    mean = np.trapezoid(wave, grid) / period
+    assert gain.alternating_share(tau) == pytest.approx(mean, rel=1e-6)
+    assert gain.alternating_share(tau) == pytest.approx(0.9, rel=1e-8)
+    assert gain.alternating_share(2e-9) == pytest.approx(1 - 0.2 * math.tanh(5), rel=1e-9)
+
+
+def test_prop_step_ratio():
+    # kappa_P 0.01 /V, 2 uA, 10 kohm, tau_P 1 ns: 2e-4 * 0.9 = 180 ppm for alternating decisions
+    assert gain.prop_step_ratio(180e-6, 0.01, 2e-6, 10e3, 0.1e-12) == pytest.approx(1.0, rel=1e-6)
+    assert gain.prop_step_ratio(360e-6, 0.01, 2e-6, 10e3, 0.1e-12) == pytest.approx(2.0, rel=1e-6)
+    with pytest.raises(GainError):
+        gain.prop_step_ratio(-180e-6, 0.01, 2e-6, 10e3, 0.1e-12)
+    with pytest.raises(GainError):
+        gain.prop_step_ratio(180e-6, 0.01, 2e-6, 10e3, 2e-12)
+
+
+def stepped_edges(f_up, f_down, first_up=True, pairs=4, period=20 * NS, start=3 * NS):
+    """Rising edges of a ring whose frequency turns at each bound, and the bounds."""
+    bounds = start + period * np.arange(2 * pairs + 1)
+    middle = (f_up + f_down) / 2
+    freqs = [middle] + [(f_up, f_down)[(index + (not first_up)) % 2] for index in range(2 * pairs)] + [middle]
+    times = np.concatenate(([0.0], bounds, [bounds[-1] + 5 * NS]))
+    phases = np.concatenate(([0.3], 0.3 + np.cumsum(np.diff(times) * freqs)))
+    whole = np.arange(1, math.floor(phases[-1]) + 1)
+    return np.interp(whole, phases, times), bounds
+
+
+def test_alternating_step_in_both_orders():
+    edges, bounds = stepped_edges(800.16e6, 799.84e6)
+    f_up, f_down, step = gain.alternating_step(edges, bounds, True)
+    assert (f_up, f_down) == pytest.approx((800.16e6, 799.84e6), rel=1e-9)
+    assert step == pytest.approx(200e-6, rel=1e-6)
+    edges, bounds = stepped_edges(800.16e6, 799.84e6, first_up=False)
+    assert gain.alternating_step(edges, bounds, False)[2] == pytest.approx(200e-6, rel=1e-6)
+    assert gain.alternating_step(edges, bounds, True)[2] == pytest.approx(-200e-6, rel=1e-6)
+
+
+def test_alternating_step_garbled():
+    edges, bounds = stepped_edges(800.16e6, 799.84e6)
+    with pytest.raises(GainError):
+        gain.alternating_step(edges, bounds[:1], True)
+    with pytest.raises(GainError):
+        gain.alternating_step(edges[edges < bounds[-2]], bounds, True)
+    with pytest.raises(GainError):
+        gain.alternating_step(edges, bounds[::-1], True)
+    with pytest.raises(GainError):
+        gain.alternating_step(np.append(edges, math.nan), bounds, True)
+
+
+def test_switch_times_and_window_currents():
+    # +2 uA after each up decision and -1.8 uA after each down, turning 0.3 ns after it
+    time = np.linspace(0, 100 * NS, 200001)
+    decisions = 5 * NS + 20 * NS * np.arange(4)
+    current = np.full_like(time, -1.8e-6)
+    for index, when in enumerate(decisions):
+        inside = time >= when + 0.3 * NS
+        current[inside] = 2e-6 if index % 2 == 0 else -1.8e-6
+    turns = gain.switch_times(time, current, decisions, [True, False, True, False], 1 * NS)
+    assert turns == pytest.approx(decisions + 0.3 * NS, abs=1e-12)
+    flows = gain.window_currents(time, current, turns)
+    assert flows == pytest.approx([2e-6, -1.8e-6, 2e-6], rel=1e-3)
+    with pytest.raises(GainError, match="does not turn"):
+        gain.switch_times(time, current, decisions, [False, True, False, True], 1 * NS)
+    with pytest.raises(GainError):
+        gain.switch_times(time, current, decisions, [True, False], 1 * NS)
+    with pytest.raises(GainError):
+        gain.window_currents(time, current, [turns[0], 200 * NS])
 
 
 # ==============================================================================
@@ -181,10 +348,21 @@ def test_bad_sigma_raises(sigma):
 
 
 @pytest.mark.parametrize("freqs", [(880e6, 800e6, 720e6), (720e6, 720e6, 880e6), (720e6, math.nan, 880e6),
-                                   (-720e6, 800e6, 880e6), (720e6, None, 880e6)])
-def test_bad_chord_raises(freqs):
+                                   (-720e6, 800e6, 880e6), (720e6, None, 880e6), (720e6, "800", 880e6)])
+def test_bad_window_frequencies_raise(freqs):
     with pytest.raises(GainError):
-        gain.kappa_chord(*freqs)
+        gain.kappa_fit(*freqs, 800e6)
+
+
+@pytest.mark.parametrize("target, span", [(math.nan, 0.4), (-800e6, 0.4), (None, 0.4), (800e6, 0.0), (800e6, -0.4)])
+def test_bad_target_or_span_raises(target, span):
+    with pytest.raises(GainError):
+        gain.kappa_fit(720e6, 800e6, 880e6, target, span=span)
+
+
+def test_target_outside_the_window_is_no_kappa():
+    with pytest.raises(GainError, match="outside the window"):
+        gain.calibrate(table_steps(2 * PS), 10 * PS, F_LO, F_MID, F_HI, 881e6)
 
 
 @pytest.mark.parametrize("code", [(8, 40), (-1, 40), (0, 31), (0, 64), (1.0, 40), (True, 40), (3,), None])
@@ -224,9 +402,6 @@ def test_garbled_calibration_raises():
 # ==============================================================================
 # Measures of the bench's runs
 # ==============================================================================
-
-NS = 1e-9
-
 
 def test_dither_steps_from_edges():
     # delays 300 + 1 ps on the first edge, then code c: 300 + dt(c) with DSIGN = 1, 300 - dt(c) without

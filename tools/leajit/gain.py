@@ -8,6 +8,9 @@ import numpy as np
 
 from . import design
 
+# REF cycles in each of the logic's kappa windows
+WINDOW_CYCLES = 64
+
 
 class GainError(ValueError):
     pass
@@ -63,13 +66,53 @@ def choose_dt(dt_true, sigma):
 
 # ---- oscillator gain ---------------------------------------------------------------
 
-def kappa_chord(f_lo, f_mid, f_hi, span=design.KAPPA_SPAN):
-    """kappa as the logic's windows at VLO and VHI give it, over the span it takes them to be apart."""
+def window_count(freq, phase, cycles=WINDOW_CYCLES):
+    """CK rising edges in a window of REF cycles, as the divider's count and position give them.
+
+    phase is the fraction of a CK cycle gone by at the window's opening REF edge. A steady ring at
+    freq then has its edges at (k - phase) / freq, and the window holds those in (0, cycles * T_REF].
+    """
+    freq = _positive(freq, "the frequency")
+    try:
+        phase = float(phase)
+    except (TypeError, ValueError):
+        raise GainError(f"the phase is not a number: {phase!r}") from None
+    if not 0 <= phase < 1:
+        raise GainError(f"the phase {phase!r} is not a fraction of a CK cycle in [0, 1)")
+    if isinstance(cycles, bool) or not isinstance(cycles, int) or cycles <= 0:
+        raise GainError(f"a window is a whole number of REF cycles, not {cycles!r}")
+    return math.floor(phase + freq * cycles * design.T_REF)
+
+
+def counted_frequency(freq, phase, cycles=WINDOW_CYCLES):
+    """The frequency that the logic reads from one window's count."""
+    return window_count(freq, phase, cycles) / (cycles * design.T_REF)
+
+
+def kappa_fit(f_lo, f_mid, f_hi, target, span=design.KAPPA_SPAN):
+    """kappa at the target as the logic takes it, or None when the target lies outside f_lo to f_hi.
+
+    The logic places f_lo, f_mid and f_hi at -span/2, 0 and +span/2, fits the parabola through them,
+    finds where it reaches the target and divides the slope there by the target.
+    """
     f_lo, f_mid, f_hi = (_positive(value, name) for value, name in ((f_lo, "f(VLO)"), (f_mid, "f(VMID)"), (f_hi, "f(VHI)")))
-    span = _positive(span, "span")
+    target, span = _positive(target, "the target frequency"), _positive(span, "span")
     if not f_lo < f_mid < f_hi:
         raise GainError(f"frequencies {f_lo:.6g}, {f_mid:.6g}, {f_hi:.6g} Hz do not rise from VLO to VHI")
-    return (f_hi - f_lo) / (span * f_mid)
+    if not f_lo <= target <= f_hi:
+        return None
+
+    half = span / 2
+    slope = (f_hi - f_lo) / (2 * half)
+    bend = (f_hi + f_lo - 2 * f_mid) / (2 * half * half)
+    square = slope * slope + 4 * bend * (target - f_mid)
+    if square <= 0:
+        raise GainError("the fit does not rise where it reaches the target")
+    root = math.sqrt(square)
+    where = 2 * (target - f_mid) / (slope + root)
+    if abs(where) > half * (1 + 1e-9):
+        raise GainError(f"the fit reaches the target at {where:+.4f} V from VMID, outside the window")
+    return root / target
 
 
 # ---- pump code ----------------------------------------------------------------------
@@ -123,12 +166,17 @@ class Calibration:
     code: tuple
 
 
-def calibrate(dt_true, sigma, f_lo, f_mid, f_hi):
-    """The DT step, kappa and pump code that the calibration settles on at the true sigma."""
+def calibrate(dt_true, sigma, f_lo, f_mid, f_hi, target):
+    """The DT step, kappa and pump code that the calibration settles on at the true sigma.
+
+    f_lo, f_mid and f_hi are the frequencies that the windows' counts give, and target is N * f_REF.
+    """
     dt_code, x, sigma_table = choose_dt(dt_true, sigma)
-    kappa_meas = kappa_chord(f_lo, f_mid, f_hi)
-    target = pump_target(sigma_table, x, kappa_meas)
-    return Calibration(dt_code, x, sigma_table, float(dt_true[dt_code]), kappa_meas, target, nearest_code(target))
+    kappa_meas = kappa_fit(f_lo, f_mid, f_hi, target)
+    if kappa_meas is None:
+        raise GainError(f"{target / 1e6:.3f} MHz lies outside the window, {f_lo / 1e6:.3f} to {f_hi / 1e6:.3f} MHz")
+    current = pump_target(sigma_table, x, kappa_meas)
+    return Calibration(dt_code, x, sigma_table, float(dt_true[dt_code]), kappa_meas, current, nearest_code(current))
 
 
 def true_gain(kappa_p, i_p, r_p, c_p):
@@ -153,19 +201,21 @@ class Measured:
     v_sc: float
     c_sc: float
     sc_mirror: float     # ISC line current over C_SC * V_SC * f_REF, by design
+    prop_step: float     # the ring's step through the real pump and return over kappa_P * I_P * R_P's
 
 
 def gain_error(calibration, measured):
     """(gain_error_pct, terms in percent) of the calibrated loop against the design.
 
-    The loop's gain is G * exp(-x^2/2) / sigma against G_DESIGN / SIGMA_REF. The terms multiply
-    (as 1 + term/100) to the same ratio:
+    The loop's gain is G * exp(-x^2/2) / sigma against G_DESIGN / SIGMA_REF, with G the ring's
+    proportional step per decision. The terms multiply (as 1 + term/100) to the same ratio:
       rho    the pump's ideal I_SC * R_P against the dither's true step, both taken against the
              design, so the R and C corners cancel and V_SC against the DTC's non-R*C part remains
       isc    the ISC line against C_SC * V_SC * f_REF times the bias's mirror ratio
       pump   the proportional charge per cycle against the code's share of the ISC line
       kp     kappa_P / kappa against KP_RATIO
-      kappa  the tangent kappa against the logic's chord
+      prop   the ring's step through the real pump and R_P return against kappa_P * I_P * R_P's
+      kappa  the tangent kappa against the logic's measurement
       code   the chosen code against the calibration's target
     """
     cal, meas = calibration, measured
@@ -173,7 +223,8 @@ def gain_error(calibration, measured):
     kappa = _positive(meas.kappa, "kappa")
     i_sc, v_sc = _positive(meas.i_sc, "I_SC"), _positive(meas.v_sc, "V_SC")
     c_sc, mirror = _positive(meas.c_sc, "C_SC"), _positive(meas.sc_mirror, "the mirror ratio")
-    g_true = true_gain(meas.kappa_p, meas.i_p, meas.r_p, meas.c_p)
+    prop = _positive(meas.prop_step, "the proportional step ratio")
+    g_true = true_gain(meas.kappa_p, meas.i_p, meas.r_p, meas.c_p) * prop
     x = _positive(cal.x, "x")
     ratio = g_true * math.exp(-x * x / 2) / sigma / (design.G_DESIGN / design.SIGMA_REF)
 
@@ -186,10 +237,113 @@ def gain_error(calibration, measured):
         "isc": i_sc / ideal_sc,
         "pump": meas.i_p / (nominal * i_sc / design.I_SC_LINE),
         "kp": meas.kappa_p / (kappa * design.KP_RATIO),
+        "prop": prop,
         "kappa": kappa / _positive(cal.kappa_meas, "kappa_meas"),
         "code": nominal / _positive(cal.target, "the target current"),
     }
     return 100 * (ratio - 1), {name: 100 * (factor - 1) for name, factor in factors.items()}
+
+
+# ---- proportional step under alternating decisions ---------------------------------
+
+def alternating_share(tau_p):
+    """Mean of VPROP - VMID over one decision, in units of I_P * R_P, for R_P and C_P on a stiff
+    return with the decisions alternating every REF cycle: 1 - (2 tau_P / T_REF) tanh(T_REF / 2 tau_P).
+
+    One decision after a run of its own kind gives 1 - tau_P / T_REF, the G of the design, so an
+    alternating run loses tau_P / T_REF more.
+    """
+    tau_p = _positive(tau_p, "tau_P")
+    if tau_p >= design.T_REF:
+        raise GainError(f"tau_P = {tau_p * 1e9:.3g} ns is not shorter than the REF cycle")
+    return 1 - 2 * tau_p / design.T_REF * math.tanh(design.T_REF / (2 * tau_p))
+
+
+def prop_step_ratio(step, kappa_p, i_p, r_p, c_p):
+    """The measured alternating step (f_up - f_down) / (f_up + f_down) against
+    kappa_P * I_P * R_P * alternating_share(tau_P), which is kappa_P * I_P * R_P * (1 - tau_P / T_REF)
+    taken to alternating decisions."""
+    step = _positive(step, "the alternating step")
+    kappa_p, i_p, r_p = _positive(kappa_p, "kappa_P"), _positive(i_p, "I_P"), _positive(r_p, "R_P")
+    c_p = _positive(c_p, "C_P")
+    return step / (kappa_p * i_p * r_p * alternating_share(r_p * c_p))
+
+
+def window_frequencies(edges, bounds):
+    """Mean frequency between each pair of neighbouring bounds, from the CK phase that the rising
+    edges give.
+
+    The phase at a bound is carried on from the last edge before it at the period that ends with
+    that edge, because the ring's frequency turns only after the pump's current does. Interpolating
+    between the edges either side of a bound mixes the two frequencies and reads the step a few
+    percent low.
+    """
+    edges, bounds = _series(edges, "the CK edges"), _series(bounds, "the window bounds")
+    if np.any(np.diff(edges) <= 0) or np.any(np.diff(bounds) <= 0):
+        raise GainError("edge times and window bounds must rise")
+    if len(bounds) < 2:
+        raise GainError("a window needs two bounds")
+    last = np.searchsorted(edges, bounds, side="right") - 1
+    if last[0] < 1 or bounds[-1] > edges[-1]:
+        raise GainError("the windows reach beyond the CK edges")
+    phase = last + (bounds - edges[last]) / (edges[last] - edges[last - 1])
+    return np.diff(phase) / np.diff(bounds)
+
+
+def alternating_step(edges, bounds, first_up):
+    """(f_up, f_down, step) over alternating windows between bounds, the first an up window when
+    first_up. step is (f_up - f_down) / (f_up + f_down), from whole pairs only."""
+    freqs = window_frequencies(edges, bounds)
+    pairs = len(freqs) // 2
+    if pairs < 1:
+        raise GainError("no whole pair of up and down windows")
+    freqs = freqs[:2 * pairs]
+    up, down = (freqs[0::2], freqs[1::2]) if first_up else (freqs[1::2], freqs[0::2])
+    f_up, f_down = float(np.mean(up)), float(np.mean(down))
+    return f_up, f_down, (f_up - f_down) / (f_up + f_down)
+
+
+def switch_times(time, current, decisions, rising, reach):
+    """The first zero crossing of the pump's current after each decision edge, within reach, in the
+    direction of that edge: upwards after an up decision (rising True), downwards after a down."""
+    time, current = _series(time, "time"), _series(current, "the current")
+    decisions = _series(decisions, "the decision edges")
+    reach = _positive(reach, "the reach")
+    if time.shape != current.shape or np.any(np.diff(time) <= 0):
+        raise GainError("time must rise and match the current")
+    try:
+        rising = [bool(flag) for flag in rising]
+    except TypeError:
+        raise GainError("rising must hold one flag a decision edge") from None
+    if len(rising) != len(decisions):
+        raise GainError("rising must hold one flag a decision edge")
+    above = current > 0
+    found = []
+    for edge, up in zip(decisions, rising):
+        start = np.searchsorted(time, edge)
+        stop = np.searchsorted(time, edge + reach)
+        if stop >= len(time):
+            raise GainError(f"the record ends before the current switches after {edge * 1e9:.3f} ns")
+        turn = (~above[start:stop] & above[start + 1:stop + 1]) if up else (above[start:stop] & ~above[start + 1:stop + 1])
+        hits = np.nonzero(turn)[0]
+        if not len(hits):
+            raise GainError(f"the pump's current does not turn {'up' if up else 'down'} within "
+                            f"{reach * 1e9:.3g} ns of the decision at {edge * 1e9:.3f} ns")
+        index = start + hits[0]
+        t0, t1, i0, i1 = time[index], time[index + 1], current[index], current[index + 1]
+        found.append(float(t0 - i0 * (t1 - t0) / (i1 - i0)))
+    return np.array(found)
+
+
+def window_currents(time, current, bounds):
+    """Mean current between each pair of neighbouring bounds."""
+    time, current = _series(time, "time"), _series(current, "the current")
+    bounds = _series(bounds, "the window bounds")
+    if time.shape != current.shape or np.any(np.diff(time) <= 0) or np.any(np.diff(bounds) <= 0):
+        raise GainError("time must rise and match the current, and the bounds must rise")
+    if bounds[0] < time[0] or bounds[-1] > time[-1]:
+        raise GainError("the windows reach beyond the record")
+    return np.array([_integral(time, current, low, high) / (high - low) for low, high in zip(bounds, bounds[1:])])
 
 
 # ---- measures of the gain bench's runs ---------------------------------------------------
@@ -223,18 +377,25 @@ def dither_steps(ref, refd, codes, period):
     return [float(delays[2 * code + 1] - delays[2 * code + 2]) / 2 for code in range(codes)]
 
 
-def parabola_crossing(volts, freqs, target):
-    """The voltage at which the parabola through three (volts, freq) points reaches target, or
-    None when target lies outside the end frequencies."""
+def parabola_crossing(volts, freqs, target, beyond=False):
+    """The voltage at which the parabola through three (volts, freq) points reaches target.
+
+    A target outside the end frequencies gives None, or with beyond the rising root nearest the
+    middle point, and None when the parabola has none.
+    """
     volts, freqs = _series(volts, "the voltages"), _series(freqs, "the frequencies")
     if volts.shape != (3,) or freqs.shape != (3,):
         raise GainError("three voltages and three frequencies are needed")
     if not (np.all(np.diff(volts) > 0) and np.all(np.diff(freqs) > 0)):
         raise GainError("voltages and frequencies must both rise")
     target = _positive(target, "the target frequency")
-    if not freqs[0] <= target <= freqs[2]:
-        return None
     fit = np.polyfit(volts, freqs - target, 2)
+    if not freqs[0] <= target <= freqs[2]:
+        if not beyond:
+            return None
+        slope = np.polyder(fit)
+        roots = [root.real for root in np.roots(fit) if abs(root.imag) < 1e-9 and np.polyval(slope, root.real) > 0]
+        return float(min(roots, key=lambda root: abs(root - volts[1]))) if roots else None
     roots = [root.real for root in np.roots(fit) if abs(root.imag) < 1e-9 and volts[0] <= root.real <= volts[2]]
     return float(roots[0]) if len(roots) == 1 else float(np.interp(target, freqs, volts))
 
