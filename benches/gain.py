@@ -4,6 +4,7 @@
 # ==============================================================================
 import math
 import re
+import resource
 import sys
 from pathlib import Path
 
@@ -11,7 +12,7 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "tools"))
-from leajit import bands, design, gain, sim, waves  # noqa: E402
+from leajit import design, gain, sim, waves  # noqa: E402
 
 # ---- stimulus
 EDGE      = 100e-12
@@ -20,23 +21,32 @@ SIGN_LAG  = 1e-9           # DSIGN and DT move this long after a REF edge, as th
 LEVEL_R   = "1k"           # source resistance of static controls
 
 # ---- DTC run: code c is set 1 ns after REF edge 2c and read on edges 2c+1 (DSIGN = 1) and 2c+2.
-# The codes above 15 give x above 2 at sigma = 10 ps at every corner, so they are not run; the
-# bench checks that the last code run is already past the window.
-DTC_STEP  = 10e-12
-DTC_CODES = 16
+# The codes above 11 give dt above 15 ps, x above 1.5 at sigma = 10 ps, at every corner, so they
+# are not run; the bench checks that the last code run is already past the window. A pacing source with a corner
+# every DTC_PACE holds the step below 10 ps from just before each REF edge until REFD has crossed,
+# and the rest of the cycle runs at up to DTC_MAX_STEP. Corners 20 ps apart moved dt at x = 1 by
+# 0.7% against 10 ps (ff, -40 C), because ngspice cuts its step to a tenth after each corner and
+# then doubles it, so the steps at the crossings were up to about 10 ps.
+DTC_STEP     = 10e-12
+DTC_PACE     = 10e-12
+DTC_MAX_STEP = 200e-12
+DTC_EARLY    = 0.2e-9
+DTC_LATE     = 1.0e-9
+DTC_CODES    = 12
 
 # ---- ring runs
 EN_AT        = 1e-9
-BAND_STEP    = 20e-12
-BAND_START   = 15e-9       # the ring and its lines settle before this
-BAND_STOP    = 45e-9
+BAND_STEP    = 25e-12
+BAND_START   = 6e-9        # the ring has started and settled to 1e-4 by this time
+BAND_STOP    = 28e-9       # three edges of the slowest band, near 150 MHz at ss
 LEVEL_STEP   = 25e-12      # 50 a cycle at 800 MHz
-LEVEL_CYCLES = 48
-SETTLE       = 8e-9        # after each step of the tangent run
-CYCLES       = 40          # averaged in each window of the tangent run
+LEVEL_CYCLES = 24          # CK cycles that give each level's frequency
+SETTLE       = 5e-9        # after each step of the tangent run
+CYCLES       = 24          # averaged in each window of the tangent run
 KAPPA_STEP   = 0.025       # VCTRL +- this for the tangent kappa
 PROP_STEP    = 0.05        # VPROP +- this for the tangent kappa_P
 NEIGHBOURS   = 2           # bands tried beyond the first when the target lies outside its reach
+REACH        = 0.03        # farthest the ring may sit from the target outside every window
 
 # ---- filter and switched-capacitor runs
 PROBE_CURRENT = 5e-6       # into VPROP for R_P and C_P
@@ -46,22 +56,40 @@ PROBE_STEP    = 5e-12
 PROBE_FREQ    = 160e6      # near the design's 1 / (2 pi tau_P)
 AC_FREQ       = 1e6
 
-# ---- pump run: decisions alternate every REF cycle, changing 2 ns after the REF edge. From a cold
-# start the pump's mirrors charge their gates from the ISC line for about 15 us, so the pump run
-# starts from the bias block's state after BIAS_SETTLE of its own run, held as initial conditions
-# while the operating point is found. Only the last cycles are measured, so the time step is held
-# at PUMP_STEP there by a pacing source alone.
+# ---- step run: decisions that alternate every REF cycle, driven through 50 ohm with 100 ps
+# edges, steer the pump at the calibrated code into the filter, whose R_P returns to the bias
+# block's VMID. From a cold start the pump's mirrors charge their gates from the ISC line for
+# about 15 us, so the run starts from the bias block's state after BIAS_SETTLE of its own run, held
+# as initial conditions while the operating point is found, and the pump runs STEP_SETTLE without
+# the ring. A second run starts from that state with the ring at its band and VCTRL, and
+# after RING_SETTLE REF cycles its frequency over up and down decisions is compared.
 BIAS_SETTLE   = 3e-6
-DECISION_LAG  = 2e-9
-PUMP_STEP     = 100e-12
-PUMP_MAX_STEP = 1e-9
-PUMP_SETTLE   = 5e-6
-PUMP_PAIRS    = 8          # up and down cycles averaged
+BIAS_STEP     = 100e-12
+DECISION_LAG  = 2e-9       # BUP and BDN turn this long after a REF edge
+STEP_MAX      = 1e-9
+STEP_SETTLE   = 5e-6
+RING_SETTLE   = 1          # REF cycles before the first measured decision
+RING_WARM     = 15e-9      # the ring starts this long before it
+STEP_PAIRS    = 4          # up and down cycles averaged, 0.7% of the step from their scatter
 PUMP_DRIFT    = 0.01       # largest change of I_P between the two halves of those cycles
+SWITCH_REACH  = 3e-9       # the pump's current turns within this of the decision
 
 
 class BenchError(RuntimeError):
     pass
+
+
+SPENT = {}
+
+
+def simulate(deck, folder, name, **options):
+    """sim.run, with the CPU seconds of each deck kept for the bench's figures."""
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    try:
+        return sim.run(deck, folder, name, **options)
+    finally:
+        after = resource.getrusage(resource.RUSAGE_CHILDREN)
+        SPENT[name] = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
 
 
 # ==============================================================================
@@ -97,7 +125,14 @@ def top(header, netlist, title, state=None):
 
 
 def control(lines):
-    return [".options method=trap", ".control", "set wr_singlescale", "set wr_vecnames", *lines, ".endc", ".end"]
+    # KLU gives the same waveforms as the default solver to 1e-11 here, in two thirds of the time
+    return [".options method=trap klu", ".control", "set wr_singlescale", "set wr_vecnames", *lines, ".endc", ".end"]
+
+
+def pacing(times):
+    """A source with a corner at each time, so that ngspice places a time point there."""
+    points = " ".join(f"{when:.6e} {index % 2}" for index, when in enumerate(times))
+    return [f"vpace pace 0 pwl(0 0 {points})", "rpace pace 0 1k"]
 
 
 def subckt_body(netlist, name):
@@ -128,13 +163,21 @@ def dtc_steps(folder, header, netlist):
               "cw_refd refd 0 8f", "cw_bup bup 0 4f", "cw_bdn bdn 0 4f"]
     edges = 2 * DTC_CODES + 1
     stop = REF_START + edges * period
-    lines += control([f"tran {DTC_STEP:.3g} {stop:.6g} 0 {DTC_STEP:.3g}", "wrdata dtc.txt v(ref) v(refd)"])
-    sim.run("\n".join(lines), folder, "gain_dtc")
+    paced = []
+    for edge in REF_START + period * np.arange(edges):
+        paced += list(np.arange(edge - DTC_EARLY, edge + DTC_LATE, DTC_PACE))
+    lines += pacing(paced)
+    lines += control([f"tran {DTC_STEP:.3g} {stop:.6g} 0 {DTC_MAX_STEP:.3g}", "wrdata dtc.txt v(ref) v(refd)"])
+    simulate("\n".join(lines), folder, "gain_dtc")
 
     data = waves.read_wrdata(folder / "dtc.txt")
     vdd = sim.corner().vdd
     ref = waves.crossings(data["time"], data["v(ref)"], vdd / 2)
     refd = waves.crossings(data["time"], data["v(refd)"], vdd / 2)
+    late = [edge for edge in ref if not np.any((refd > edge) & (refd < edge + DTC_LATE - 0.1e-9))]
+    if late:
+        raise BenchError(f"REFD crosses more than {(DTC_LATE - 0.1e-9) * 1e9:.1f} ns after the REF edge at "
+                         f"{late[0] * 1e9:.1f} ns, outside the finely stepped span")
     steps = gain.dither_steps(ref, refd, DTC_CODES, period)
     if steps[-1] / design.SIGMA_REF <= design.X_MAX:
         raise BenchError(f"dt at DT = {DTC_CODES - 1} is {steps[-1] * 1e12:.3f} ps, still inside the x window, so more codes are needed")
@@ -198,7 +241,7 @@ def band_search(folder, header, netlist, target, state):
     for band in range(16):
         runs += band_bits(band) + [f"tran {BAND_STEP:.3g} {BAND_STOP:.4g} 0 {BAND_STEP:.3g}",
                                    f"wrdata band{band:02d}.txt v(ck)", "destroy all"]
-    sim.run("\n".join(lines + control(runs)), folder, "gain_bands")
+    simulate("\n".join(lines + control(runs)), folder, "gain_bands")
     found = []
     for band in range(16):
         _, rising = ck_edges(folder / f"band{band:02d}.txt", BAND_START)
@@ -207,18 +250,22 @@ def band_search(folder, header, netlist, target, state):
 
 
 def band_levels(folder, header, netlist, band, guess, state):
-    """Frequency and VCTRL with the filter's preset at VLO, VMID and VHI, as the logic's windows see them.
+    """Frequency and VCTRL with the filter's preset at VLO, VMID and VHI, and what the logic's
+    window at each level counts.
 
-    guess is the band's frequency at VMID; VLO runs it at no less than 0.6 of that.
+    guess is the band's frequency at VMID; VLO runs it at no less than 0.6 of that. A steady ring
+    gives the logic's count from its frequency and from the CK phase at a REF edge inside the run,
+    so the window itself is not simulated.
     """
     vdd = sim.corner().vdd
     stop = BAND_START + (LEVEL_CYCLES + 1) / (0.6 * guess)
+    opening = REF_START + math.ceil((BAND_START - REF_START) / design.T_REF) * design.T_REF
     runs = band_bits(band)
     for name, (preset, psel) in (("lo", (0, 1)), ("mid", (1, 0)), ("hi", (1, 1))):
         runs += [f"alter vpreset dc={preset * vdd}", f"alter vpsel dc={psel * vdd}",
                  f"tran {LEVEL_STEP:.3g} {stop:.4g} 0 {LEVEL_STEP:.3g}",
                  f"wrdata level_{name}.txt v(ck) v(vctrl) v(vlo) v(vmid) v(vhi)", "destroy all"]
-    sim.run("\n".join(ring_lines(header, netlist, f"band {band} at the preset levels", state) + control(runs)),
+    simulate("\n".join(ring_lines(header, netlist, f"band {band} at the preset levels", state) + control(runs)),
             folder, f"gain_levels_{band:02d}")
     result = {}
     for name in ("lo", "mid", "hi"):
@@ -226,8 +273,12 @@ def band_levels(folder, header, netlist, band, guess, state):
         window = rising[rising >= BAND_START][:LEVEL_CYCLES + 1]
         if len(window) < LEVEL_CYCLES + 1:
             raise BenchError(f"band {band} at V{name.upper()}: {len(window)} CK edges, {LEVEL_CYCLES + 1} needed")
-        result[name] = dict(freq=waves.frequency(window), **{key: window_mean(data, window, f"v({key})")
-                                                             for key in ("vctrl", "vlo", "vmid", "vhi")})
+        if not window[0] <= opening <= window[-1]:
+            raise BenchError(f"band {band} at V{name.upper()}: the REF edge at {opening * 1e9:.1f} ns lies outside the CK edges")
+        freq = waves.frequency(window)
+        phase = float(np.interp(opening, window, np.arange(len(window)))) % 1
+        result[name] = dict(freq=freq, counted=gain.counted_frequency(freq, phase),
+                            **{key: window_mean(data, window, f"v({key})") for key in ("vctrl", "vlo", "vmid", "vhi")})
     return result
 
 
@@ -250,23 +301,22 @@ def tangents(folder, header, netlist, band, volts, state):
     """kappa and kappa_P at (band, volts), each from a step either side on one time grid.
 
     The steps are taken as the voltages that VCTRL and VPROP actually reach in each window,
-    so the source resistance and the filter's currents drop out.
+    so the source resistance and the filter's currents drop out. The operating point is the
+    mean of the two VPROP windows, whose VCTRL is the source's.
     """
     slow = 0.97 * design.F_REF * sim.corner().ndiv
     length = SETTLE + (CYCLES + 2) / slow
-    steps = [("base", 0, 0), ("vctrl+", KAPPA_STEP, 0), ("vctrl-", -KAPPA_STEP, 0),
-             ("vprop+", 0, PROP_STEP), ("vprop-", 0, -PROP_STEP)]
-    ctrl, prop, spans = [(0, volts)], [(0, 0.0)], []
-    when = BAND_START
-    for index, (_, dv, dp) in enumerate(steps):
-        if index:
-            ctrl.append((when, volts + dv))
-            prop.append((when, dp))
-        spans.append((when + (SETTLE if index else 0), when + length))
+    steps = [("vctrl+", KAPPA_STEP, 0), ("vctrl-", -KAPPA_STEP, 0), ("vprop+", 0, PROP_STEP), ("vprop-", 0, -PROP_STEP)]
+    ctrl, prop, spans = [], [], []
+    when = BAND_START - SETTLE
+    for _, dv, dp in steps:
+        ctrl.append((max(when, 0.0), volts + dv))
+        prop.append((max(when, 0.0), dp))
+        spans.append((when + SETTLE, when + length))
         when += length
     runs = band_bits(band) + [f"tran {LEVEL_STEP:.3g} {when:.6g} 0 {LEVEL_STEP:.3g}",
                               "wrdata tangent.txt v(ck) v(vctrl) v(vprop)"]
-    sim.run("\n".join(ring_lines(header, netlist, f"band {band} tangents", state, pwl(ctrl), pwl(prop)) + control(runs)),
+    simulate("\n".join(ring_lines(header, netlist, f"band {band} tangents", state, pwl(ctrl), pwl(prop)) + control(runs)),
             folder, "gain_tangent")
     data, rising = ck_edges(folder / "tangent.txt", BAND_START)
     found = {}
@@ -276,10 +326,10 @@ def tangents(folder, header, netlist, band, volts, state):
             raise BenchError(f"tangent window {name}: {len(window)} CK edges, {CYCLES + 1} needed")
         found[name] = (waves.frequency(window), window_mean(data, window, "v(vctrl)"),
                        window_mean(data, window, "v(vprop)"))
-    base = found["base"][0]
+    base = (found["vprop+"][0] + found["vprop-"][0]) / 2
     kappa = (found["vctrl+"][0] - found["vctrl-"][0]) / ((found["vctrl+"][1] - found["vctrl-"][1]) * base)
     kappa_p = (found["vprop+"][0] - found["vprop-"][0]) / ((found["vprop+"][2] - found["vprop-"][2]) * base)
-    return dict(freq=base, vctrl=found["base"][1], kappa=kappa, kappa_p=kappa_p)
+    return dict(freq=base, vctrl=(found["vprop+"][1] + found["vprop-"][1]) / 2, kappa=kappa, kappa_p=kappa_p)
 
 
 # ==============================================================================
@@ -319,7 +369,7 @@ def passives(folder, header, netlist, state):
     """
     caps = switched_caps(netlist)
     lines = top(header, netlist, "filter and switched capacitor", state)
-    lines += [*held("preset", "0"), *held("psel", "0"), *held("vctrl", f"{bands.VMID}"),
+    lines += [*held("preset", "{vdd}"), *held("psel", "0"),
               "iprobe_dc 0 vprop dc 0 ac 1",
               f"iprobe 0 vprop pwl(0 0 {PROBE_AT:.4g} 0 {PROBE_AT + 10e-12:.4g} {PROBE_CURRENT:.4g})",
               "xlf vctrl vint vprop 0 vmid vlo vhi preset psel lf", "cw_vprop vprop 0 6f"]
@@ -335,7 +385,7 @@ def passives(folder, header, netlist, state):
                  f'echo "{name}_re = $&{name}_re"', f'echo "{name}_im = $&{name}_im"']
     runs += ["destroy all", f"tran {PROBE_STEP:.3g} {PROBE_STOP:.4g} 0 {PROBE_STEP:.3g}",
              "wrdata probe.txt v(vprop) v(vmid)"]
-    log = sim.run("\n".join(lines + control(runs)), folder, "gain_passives")
+    log = simulate("\n".join(lines + control(runs)), folder, "gain_passives")
     found = sim.measures(log, ["across_rest", "across_probed", "csc_f", "prop_re", "prop_im", "mid_re", "mid_im"])
 
     r_p = (found["across_probed"] - found["across_rest"]) / PROBE_CURRENT
@@ -363,13 +413,13 @@ def line_diode(netlist):
     raise BenchError("the bias block has no diode with drain and gate on ISC")
 
 
-def bias_nodes(netlist):
-    """{name in the bench: name in the bias block} of the bias block's internal nodes and outputs."""
-    body = subckt_body(netlist, "bias")
+def block_nodes(netlist, block, instance, bench, driven):
+    """{name in the bench: name in the block} of a block's internal nodes and of the nets on its
+    ports (bench, in port order), leaving out the driven nets."""
+    body = subckt_body(netlist, block)
     ports = [word.lower() for word in body[0].split()[2:]]
-    bench = ["vdd", "0", "en", "ref", "iref", "isc", "vmid", "vlo", "vhi"]
     if len(ports) != len(bench):
-        raise BenchError(f"the bias block has {len(ports)} ports, not the {len(bench)} of its interface")
+        raise BenchError(f"the {block} block has {len(ports)} ports, not the {len(bench)} of its interface")
     nodes = set()
     for line in body[1:]:
         words = line.split()
@@ -379,88 +429,201 @@ def bias_nodes(netlist):
             nodes.update(word.lower() for word in names[:-1])
         elif kind in "rcl":
             nodes.update(word.lower() for word in words[1:3])
-    driven = {"vdd", "vss", "0", "en", "ref"}
     found = {}
-    for node in sorted(nodes):
+    for node in sorted(nodes - {"0"}):
         if node in ports:
             outside = bench[ports.index(node)]
             if outside not in driven:
                 found[f"v({outside})"] = node
-        elif node not in driven:
-            found[f"v(xbias.{node})"] = node
+        else:
+            found[f"v({instance}.{node})"] = node
     return found
 
 
-def bias_state(folder, header, netlist):
-    """Node voltages of the bias block BIAS_SETTLE after enable, at a REF phase where the pump
-    run starts (REF low, REF_START before its rising edge)."""
-    nodes = bias_nodes(netlist)
-    stop = round(BIAS_SETTLE / design.T_REF) * design.T_REF
-    lines = top(header, netlist, "bias block settling")
+def bias_nodes(netlist):
+    return block_nodes(netlist, "bias", "xbias", ["vdd", "0", "en", "ref", "iref", "isc", "vmid", "vlo", "vhi"],
+                       {"vdd", "0", "en", "ref"})
+
+
+def last_values(folder, header, netlist, lines, nodes, stop, name):
+    """The voltages of nodes at stop, from a run that writes only its last nanosecond."""
     names = " ".join(nodes)
-    runs = [f"save {names}", f"tran {PUMP_STEP:.3g} {stop:.6g} 0 {PUMP_MAX_STEP:.3g}",
-            f"wrdata bias_state.txt {names}"]
-    sim.run("\n".join(lines + control(runs)), folder, "gain_bias_state", minutes=20)
-    data = waves.read_wrdata(folder / "bias_state.txt")
+    runs = [f"save {names}", f"tran {BIAS_STEP:.3g} {stop:.6g} {stop - 1e-9:.6g} {STEP_MAX:.3g}",
+            f"wrdata {name}.txt {names}"]
+    simulate("\n".join(lines + control(runs)), folder, f"gain_{name}", minutes=20)
+    data = waves.read_wrdata(folder / f"{name}.txt")
     if abs(data["time"][-1] - stop) > 1e-12:
-        raise BenchError("the bias run ended before its stop time")
-    return {name: float(data[name][-1]) for name in nodes}
+        raise BenchError(f"the {name} run ended before its stop time")
+    return {node: float(data[node][-1]) for node in nodes}
 
 
-def pump(folder, header, netlist, code, state):
-    """(I_P, I_SC, V_SC): the proportional path's charge per cycle over T_REF under alternating
-    decisions, and the ISC line's diode current and V_SC over the same cycles."""
+def bias_state(folder, header, netlist):
+    """Node voltages of the bias block BIAS_SETTLE after enable, at a REF phase where later runs
+    start (REF low, REF_START before its rising edge)."""
+    stop = round(BIAS_SETTLE / design.T_REF) * design.T_REF
+    return last_values(folder, header, netlist, top(header, netlist, "bias block settling"), bias_nodes(netlist),
+                       stop, "bias_state")
+
+
+def step_lines(header, netlist, code, band, volts, state, ring_on=None):
+    """The pump under alternating decisions with the filter and bias block, and with ring_on the
+    ring at its band, started then, with its loads."""
     rng, mantissa = code
     bits = [(mantissa >> bit) & 1 for bit in range(6)] + [(rng >> bit) & 1 for bit in range(3)]
     period = design.T_REF
-    diode, model = line_diode(netlist)
-    probe = f"@m.xbias.{diode}.m{model}[id]"
-    first = REF_START + math.ceil(PUMP_SETTLE / period) * period + DECISION_LAG
-    stop = first + (2 * PUMP_PAIRS + 1.5) * period
-    lines = top(header, netlist, f"proportional charge at code ({rng}, {mantissa})", state)
-    lines += held("bup", pulse(REF_START + DECISION_LAG, period, 2 * period), "50")
-    lines += held("bdn", pulse(REF_START + DECISION_LAG + period, period, 2 * period), "50")
-    lines += [*held("pup", "0", "50"), *held("pdn", "0", "50"), *held("acq", "0")]
+    turn = REF_START + DECISION_LAG - EDGE / 2
+    wave = f"{turn:.6g} {EDGE:.3g} {EDGE:.3g} {period - EDGE:.6g} {2 * period:.6g}"
+
+    # ---- decisions through 50 ohm, up in even REF cycles and down in odd ones
+    lines = top(header, netlist, f"proportional step at code ({rng}, {mantissa})", state)
+    lines += [*held("bup", f"pulse(0 {{vdd}} {wave})", "50"), *held("bdn", f"pulse({{vdd}} 0 {wave})", "50"),
+              *held("pup", "0", "50"), *held("pdn", "0", "50"), *held("acq", "0"),
+              "cw_bup bup 0 4f", "cw_bdn bdn 0 4f"]
+
+    # ---- pump and the filter released at the operating point
     for index, bit in enumerate(bits):
         lines += held(f"c{index}", level(bit))
-    lines += [*held("preset", "{vdd}"), *held("psel", "0"),
+    lines += [*held("preset", "0"), *held("psel", "0"),
               "xcp vdd 0 pup pdn bup bdn acq c0 c1 c2 c3 c4 c5 c6 c7 c8 isc vctrl vint vprop_cp cp",
               "* the proportional current read on its way into the filter",
               "vprobe vprop_cp vprop dc 0",
               "xlf vctrl vint vprop 0 vmid vlo vhi preset psel lf",
-              "cw_vctrl vctrl 0 6f", "cw_vprop vprop 0 6f", "cw_bup bup 0 4f", "cw_bdn bdn 0 4f"]
-    paced = np.arange(first - period, stop, PUMP_STEP)
-    lines += [f"vpace pace 0 pwl(0 0 {' '.join(f'{when:.5e} {index % 2}' for index, when in enumerate(paced))})",
-              "rpace pace 0 1k"]
-    saved = f"v(bup) i(vprobe) v(xbias.vsc) v(vprop) v(vmid) {probe}"
-    runs = [f"save {saved}", f"tran {PUMP_STEP:.3g} {stop:.6g} 0 {PUMP_MAX_STEP:.3g}", f"wrdata pump.txt {saved}"]
-    sim.run("\n".join(lines + control(runs)), folder, "gain_pump", minutes=30)
+              "cw_vctrl vctrl 0 6f", "cw_vprop vprop 0 6f",
+              f".ic v(vctrl)={volts:.6f} v(vint)={volts:.6f}"]
+    if ring_on is None:
+        return lines
 
-    data = waves.read_wrdata(folder / "pump.txt")
-    time = data["time"]
+    # ---- ring and its loads
+    for bit in range(4):
+        lines += held(f"b{bit}", level(band >> bit & 1))
+    lines += held("en_ring", f"pulse(0 {{vdd}} {ring_on:.6g} {EDGE:.3g} {EDGE:.3g} 1 2)")
+    lines += ["xring vdd 0 vctrl vprop iref b0 b1 b2 b3 en_ring ck ring", "cw_ck ck 0 6f",
+              "* loads: the output buffer into 50 fF and the divider held in reset",
+              "xobuf vdd 0 ck clkout obuf", "cout clkout 0 50f",
+              *held("rstb", "0"), *held("nlow", "0"), *held("nhigh", "{vdd}"),
+              "xdiv vdd 0 ck rstb nlow nlow nlow nlow nhigh div_out div"]
+    return lines
+
+
+def settled_state(folder, header, netlist, lines, stop, name):
+    """Every node voltage of a deck at stop, to start a later run of the same circuit where this
+    one ends. The nets driven from sources keep their own values."""
+    runs = ["set filetype=ascii", f"tran {BIAS_STEP:.3g} {stop:.6g} {stop - 1e-9:.6g} {STEP_MAX:.3g}", f"write {name}.raw"]
+    simulate("\n".join(lines + control(runs)), folder, f"gain_{name}", minutes=20)
+    text = (folder / f"{name}.raw").read_text()
+    found = re.search(r"(?ms)^Variables:\n(.*?)^Values:\n(.*)", text)
+    if not found:
+        raise BenchError(f"{name}.raw holds no variables and values")
+    names = [line.split()[1:3] for line in found[1].splitlines()]
+    words = found[2].split()
+    count = len(names)
+    if not count or not words or len(words) % (count + 1):
+        raise BenchError(f"{name}.raw holds {len(words)} words for points of {count} variables")
+    try:
+        last = [float(word) for word in words[-count:]]
+    except ValueError:
+        raise BenchError(f"{name}.raw holds a value that is not a number") from None
+    if abs(last[0] - stop) > 1e-12:
+        raise BenchError(f"the {name} run ended at {last[0]:.6g} s, before its stop time")
+    return {vector: value for (vector, kind), value in zip(names, last)
+            if kind == "voltage" and not re.fullmatch(r"v\((vdd|\w+_s|pace)\)", vector)}
+
+
+def step_run(folder, header, netlist, code, band, volts, state):
+    """The ring's step under alternating decisions through the real pump, filter and R_P return,
+    with the pump's current and the ISC line over the same cycles.
+
+    The pump first runs STEP_SETTLE without the ring, and the run with the ring begins from every
+    node voltage at its end, at the same REF phase and in the same order of decisions. Each
+    window runs from one turn of the pump's current into the filter to the next, so the pump's
+    own delay after the decision drops out.
+    """
+    period = design.T_REF
     vdd = sim.corner().vdd
-    rises = waves.crossings(time, data["v(bup)"], vdd / 2)
-    rises = rises[rises >= first - period / 2]
-    if len(rises) < PUMP_PAIRS + 1:
-        raise BenchError(f"{len(rises)} BUP edges after the settling time, {PUMP_PAIRS + 1} needed")
-    up, down = gain.charge_per_cycle(time, data["i(vprobe)"], rises, period, PUMP_PAIRS)
-    half = PUMP_PAIRS // 2
-    early = gain.charge_per_cycle(time, data["i(vprobe)"], rises[:half + 1], period, half)
-    late = gain.charge_per_cycle(time, data["i(vprobe)"], rises[half:], period, half)
-    drift = (late[0] - late[1]) / (early[0] - early[1]) - 1
+    settled = 2 * math.ceil(STEP_SETTLE / (2 * period))
+    start = settled_state(folder, header, netlist, step_lines(header, netlist, code, band, volts, state),
+                          settled * period, "pump_settle")
+
+    diode, model = line_diode(netlist)
+    probe = f"@m.xbias.{diode}.m{model}[id]"
+    measured = REF_START + RING_SETTLE * period
+    ring_on = measured + DECISION_LAG - RING_WARM
+    windows = 2 * STEP_PAIRS + 1
+    stop = measured + windows * period + DECISION_LAG + SWITCH_REACH
+    lines = step_lines(header, netlist, code, band, volts, start, ring_on)
+    saved = f"v(bup) v(ck) i(vprobe) v(xbias.vsc) v(vprop) v(vmid) {probe}"
+    runs = [f"save {saved}", f"tran {LEVEL_STEP:.3g} {stop:.6g} 0 {LEVEL_STEP:.3g}", f"wrdata step.txt {saved}"]
+    simulate("\n".join(lines + control(runs)), folder, "gain_step", minutes=30)
+
+    # ---- decisions, the pump's turns and the windows between them
+    data = waves.read_wrdata(folder / "step.txt")
+    time = data["time"]
+    if time[-1] < stop - 1e-12:
+        raise BenchError("the step run ended before its stop time")
+    decided = [(when, True) for when in waves.crossings(time, data["v(bup)"], vdd / 2, "rise")]
+    decided += [(when, False) for when in waves.crossings(time, data["v(bup)"], vdd / 2, "fall")]
+    decided = sorted(edge for edge in decided if edge[0] >= measured)[:windows]
+    if len(decided) < windows:
+        raise BenchError(f"{len(decided)} decisions after the ring started, {windows} needed")
+    if any(one[1] == two[1] for one, two in zip(decided, decided[1:])):
+        raise BenchError("the decisions do not alternate")
+    current = data["i(vprobe)"]
+    bounds = gain.switch_times(time, current, [when for when, _ in decided], [up for _, up in decided], SWITCH_REACH)
+    first_up = decided[0][1]
+
+    _, rising = ck_edges(folder / "step.txt", ring_on + RING_WARM / 2)
+    f_up, f_down, step = gain.alternating_step(rising, bounds, first_up)
+    flows = gain.window_currents(time, current, bounds)
+    up, down = (flows[0::2], flows[1::2]) if first_up else (flows[1::2], flows[0::2])
+    i_p = (float(np.mean(up)) - float(np.mean(down))) / 2
+    half = STEP_PAIRS // 2
+    early = (np.mean(up[:half]) - np.mean(down[:half])) / 2
+    late = (np.mean(up[half:]) - np.mean(down[half:])) / 2
+    drift = late / early - 1
     if not abs(drift) <= PUMP_DRIFT:
-        raise BenchError(f"the proportional charge still moves by {100 * drift:.2f}% across the measured cycles, "
-                         f"so the pump has not settled after {PUMP_SETTLE * 1e6:g} us")
-    span = (rises[0], rises[PUMP_PAIRS])
-    inside = (time >= span[0]) & (time <= span[1])
-    swing = {name: float(np.ptp(data[f"v({name})"][inside])) for name in ("vprop", "vmid")}
-    return dict(i_p=(up - down) / (2 * period), q_up=up, q_down=down, swing=swing,
+        raise BenchError(f"the proportional current still moves by {100 * drift:.2f}% across the measured cycles, "
+                         f"so the pump has not settled after {STEP_SETTLE * 1e6:g} us")
+
+    levels = {}
+    for name in ("vprop", "vmid"):
+        means = np.array([window_mean(data, bounds[index:index + 2], f"v({name})") for index in range(len(bounds) - 1)])
+        high, low = (means[0::2], means[1::2]) if first_up else (means[1::2], means[0::2])
+        levels[name] = (float(np.mean(high)) - float(np.mean(low))) / 2
+    span = (bounds[0], bounds[-1])
+    return dict(i_p=i_p, step=step, f_up=f_up, f_down=f_down, vprop_step=levels["vprop"], vmid_step=levels["vmid"],
+                delay=float(np.mean(bounds - np.array([when for when, _ in decided]))),
                 i_sc=window_mean(data, span, probe.lower()), v_sc=window_mean(data, span, "v(xbias.vsc)"))
 
 
 # ==============================================================================
 # Bench
 # ==============================================================================
+
+def reach_band(folder, header, netlist, target, band, at_mid, state):
+    """(band, its levels, None) for the band whose counted window holds the target, moving to a
+    neighbour as the logic does, or (nearest band tried, its levels, cause) when none does."""
+    tried = {}
+    for attempt in range(NEIGHBOURS + 1):
+        levels = band_levels(folder, header, netlist, band, at_mid[band], state)
+        tried[band] = levels
+        low, high = levels["lo"]["counted"], levels["hi"]["counted"]
+        if low <= target <= high:
+            return band, levels, None
+        step = 1 if target > high else -1
+        if attempt == NEIGHBOURS or not 0 <= band + step <= 15 or band + step in tried:
+            break
+        band += step
+
+    def beyond(key):
+        low, high = tried[key]["lo"]["counted"], tried[key]["hi"]["counted"]
+        return max(low - target, target - high) / target
+
+    spans = ", ".join(f"band {key} counts {tried[key]['lo']['counted'] / 1e6:.2f} to {tried[key]['hi']['counted'] / 1e6:.2f} MHz"
+                      for key in sorted(tried))
+    cause = f"{target / 1e6:.1f} MHz lies beyond the kappa window (VLO to VHI) of every band tried: {spans}"
+    nearest = min(tried, key=beyond)
+    return nearest, tried[nearest], cause
+
 
 def main():
     where = sim.corner()
@@ -478,26 +641,26 @@ def main():
     for code, step in enumerate(steps):
         print(f"dt_{code:02d}_ps = {step * 1e12:.4f}")
 
-    # ---- ring: band at VMID, the logic's chord, then the tangents at the operating point
+    # ---- ring: band at VMID, the logic's windows, then the tangents at the operating point
     band, at_mid = band_search(folder, header, netlist, target, state)
     for index, freq in enumerate(at_mid):
         print(f"f_b{index:02d}_mid_mhz = {freq / 1e6:.3f}")
-    for attempt in range(NEIGHBOURS + 1):
-        levels = band_levels(folder, header, netlist, band, at_mid[band], state)
-        volts = gain.parabola_crossing([levels[name]["vctrl"] for name in ("lo", "mid", "hi")],
-                                       [levels[name]["freq"] for name in ("lo", "mid", "hi")], target)
-        if volts is not None:
-            break
-        step = 1 if target > levels["hi"]["freq"] else -1
-        if attempt == NEIGHBOURS or not 0 <= band + step <= 15:
-            raise BenchError(f"no band reaches {target / 1e6:.1f} MHz between VLO and VHI")
-        band += step
+    band, levels, cause = reach_band(folder, header, netlist, target, band, at_mid, state)
+    names = ("lo", "mid", "hi")
+    volts = gain.parabola_crossing([levels[name]["vctrl"] for name in names], [levels[name]["freq"] for name in names],
+                                   target, beyond=True)
+    if volts is None:
+        raise BenchError(f"the fit through band {band}'s levels never reaches {target / 1e6:.1f} MHz")
     point = tangents(folder, header, netlist, band, volts, state)
     print(f"band = {band}")
-    for name in ("lo", "mid", "hi"):
-        print(f"f_{name}_mhz = {levels[name]['freq'] / 1e6:.3f}")
+    for name in names:
+        print(f"f_{name}_mhz = {levels[name]['freq'] / 1e6:.4f}\nf_{name}_counted_mhz = {levels[name]['counted'] / 1e6:.4f}")
         print(f"v{name}_v = {levels[name]['vctrl']:.4f}")
     print(f"vctrl_op_v = {point['vctrl']:.4f}\nf_op_mhz = {point['freq'] / 1e6:.3f}")
+    print(f"kappa = {point['kappa']:.5f}\nkappa_p = {point['kappa_p']:.6f}\nkappa_p_ratio = {point['kappa_p'] / point['kappa']:.6f}")
+    if abs(point["freq"] / target - 1) > REACH:
+        raise BenchError(f"band {band} runs at {point['freq'] / 1e6:.1f} MHz at {point['vctrl']:.3f} V, "
+                         f"more than {100 * REACH:g}% from the target" + (f", and {cause}" if cause else ""))
 
     # ---- filter and switched capacitor
     filt = passives(folder, header, netlist, state)
@@ -505,32 +668,64 @@ def main():
     print(f"vmid_kick_mv_per_ua = {filt['vmid_kick'] * 1e3 / (PROBE_CURRENT * 1e6):.4f}")
     c_sc = filt["c_sc"]
 
-    # ---- the calibration's choice, then the pump at that code
-    cal = gain.calibrate(steps, design.SIGMA_REF, levels["lo"]["freq"], levels["mid"]["freq"], levels["hi"]["freq"])
-    charge = pump(folder, header, netlist, cal.code, state)
-    measured = gain.Measured(sigma=design.SIGMA_REF, i_p=charge["i_p"], kappa=point["kappa"], kappa_p=point["kappa_p"],
-                             r_p=filt["r_p"], c_p=filt["c_p"], i_sc=charge["i_sc"], v_sc=charge["v_sc"], c_sc=c_sc,
-                             sc_mirror=design.SC_MIRROR)
-    error, terms = gain.gain_error(cal, measured)
+    # ---- the calibration's choice; with no window reaching the target the tangent stands in
+    # for the logic's kappa, so that the step is still measured at a code near the loop's
+    if cause is None:
+        counted = [levels[name]["counted"] for name in names]
+        cal = gain.calibrate(steps, design.SIGMA_REF, *counted, target)
+        code = cal.code
+    else:
+        dt_code, x, sigma_table = gain.choose_dt(steps, design.SIGMA_REF)
+        code = gain.nearest_code(gain.pump_target(sigma_table, x, point["kappa"]))
+        print(f"dt_code = {dt_code}\nx = {x:.5f}")
+    print(f"icp_range = {code[0]}\nicp_mantissa = {code[1]}\ni_p_code_ua = {gain.code_current(code) * 1e6:.5f}")
 
-    print(f"kappa_chord = {cal.kappa_meas:.5f}\nkappa = {point['kappa']:.5f}\nkappa_p = {point['kappa_p']:.6f}")
-    print(f"kappa_p_ratio = {point['kappa_p'] / point['kappa']:.6f}")
-    print(f"i_sc_ua = {charge['i_sc'] * 1e6:.4f}\nv_sc_v = {charge['v_sc']:.5f}\nc_sc_pf = {c_sc * 1e12:.5f}")
+    # ---- the ring's step through the real pump and return
+    run = step_run(folder, header, netlist, code, band, point["vctrl"], state)
+    ratio = gain.prop_step_ratio(run["step"], point["kappa_p"], run["i_p"], filt["r_p"], filt["c_p"])
+    ideal = point["kappa_p"] * run["i_p"] * filt["r_p"]
+    print(f"i_p_ua = {run['i_p'] * 1e6:.5f}\ni_p_r_p_mv = {run['i_p'] * filt['r_p'] * 1e3:.4f}")
+    print(f"f_up_mhz = {run['f_up'] / 1e6:.4f}\nf_down_mhz = {run['f_down'] / 1e6:.4f}")
+    print(f"prop_step_ppm = {run['step'] * 1e6:.3f}")
+    print(f"prop_step_ideal_ppm = {ideal * gain.alternating_share(filt['tau_p']) * 1e6:.3f}")
+    print(f"prop_step_design_ppm = {ideal * (1 - filt['tau_p'] / design.T_REF) * 1e6:.3f}")
+    print(f"vprop_step_mv = {run['vprop_step'] * 1e3:.4f}\nvmid_step_mv = {run['vmid_step'] * 1e3:.4f}")
+    print(f"pump_turn_ps = {run['delay'] * 1e12:.1f}")
+    print(f"i_sc_ua = {run['i_sc'] * 1e6:.4f}\nv_sc_v = {run['v_sc']:.5f}\nc_sc_pf = {c_sc * 1e12:.5f}")
+    print(f"prop_step_err_pct = {100 * (ratio - 1):.3f}")
+    if cause:
+        raise BenchError(cause)
+
+    # ---- gain against the design
+    measured = gain.Measured(sigma=design.SIGMA_REF, i_p=run["i_p"], kappa=point["kappa"], kappa_p=point["kappa_p"],
+                             r_p=filt["r_p"], c_p=filt["c_p"], i_sc=run["i_sc"], v_sc=run["v_sc"], c_sc=c_sc,
+                             sc_mirror=design.SC_MIRROR, prop_step=ratio)
+    error, terms = gain.gain_error(cal, measured)
+    span = levels["hi"]["vctrl"] - levels["lo"]["vctrl"]
+    true_span = gain.kappa_fit(*counted, target, span=span)
+    print(f"kappa_meas = {cal.kappa_meas:.5f}\nkappa_true_span = {true_span:.5f}\nwindow_span_v = {span:.4f}")
+    print(f"kappa_span_pct = {100 * (design.KAPPA_SPAN / span - 1):.3f}\nkappa_fit_pct = {100 * (point['kappa'] / true_span - 1):.3f}")
     print(f"dt_code = {cal.dt_code}\nx = {cal.x:.5f}\ndt_unit_ps = {cal.dt_true / (cal.dt_code + 1) * 1e12:.5f}")
     print(f"sigma_table_ps = {cal.sigma_table * 1e12:.4f}\ni_p_target_ua = {cal.target * 1e6:.5f}")
-    print(f"icp_range = {cal.code[0]}\nicp_mantissa = {cal.code[1]}")
-    print(f"i_p_code_ua = {gain.code_current(cal.code) * 1e6:.5f}\ni_p_ua = {charge['i_p'] * 1e6:.5f}")
-    print(f"q_up_fc = {charge['q_up'] * 1e15:.4f}\nq_down_fc = {charge['q_down'] * 1e15:.4f}")
-    print(f"vprop_swing_mv = {charge['swing']['vprop'] * 1e3:.3f}\nvmid_swing_mv = {charge['swing']['vmid'] * 1e3:.3f}")
-    for name in ("rho", "isc", "pump", "kp", "kappa", "code"):
+    for name in ("rho", "isc", "pump", "kp", "prop", "kappa", "code"):
         print(f"gain_{name}_pct = {terms[name]:.3f}")
     print(f"gain_error_pct = {error:.3f}")
     return 0
 
 
+def simulation_minutes():
+    """CPU minutes of every ngspice run so far, which a loaded machine does not stretch."""
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return (used.ru_utime + used.ru_stime) / 60
+
+
 if __name__ == "__main__":
     try:
-        sys.exit(main())
-    except (sim.SimulationError, waves.WaveformError, gain.GainError, bands.BandError, BenchError) as error:
+        status = main()
+    except (sim.SimulationError, waves.WaveformError, gain.GainError, BenchError) as error:
         print(f"gain bench failed: {error}", file=sys.stderr)
-        sys.exit(1)
+        status = 1
+    for name, seconds in SPENT.items():
+        print(f"cpu_{name}_s = {seconds:.1f}")
+    print(f"sim_cpu_minutes = {simulation_minutes():.2f}")
+    sys.exit(status)
