@@ -31,7 +31,7 @@ DTC_STEP     = 10e-12
 DTC_PACE     = 10e-12
 DTC_MAX_STEP = 200e-12
 DTC_EARLY    = 0.2e-9
-DTC_LATE     = 1.0e-9
+DTC_LATE     = 0.8e-9
 DTC_CODES    = 12
 
 # ---- ring runs
@@ -46,6 +46,7 @@ CYCLES       = 24          # averaged in each window of the tangent run
 KAPPA_STEP   = 0.025       # VCTRL +- this for the tangent kappa
 PROP_STEP    = 0.05        # VPROP +- this for the tangent kappa_P
 NEIGHBOURS   = 2           # bands tried beyond the first when the target lies outside its reach
+BAND_RATIO   = 1.5         # above the largest frequency ratio of neighbouring bands at VMID (1.36)
 REACH        = 0.03        # farthest the ring may sit from the target outside every window
 
 # ---- filter and switched-capacitor runs
@@ -70,7 +71,7 @@ STEP_MAX      = 1e-9
 STEP_SETTLE   = 5e-6
 RING_SETTLE   = 1          # REF cycles before the first measured decision
 RING_WARM     = 15e-9      # the ring starts this long before it
-STEP_PAIRS    = 4          # up and down cycles averaged, 0.7% of the step from their scatter
+STEP_PAIRS    = 3          # up and down cycles averaged, 0.8% of the step from their scatter
 PUMP_DRIFT    = 0.01       # largest change of I_P between the two halves of those cycles
 SWITCH_REACH  = 3e-9       # the pump's current turns within this of the decision
 
@@ -230,35 +231,46 @@ def ck_edges(path, start):
 
 
 def band_search(folder, header, netlist, target, state):
-    """The band whose frequency at VMID is nearest the target, and every band's frequency there.
+    """The band whose frequency at VMID is nearest the target, by bisection as the logic's search
+    runs it, and the frequencies of the bands it tried.
 
     The divider held in reset triples the run time, so its input capacitance stands in for it
-    here. The band is only picked in this run, and the logic moves to a neighbour when the
+    here. The band is only picked in these runs, and the logic moves to a neighbour when the
     target lies outside the picked band's reach.
     """
-    lines = ring_lines(header, netlist, "band search at VMID", state, divider=False)
-    runs = []
-    for band in range(16):
-        runs += band_bits(band) + [f"tran {BAND_STEP:.3g} {BAND_STOP:.4g} 0 {BAND_STEP:.3g}",
-                                   f"wrdata band{band:02d}.txt v(ck)", "destroy all"]
-    simulate("\n".join(lines + control(runs)), folder, "gain_bands")
-    found = []
-    for band in range(16):
-        _, rising = ck_edges(folder / f"band{band:02d}.txt", BAND_START)
-        found.append(waves.frequency(rising, start=BAND_START))
-    return int(np.argmin([abs(freq - target) for freq in found])), found
+    found = {}
+
+    def at(band):
+        if band not in found:
+            lines = ring_lines(header, netlist, f"band {band} at VMID", state, divider=False)
+            runs = band_bits(band) + [f"tran {BAND_STEP:.3g} {BAND_STOP:.4g} 0 {BAND_STEP:.3g}",
+                                      f"wrdata band{band:02d}.txt v(ck)"]
+            simulate("\n".join(lines + control(runs)), folder, f"gain_band_{band:02d}")
+            _, rising = ck_edges(folder / f"band{band:02d}.txt", BAND_START)
+            found[band] = waves.frequency(rising, start=BAND_START)
+        return found[band]
+
+    low, high = 0, 15
+    while low < high:
+        middle = (low + high) // 2
+        if at(middle) < target:
+            low = middle + 1
+        else:
+            high = middle
+    band = min({max(low - 1, 0), low}, key=lambda candidate: abs(at(candidate) - target))
+    return band, found
 
 
 def band_levels(folder, header, netlist, band, guess, state):
     """Frequency and VCTRL with the filter's preset at VLO, VMID and VHI, and what the logic's
     window at each level counts.
 
-    guess is the band's frequency at VMID; VLO runs it at no less than 0.6 of that. A steady ring
+    guess is the band's frequency at VMID; VLO runs it at no less than 0.8 of that. A steady ring
     gives the logic's count from its frequency and from the CK phase at a REF edge inside the run,
     so the window itself is not simulated.
     """
     vdd = sim.corner().vdd
-    stop = BAND_START + (LEVEL_CYCLES + 1) / (0.6 * guess)
+    stop = BAND_START + (LEVEL_CYCLES + 1) / (0.8 * guess)
     opening = REF_START + math.ceil((BAND_START - REF_START) / design.T_REF) * design.T_REF
     runs = band_bits(band)
     for name, (preset, psel) in (("lo", (0, 1)), ("mid", (1, 0)), ("hi", (1, 1))):
@@ -327,9 +339,12 @@ def tangents(folder, header, netlist, band, volts, state):
         found[name] = (waves.frequency(window), window_mean(data, window, "v(vctrl)"),
                        window_mean(data, window, "v(vprop)"))
     base = (found["vprop+"][0] + found["vprop-"][0]) / 2
-    kappa = (found["vctrl+"][0] - found["vctrl-"][0]) / ((found["vctrl+"][1] - found["vctrl-"][1]) * base)
-    kappa_p = (found["vprop+"][0] - found["vprop-"][0]) / ((found["vprop+"][2] - found["vprop-"][2]) * base)
-    return dict(freq=base, vctrl=(found["vprop+"][1] + found["vprop-"][1]) / 2, kappa=kappa, kappa_p=kappa_p)
+    # VCTRL creeps through R into C1 after its own steps and VMID rings under VPROP, so each pair
+    # of windows moves both inputs a little; kappa is 50 times kappa_P, so both are solved together
+    moved = [[found[f"{name}+"][index] - found[f"{name}-"][index] for index in (1, 2)] for name in ("vctrl", "vprop")]
+    stepped = [(found[f"{name}+"][0] - found[f"{name}-"][0]) / base for name in ("vctrl", "vprop")]
+    kappa, kappa_p = np.linalg.solve(moved, stepped)
+    return dict(freq=base, vctrl=(found["vprop+"][1] + found["vprop-"][1]) / 2, kappa=float(kappa), kappa_p=float(kappa_p))
 
 
 # ==============================================================================
@@ -602,9 +617,9 @@ def step_run(folder, header, netlist, code, band, volts, state):
 def reach_band(folder, header, netlist, target, band, at_mid, state):
     """(band, its levels, None) for the band whose counted window holds the target, moving to a
     neighbour as the logic does, or (nearest band tried, its levels, cause) when none does."""
-    tried = {}
+    tried, guess = {}, at_mid[band]
     for attempt in range(NEIGHBOURS + 1):
-        levels = band_levels(folder, header, netlist, band, at_mid[band], state)
+        levels = band_levels(folder, header, netlist, band, guess, state)
         tried[band] = levels
         low, high = levels["lo"]["counted"], levels["hi"]["counted"]
         if low <= target <= high:
@@ -613,6 +628,8 @@ def reach_band(folder, header, netlist, target, band, at_mid, state):
         if attempt == NEIGHBOURS or not 0 <= band + step <= 15 or band + step in tried:
             break
         band += step
+        # a band the search did not run is taken below its neighbour's frequency, for a long enough run
+        guess = at_mid.get(band, levels["mid"]["freq"] / (1 if step > 0 else BAND_RATIO))
 
     def beyond(key):
         low, high = tried[key]["lo"]["counted"], tried[key]["hi"]["counted"]
@@ -643,8 +660,8 @@ def main():
 
     # ---- ring: band at VMID, the logic's windows, then the tangents at the operating point
     band, at_mid = band_search(folder, header, netlist, target, state)
-    for index, freq in enumerate(at_mid):
-        print(f"f_b{index:02d}_mid_mhz = {freq / 1e6:.3f}")
+    for index in sorted(at_mid):
+        print(f"f_b{index:02d}_mid_mhz = {at_mid[index] / 1e6:.3f}")
     band, levels, cause = reach_band(folder, header, netlist, target, band, at_mid, state)
     names = ("lo", "mid", "hi")
     volts = gain.parabola_crossing([levels[name]["vctrl"] for name in names], [levels[name]["freq"] for name in names],
@@ -720,12 +737,16 @@ def simulation_minutes():
 
 
 if __name__ == "__main__":
+    failure = None
     try:
         status = main()
     except (sim.SimulationError, waves.WaveformError, gain.GainError, BenchError) as error:
-        print(f"gain bench failed: {error}", file=sys.stderr)
-        status = 1
+        failure, status = error, 1
+
+    # the cause comes last, where signoff reports it
     for name, seconds in SPENT.items():
         print(f"cpu_{name}_s = {seconds:.1f}")
-    print(f"sim_cpu_minutes = {simulation_minutes():.2f}")
+    print(f"sim_cpu_minutes = {simulation_minutes():.2f}", flush=True)
+    if failure:
+        print(f"gain bench failed: {failure}", file=sys.stderr)
     sys.exit(status)
