@@ -11,7 +11,7 @@ export PATH := $(abspath $(VENV))/bin:$(PATH)
 
 .PHONY: all loop timing test signoff bench crossings loop-corners setup clean
 
-# ---- main job: the closed loop at tt on transistors
+# ---- main job: the short closed loop at tt on transistors, 150 ps from lock
 all: loop
 
 loop: setup
@@ -35,9 +35,9 @@ bench: setup
 crossings: setup
 	$(PYTHON) crossings/run.py
 
-# The whole transistor deck at each corner, about an hour a corner on a loaded machine. Each corner has
-# its own output folder, so `make -j3 loop-corners` keeps the runs apart, and its log is kept in
-# build/loop-corners.
+# The whole transistor deck from the 1 ns step at each corner, about an hour a corner on a loaded
+# machine. Each corner has its own output folder, so `make -j3 loop-corners` keeps the runs apart, and
+# its log is kept in build/loop-corners.
 LOOP_CORNERS := tt ss ff
 
 loop-corners: $(LOOP_CORNERS:%=loop-corner-%)
@@ -45,7 +45,7 @@ loop-corners: $(LOOP_CORNERS:%=loop-corner-%)
 loop-corner-%: setup
 	mkdir -p build/loop-corners
 	LEAJIT_WHOLE_DECK=1 signoff sim -j 1 --out build/signoff/loop_$* signoff/leajit.toml loop --corner $* > build/loop-corners/$*.log 2>&1; \
-	status=$$?; grep -E '^ *(band|dt_code|icp_range|icp_mantissa|ip_up_na|ip_dn_na|locked_cycles|settle_us|power_mw|run_minutes|bench_minutes) =' \
+	status=$$?; grep -E '^ *(band|dt_code|icp_range|icp_mantissa|start_error_ps|locked_cycles|settle_us|power_mw|sub_count_errors|sub_sign_errors|run_minutes|bench_minutes) =' \
 	build/loop-corners/$*.log; exit $$status
 
 # ---- Python environment, made once and kept until requirements.txt changes
