@@ -27,6 +27,10 @@ PHASE_STEP  = 1e-9            # divider late by this at the first tracked edge
 SETTLE_TMAX = 1e-9            # largest step of the settling run, whose ring is a phase on a node
 REFD_GUESS  = 350e-12         # REF to REFD, to place the pre-run's time points
 WINDOW      = np.arange(-150e-12, 300e-12, 60e-12)   # time points about each REFD edge
+# DIV's edge clocks the detector, and it lies up to the phase step behind REFD while the loop settles.
+# Between the points of a coarser step the clock and DIV's own data path rose in one step, and the
+# detector's race came out at random.
+REACH       = np.concatenate([np.arange(-350e-12, -150e-12, 100e-12), WINDOW, np.arange(330e-12, 1230e-12, 100e-12)])
 DIV_FROM    = 60e-9           # divider edges timed from here in the ring fit
 SETTLE_CYCLES = 360           # ss settles in about 230 cycles from the 1 ns step
 
@@ -392,7 +396,7 @@ def settling(folder, header, netlist, settings, fit, divider, vdd, cycles):
     ref_edges = first + lb.T_REF * np.arange(cycles) + rng.normal(0, lb.SIGMA_REF, cycles)
     stop = ref_edges[-1] + lb.T_REF
     deck = lb.deck(header, netlist, dict(settings, volts=volts, release=first - lb.RELEASE), ref_edges, stop, "settle.txt")
-    window = window_points(ref_edges + lb.EDGE / 2 + delay, WINDOW)
+    window = window_points(ref_edges + lb.EDGE / 2 + delay, REACH)
     started = time.monotonic()
     log = sim.run(retarget(deck, top, preset, SETTLE_TMAX, "settle.txt", vectors, window), folder, "settle", minutes=60,
                   progress=(stop, 60))
