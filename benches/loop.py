@@ -230,7 +230,7 @@ def main():
     settings["release"] = first - lb.RELEASE
     stop = ref_edges[-1] + lb.T_REF
     log = sim.run(lb.deck(header, netlist, settings, ref_edges, stop, "loop.txt"), folder, "loop",
-                  minutes=120 if whole else 25, progress=(stop, 60))
+                  minutes=120 if whole else 60, progress=(stop, 60))
     steps, seconds = lb.run_time(log)
     print(f"run_steps = {steps:.0f}\nrun_minutes = {seconds / 60:.4g}")
     run = waves.read_wrdata(folder / "loop.txt")
