@@ -71,7 +71,37 @@ The figures below come from ``signoff sim -j 1 signoff/leajit.toml loop --corner
 bench (schematic with wire loads), each run beside one other loop run and the other simulations on the
 machine (load average 12 to 15 on 8 cores).
 
-.. RESULTS
+The ten judged cycles of each run are printed one a line by the bench (decision, mean CK period and
+its change, VPROP less VMID, VINT move). The figures of the runs are given in the table below.
+
+==========================  ===================  ===================  ===================
+figure                      tt                   ss                   ff
+==========================  ===================  ===================  ===================
+run                         TT_RUN               two-run substitute   FF_RUN
+band                        12                   14                   FF_BAND
+DT, true dt                 TT_DT                3, 10.88 ps          FF_DT
+pump code (r, m)            TT_CODE              (2, 38)              FF_CODE
+start error                 TT_START             993.5 ps             FF_START
+cycles to lock              TT_SETTLE            226                  FF_SETTLE
+locked_cycles               TT_LOCKED            134 of 360           FF_LOCKED
+mean error, last 20 cycles  TT_FINAL             -12.4 ps             FF_FINAL
+sub_count_errors            TT_COUNT             0                    FF_COUNT
+sub_sign_errors             TT_SIGN              0 (6 period, 10      FF_SIGN
+                                                 VPROP, 4 VINT
+                                                 judged)
+power_mw                    TT_POWER             not a row here       not a row here
+bench minutes               TT_MINUTES           28.3                 FF_MINUTES
+==========================  ===================  ===================  ===================
+
+At ss the behavioural divider took a 249.8 ps edge (10-90%) and a 624 ps delay behind CK from the
+transistor divider, the fit gave kappa 0.586 /V and kappa_P/kappa 0.0191, and the ten transistor cycles
+started 19.3 ps from the settling run's mean error, with the transistor ring 10.8 ppm fast against the
+fit. In the ten cycles of every run VMID swung with the decisions, so the ring's period stepped by
+about twice what VPROP less VMID alone gives (doc/notes/loop-vmid-decision-step.md).
+
+The trial run at tt before the cut to 76 cycles (80 tracked cycles, code (2, 54), DT = 4) started
+138.6 ps from lock, settled in 28 cycles and ended with 52 locked cycles, 2.576 mW, 0 count errors and
+0 sign errors (7 period, 10 VPROP and 2 VINT checks judged).
 
 5. Run time
 -----------
@@ -87,7 +117,22 @@ seconds a 1000 steps, machine loaded           19.6 to 21.9    short runs at tt,
 seconds a 1000 steps, earlier reference        12.4            main run at tt, load average 5.5 to 9.2
 =============================================  ==============  ==========================================
 
-.. TIMES
+The time of each step of the ss run, on the machine as loaded above, is given in the table below.
+
+=============================================  ==============  ==========================================
+step                                           time            note
+=============================================  ==============  ==========================================
+levels and band search                         1.3 min         ring alone, 90 ns a band, four bands
+kappa chord                                    1.3 min         ring alone, 100 ns each at VLO, VMID, VHI
+bias block settled                             3.3 min         bias and pump, 1.5 us with REF running
+ring fit and divider edge                      2.1 min         one run, five points
+settling pre-run                               0.3 min         behavioural ring and divider
+settling run, 360 cycles                       14.3 min        66999 steps, 186 a cycle
+first pass and ten transistor cycles           5.8 min         whole deck, 51 ns and 242 ns
+whole bench                                    28.3 min
+=============================================  ==============  ==========================================
+
+TT_TIMES
 
 6. Whole deck from the 1 ns step
 --------------------------------
