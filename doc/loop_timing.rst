@@ -77,20 +77,20 @@ its change, VPROP less VMID, VINT move). The figures of the runs are given in th
 ==========================  ===================  ===================  ===================
 figure                      tt                   ss                   ff
 ==========================  ===================  ===================  ===================
-run                         TT_RUN               two-run substitute   FF_RUN
+run                         short whole deck     two-run substitute   FF_RUN
 band                        12                   14                   FF_BAND
-DT, true dt                 TT_DT                3, 10.88 ps          FF_DT
-pump code (r, m)            TT_CODE              (2, 38)              FF_CODE
-start error                 TT_START             993.5 ps             FF_START
-cycles to lock              TT_SETTLE            226                  FF_SETTLE
-locked_cycles               TT_LOCKED            134 of 360           FF_LOCKED
-mean error, last 20 cycles  TT_FINAL             -12.4 ps             FF_FINAL
-sub_count_errors            TT_COUNT             0                    FF_COUNT
-sub_sign_errors             TT_SIGN              0 (6 period, 10      FF_SIGN
-                                                 VPROP, 4 VINT
-                                                 judged)
-power_mw                    TT_POWER             not a row here       not a row here
-bench minutes               TT_MINUTES           28.3                 FF_MINUTES
+DT, true dt                 4, 9.38 ps           3, 10.88 ps          FF_DT
+pump code (r, m)            (2, 54)              (2, 38)              FF_CODE
+start error                 139.6 ps             993.5 ps             FF_START
+cycles to lock              28                   226                  FF_SETTLE
+locked_cycles               48 of 76             134 of 360           FF_LOCKED
+mean error, last 20 cycles  -22.6 ps             -12.4 ps             FF_FINAL
+sub_count_errors            0                    0                    FF_COUNT
+sub_sign_errors             0 (7 period, 10      0 (6 period, 10      FF_SIGN
+                            VPROP, 4 VINT        VPROP, 4 VINT
+                            judged)              judged)
+power_mw                    2.576 mW             not a row here       not a row here
+bench minutes               25.3                 28.3                 FF_MINUTES
 ==========================  ===================  ===================  ===================
 
 At ss the behavioural divider took a 249.8 ps edge (10-90%) and a 624 ps delay behind CK from the
@@ -132,7 +132,24 @@ first pass and ten transistor cycles           5.8 min         whole deck, 51 ns
 whole bench                                    28.3 min
 =============================================  ==============  ==========================================
 
-TT_TIMES
+The time of each step of the tt run is given in the table below. The machine's load fell during its
+main run, which took 15.2 s a 1000 steps where the short run had taken 23.7 s.
+
+=============================================  ==============  ==========================================
+step                                           time            note
+=============================================  ==============  ==========================================
+levels and band search                         1.2 min         ring alone, 90 ns a band, four bands
+kappa chord and tangent                        1.9 min         ring alone, 100 ns a point, five points
+bias block settled                             2.8 min         bias and pump, 1.5 us with REF running
+short run of the whole deck                    2.6 min         5755 steps, REF from 40 to 140 ns
+main run, 76 cycles                            16.8 min        64764 steps
+whole bench                                    25.3 min
+=============================================  ==============  ==========================================
+
+At the 12.4 s a 1000 steps of the earlier reference run the main run alone takes 13.4 minutes and the
+preparatory runs about 4.4, so the tt bench needs about 18 simulation minutes there, over the 15 that
+``make`` is given. The main run is set by the loop: 28 cycles to lock from 150 ps and 40 locked cycles
+at 822 steps a cycle take 12 minutes at that speed, before any preparatory run.
 
 6. Whole deck from the 1 ns step
 --------------------------------

@@ -14,7 +14,9 @@ that each re-placed REF, and the pump code is the nominal nearest the target, as
 with no pump run. In that trial the short run read 799.769 MHz at the ring-alone VCTRL (-289 ppm), and
 the main run started 138.6 ps from REFD with the dither taken out.
 
-With the machine loaded (load average 10 to 15 on 8 cores) a 1000 steps took 19.6 to 21.9 s, and the
-short deck's bench took about 30 minutes. At the 12.4 s a 1000 steps of the earlier reference run the
-main run alone takes about 13 minutes (78 cycles), so the bench fits 15 minutes only on a lightly loaded
-machine.
+The sign-off run of the bench at tt (76 tracked cycles, code (2, 54), DT = 4, schematic) started
+139.6 ps from lock, settled in 28 cycles and ended with 48 locked cycles, at 2.576 mW. With the machine
+loaded (load average 4 to 15 on 8 cores) it took 25.3 minutes: 8.5 minutes of preparatory runs at
+23.7 s a 1000 steps and 16.8 minutes of main run at 15.2 s a 1000 steps. At the 12.4 s a 1000 steps of
+the earlier reference run it would take about 18 minutes, of which the main run is 13.4, so the bench
+fits 15 minutes only on a lightly loaded machine. A faster deck per step is still needed for that.
