@@ -69,7 +69,7 @@ nearest the first REFD edge.
 
 The figures below come from ``signoff sim -j 1 signoff/leajit.toml loop --corner C`` of the committed
 bench (schematic with wire loads), each run beside one other loop run and the other simulations on the
-machine (load average 12 to 15 on 8 cores).
+machine (load average 12 to 15 on 8 cores, falling to 0.3 during the ff run).
 
 The ten judged cycles of each run are printed one a line by the bench (decision, mean CK period and
 its change, VPROP less VMID, VINT move). The figures of the runs are given in the table below.
@@ -77,27 +77,32 @@ its change, VPROP less VMID, VINT move). The figures of the runs are given in th
 ==========================  ===================  ===================  ===================
 figure                      tt                   ss                   ff
 ==========================  ===================  ===================  ===================
-run                         short whole deck     two-run substitute   FF_RUN
-band                        12                   14                   FF_BAND
-DT, true dt                 4, 9.38 ps           3, 10.88 ps          FF_DT
-pump code (r, m)            (2, 54)              (2, 38)              FF_CODE
-start error                 139.6 ps             993.5 ps             FF_START
-cycles to lock              28                   226                  FF_SETTLE
-locked_cycles               48 of 76             134 of 360           FF_LOCKED
-mean error, last 20 cycles  -22.6 ps             -12.4 ps             FF_FINAL
-sub_count_errors            0                    0                    FF_COUNT
-sub_sign_errors             0 (7 period, 10      0 (6 period, 10      FF_SIGN
-                            VPROP, 4 VINT        VPROP, 4 VINT
-                            judged)              judged)
+run                         short whole deck     two-run substitute   two-run substitute
+band                        12                   14                   9
+DT, true dt                 4, 9.38 ps           3, 10.88 ps          9, 16.10 ps
+pump code (r, m)            (2, 54)              (2, 38)              (4, 32)
+start error                 139.6 ps             993.5 ps             993.4 ps
+cycles to lock              28                   226                  202
+locked_cycles               48 of 76             134 of 360           158 of 360
+mean error, last 20 cycles  -22.6 ps             -12.4 ps             -6.7 ps
+sub_count_errors            0                    0                    0
+sub_sign_errors             0 (7 period, 10      0 (6 period, 10      0 (8 period, 10
+                            VPROP, 4 VINT        VPROP, 4 VINT        VPROP, 2 VINT
+                            judged)              judged)              judged)
 power_mw                    2.576 mW             not a row here       not a row here
-bench minutes               25.3                 28.3                 FF_MINUTES
+bench minutes               25.3                 28.3                 11.5
 ==========================  ===================  ===================  ===================
 
 At ss the behavioural divider took a 249.8 ps edge (10-90%) and a 624 ps delay behind CK from the
 transistor divider, the fit gave kappa 0.586 /V and kappa_P/kappa 0.0191, and the ten transistor cycles
 started 19.3 ps from the settling run's mean error, with the transistor ring 10.8 ppm fast against the
-fit. In the ten cycles of every run VMID swung with the decisions, so the ring's period stepped by
-about twice what VPROP less VMID alone gives (doc/notes/loop-vmid-decision-step.md).
+fit. At ff the divider's edge was 185.4 ps with a 383 ps delay, kappa 0.320 /V and kappa_P/kappa
+0.0191, and the ten cycles started 17.9 ps from the settling run's mean error. DT moved from 4
+(5.05 ps) to 9 by the coarse estimate, where the settling run read 16.10 ps, since the DTC's steps are
+not in proportion to DT + 1 at ff. The first ff run, with time points only about REFD, did not move
+from the 1 ns step (doc/notes/loop-substitute-div-race.md). In the ten cycles at tt and ss VMID swung
+with the decisions, so the ring's period stepped by about twice what VPROP less VMID alone gives
+(doc/notes/loop-vmid-decision-step.md).
 
 The trial run at tt before the cut to 76 cycles (80 tracked cycles, code (2, 54), DT = 4) started
 138.6 ps from lock, settled in 28 cycles and ended with 52 locked cycles, 2.576 mW, 0 count errors and
@@ -113,24 +118,25 @@ depends on the machine's load, as the table below gives for the short runs of th
 figure                                         value           run
 =============================================  ==============  ==========================================
 seconds a 1000 steps, machine idle             10.4            short run at tt, load average under 1
-seconds a 1000 steps, machine loaded           19.6 to 21.9    short runs at tt, load average 10 to 15
+seconds a 1000 steps, machine loaded           19.6 to 23.7    short runs at tt, load average 10 to 15
 seconds a 1000 steps, earlier reference        12.4            main run at tt, load average 5.5 to 9.2
 =============================================  ==============  ==========================================
 
-The time of each step of the ss run, on the machine as loaded above, is given in the table below.
+The time of each step of the ss and ff runs is given in the table below. The ss run had the machine
+as loaded above, and the ff run came after the load fell (load average 7 to 0.3).
 
-=============================================  ==============  ==========================================
-step                                           time            note
-=============================================  ==============  ==========================================
-levels and band search                         1.3 min         ring alone, 90 ns a band, four bands
-kappa chord                                    1.3 min         ring alone, 100 ns each at VLO, VMID, VHI
-bias block settled                             3.3 min         bias and pump, 1.5 us with REF running
-ring fit and divider edge                      2.1 min         one run, five points
-settling pre-run                               0.3 min         behavioural ring and divider
-settling run, 360 cycles                       14.3 min        66999 steps, 186 a cycle
-first pass and ten transistor cycles           5.8 min         whole deck, 51 ns and 242 ns
-whole bench                                    28.3 min
-=============================================  ==============  ==========================================
+=============================================  ==========  ==========  ==================================
+step                                           ss          ff          note
+=============================================  ==========  ==========  ==================================
+levels and band search                         1.3 min     0.6 min     ring alone, 90 ns a band
+kappa chord                                    1.3 min     0.5 min     ring alone, VLO, VMID and VHI
+bias block settled                             3.3 min     1.2 min     bias and pump, 1.5 us
+ring fit and divider edge                      2.1 min     1.1 min     one run, five points
+settling pre-run                               0.3 min     0.1 min     behavioural ring and divider
+settling run, 360 cycles                       14.3 min    6.1 min     186 and 178 steps a cycle
+first pass and ten transistor cycles           5.8 min     2.0 min     whole deck, 51 ns and 242 ns
+whole bench                                    28.3 min    11.5 min
+=============================================  ==========  ==========  ==================================
 
 The time of each step of the tt run is given in the table below. The machine's load fell during its
 main run, which took 15.2 s a 1000 steps where the short run had taken 23.7 s.
