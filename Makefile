@@ -35,16 +35,18 @@ bench: setup
 crossings: setup
 	$(PYTHON) crossings/run.py
 
-# The whole transistor deck from the 1 ns step at each corner, about an hour a corner on a loaded
-# machine. Each corner has its own output folder, so `make -j3 loop-corners` keeps the runs apart, and
-# its log is kept in build/loop-corners.
+# The whole transistor deck from the 1 ns step at each corner, about an hour a corner on a quiet
+# machine. It runs outside signoff, because a sign-off run of the loop bench stops at 30 minutes. Each
+# corner has its own run folder, so `make -j3 loop-corners` keeps the runs apart, and its log is kept
+# in build/loop-corners.
 LOOP_CORNERS := tt ss ff
 
 loop-corners: $(LOOP_CORNERS:%=loop-corner-%)
 
 loop-corner-%: setup
 	mkdir -p build/loop-corners
-	LEAJIT_WHOLE_DECK=1 signoff sim -j 1 --out build/signoff/loop_$* signoff/leajit.toml loop --corner $* > build/loop-corners/$*.log 2>&1; \
+	SIGNOFF_CORNER=$* SIGNOFF_DIR=$(abspath build/loop-corners/$*) LEAJIT_WHOLE_DECK=1 \
+	$(PYTHON) benches/loop.py --plot build/loop-corners/lock_transient_$*.png > build/loop-corners/$*.log 2>&1; \
 	status=$$?; grep -E '^ *(band|dt_code|icp_range|icp_mantissa|start_error_ps|locked_cycles|settle_us|power_mw|sub_count_errors|sub_sign_errors|run_minutes|bench_minutes) =' \
 	build/loop-corners/$*.log; exit $$status
 
