@@ -347,9 +347,16 @@ xc3      VDD    VSS    co2    VSS    VSS    reset3 run3   a3     an3    co3    m
 xeip      e1b    e1     VDD    VDD  sky130_fd_pr__pfet_01v8     w=0.6   l=0.15 ad=0.174   as=0.174   pd=1.78   ps=1.78
 xein      e1b    e1     VSS    VSS  sky130_fd_pr__nfet_01v8     w=0.42  l=0.15 ad=0.1218  as=0.1218  pd=1.42   ps=1.42
 xout     VDD    VSS    e1b    co0    an0    reset  run    q      div_sff
-* 2 um / 1 um drives the bbpd and pfd inputs and wire (about 12 fF)
-xo1p      DIV    q      VDD    VDD  sky130_fd_pr__pfet_01v8     w=2     l=0.15 ad=0.58    as=0.58    pd=4.58   ps=4.58
-xo1n      DIV    q      VSS    VSS  sky130_fd_pr__nfet_01v8     w=1     l=0.15 ad=0.29    as=0.29    pd=2.58   ps=2.58
+* The detector decides on the rising edges of DIV and REFD, so DIV leaves
+* through a copy of the DTC's last two stages (1 um pull-down into a 5 um / 2 um
+* inverter) and rises like REFD into the same bbpd, pfd and wire load. The first
+* inverter keeps that chain off the flop's output NAND.
+xo1p      qa     q      VDD    VDD  sky130_fd_pr__pfet_01v8     w=2     l=0.15 ad=0.58    as=0.58    pd=4.58   ps=4.58
+xo1n      qa     q      VSS    VSS  sky130_fd_pr__nfet_01v8     w=1     l=0.15 ad=0.29    as=0.29    pd=2.58   ps=2.58
+xo2p      qb     qa     VDD    VDD  sky130_fd_pr__pfet_01v8     w=0.42  l=0.15 ad=0.1218  as=0.1218  pd=1.42   ps=1.42
+xo2n      qb     qa     VSS    VSS  sky130_fd_pr__nfet_01v8     w=1     l=0.15 ad=0.29    as=0.29    pd=2.58   ps=2.58
+xo3p      DIV    qb     VDD    VDD  sky130_fd_pr__pfet_01v8     w=5     l=0.15 ad=1.45    as=1.45    pd=10.58  ps=10.58
+xo3n      DIV    qb     VSS    VSS  sky130_fd_pr__nfet_01v8     w=2     l=0.15 ad=0.58    as=0.58    pd=4.58   ps=4.58
 
 * wire loads
 cw_ck       CK     VSS    3f
@@ -374,5 +381,7 @@ cw_mbo3     mbo3   VSS    1f
 cw_e1       e1     VSS    1f
 cw_e1b      e1b    VSS    1f
 cw_q        q      VSS    1f
+cw_qa       qa     VSS    1f
+cw_qb       qb     VSS    2f
 cw_div      DIV    VSS    2f
 .ends div
