@@ -163,7 +163,7 @@ def main():
     parser.add_argument("--cycles", type=int, help="tracked REF cycles of the deck")
     parser.add_argument("--timing", action="store_true", help="time the short run's steps and stop")
     parser.add_argument("--whole", action="store_true", help="the whole deck from the 1 ns step at every corner (or LEAJIT_WHOLE_DECK=1)")
-    parser.add_argument("--point", help="band,volts,kappa,chord to use in place of the ring sweep (design runs only)")
+    parser.add_argument("--point", help="band,volts,kappa,logic kappa to use in place of the ring sweep (design runs only)")
     parser.add_argument("--model", default="", help="blocks to take from model/behavioural, with commas")
     args = parser.parse_args()
 
@@ -183,7 +183,7 @@ def main():
     else:
         substituted = corner.name in SUBSTITUTED and not whole and not args.timing
         band, volts, kappa, chord = lb.operating_point(folder, header, netlist, target, tangent=not substituted)
-    print(f"band = {band}\nvctrl_ring_v = {volts:.4f}\nkappa = {kappa:.4f}\nkappa_chord = {chord:.4f}")
+    print(f"band = {band}\nvctrl_ring_v = {volts:.4f}\nkappa = {kappa:.4f}\nkappa_logic = {chord:.4f}")
 
     # switched-capacitor line settled, to start every run from
     state = lb.bias_state(folder, header, netlist, volts)

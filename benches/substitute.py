@@ -535,7 +535,7 @@ def main():
     import argparse
 
     parser = argparse.ArgumentParser(description="two-run stand-in for the closed loop")
-    parser.add_argument("--point", help="band,volts,chord in place of the ring sweep (design runs only)")
+    parser.add_argument("--point", help="band,volts,logic kappa in place of the ring sweep (design runs only)")
     parser.add_argument("--dt-code", type=int, help="DT in place of the dither sweep (design runs only)")
     parser.add_argument("--code", help="range,mantissa of ICP in place of the calibration (design runs only)")
     parser.add_argument("--cycles", type=int, default=SETTLE_CYCLES, help="reference cycles of the settling run")
@@ -550,7 +550,7 @@ def main():
         band = int(band)
     else:
         band, volts, _, chord = lb.operating_point(folder, header, netlist, corner.ndiv * lb.F_REF)
-    print(f"band = {band}\nvctrl_ring_v = {volts:.4f}\nkappa_chord = {chord:.4f}")
+    print(f"band = {band}\nvctrl_ring_v = {volts:.4f}\nkappa_logic = {chord:.4f}")
     # the table's step nearest sigma; the settling run's pre-run measures the true dt
     if args.dt_code is None:
         dt_code = int(round(lb.SIGMA_REF / (design.U_TABLE_PS * 1e-12))) - 1

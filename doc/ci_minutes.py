@@ -4,16 +4,16 @@
 # ==============================================================================
 """Writes doc/ci_minutes.rst from the run folders of a `signoff run`.
 
-Each run folder under spec/BENCH/POINT holds the deck or command line that signoff wrote when the run
-started (run.sp or run.log.cmd) and the log it wrote last (run.log). A run's minutes are the time
-between the two, which is its simulation time, because every run is one single-threaded ngspice job
-or one bench script running such jobs in turn.
+Each run folder under spec/BENCH/POINT holds the command line that signoff wrote when the run started
+(run.log.cmd for a deck, command.log.cmd for a command bench) and the log it wrote last (run.log or
+command.log). A run's minutes are the time between the two, which is its simulation time, because
+every run is one single-threaded ngspice job or one bench script running such jobs in turn.
 """
 import argparse
 import sys
 from pathlib import Path
 
-STARTS = ("run.log.cmd", "run.sp")
+RUNS = (("run.log.cmd", "run.log"), ("command.log.cmd", "command.log"))
 BUDGET_TOTAL = 200
 BUDGET_RUN = 30
 
@@ -23,16 +23,15 @@ class MinutesError(Exception):
 
 
 def run_minutes(folder):
-    """Minutes of one run folder, from its first written file to its log."""
-    log = folder / "run.log"
-    starts = [folder / name for name in STARTS if (folder / name).is_file()]
-    if not log.is_file() or not starts:
-        raise MinutesError(f"{folder} has no run.log or no start file ({', '.join(STARTS)})")
-    start = min(path.stat().st_mtime for path in starts)
-    minutes = (log.stat().st_mtime - start) / 60
-    if minutes < 0:
-        raise MinutesError(f"{folder}: run.log is older than its start file")
-    return minutes
+    """Minutes of one run folder, from its command line to the last write of its log."""
+    for start, log in RUNS:
+        start, log = folder / start, folder / log
+        if start.is_file() and log.is_file():
+            minutes = (log.stat().st_mtime - start.stat().st_mtime) / 60
+            if minutes < 0:
+                raise MinutesError(f"{log} is older than {start.name}")
+            return minutes
+    raise MinutesError(f"{folder} holds no finished run ({', '.join(f'{a} and {b}' for a, b in RUNS)})")
 
 
 def collect(spec):

@@ -26,6 +26,7 @@ FIRST_REF   = 40e-9           # first tracked REF edge of a short run, one DIV c
 PRE_CYCLES  = 5               # REF cycles of a short run, two dither edges of each sign after the first
 RELEASE     = 5e-9            # ACQ falls this long before the first tracked REF edge
 LEAD        = 10e-9           # REF runs from this time or the next REF cycle, so the bias block's clock never stops
+NEIGHBOURS  = 2               # bands tried beyond the first when the target lies outside its window
 
 # ---- bias block settled with the pump as its load
 PUMP_SETTLE = 1.5e-6          # for the switched-capacitor line from the bias block's start
@@ -153,28 +154,39 @@ def band_search(folder, header, netlist, mid, target):
 
 
 def operating_point(folder, header, netlist, target, tangent=True):
-    """(band, VCTRL, kappa at VCTRL, the logic's kappa chord) at the target frequency.
+    """(band, VCTRL, kappa at VCTRL, the logic's kappa) at the target frequency.
 
     The band is the one whose frequency at VMID is nearest the target, found as the logic's band search
     finds it. Short runs of the ring alone are enough here, because the voltage is trimmed later on the
-    whole deck. Without tangent, VCTRL and kappa come from the chord alone, for a caller that fits the
-    ring about that VCTRL itself.
+    whole deck. The logic's kappa is the slope at the target of the parabola through the three
+    windows' frequencies, divided by the target. Without tangent, VCTRL and kappa come from the
+    windows' chord, for a caller that fits the ring about that VCTRL itself.
     """
     low, mid, high = levels(folder, header, netlist)
     print(f"vlo_v = {low:.4f}\nvmid_v = {mid:.4f}\nvhi_v = {high:.4f}")
     band = band_search(folder, header, netlist, mid, target)
 
-    # the logic's gain windows, VCTRL preset to VLO, VMID and VHI
-    f_low, f_mid, f_high = ring_frequencies(folder, header, netlist, [(band, volts) for volts in (low, mid, high)],
-                                            "chord", rises=(20, 36), stop=100e-9)
-    chord = gain.kappa_chord(f_low, f_mid, f_high)
-    print(f"f_vlo_mhz = {f_low / 1e6:.3f}\nf_vmid_mhz = {f_mid / 1e6:.3f}\nf_vhi_mhz = {f_high / 1e6:.3f}")
+    # the logic's gain windows, VCTRL preset to VLO, VMID and VHI, and the neighbouring band measured
+    # again when the target lies outside the window
+    for attempt in range(NEIGHBOURS + 1):
+        f_low, f_mid, f_high = ring_frequencies(folder, header, netlist, [(band, volts) for volts in (low, mid, high)],
+                                                f"windows{band:02d}", rises=(20, 36), stop=100e-9)
+        print(f"band_{band}_f_vlo_mhz = {f_low / 1e6:.3f}\nband_{band}_f_vmid_mhz = {f_mid / 1e6:.3f}\n"
+              f"band_{band}_f_vhi_mhz = {f_high / 1e6:.3f}")
+        logic = gain.kappa_fit(f_low, f_mid, f_high, target)
+        if logic is not None:
+            break
+        neighbour = band + 1 if target > f_high else band - 1
+        if attempt == NEIGHBOURS or not 0 <= neighbour <= 15:
+            raise sim.SimulationError(f"band {band} does not reach {target / 1e6:.1f} MHz between VLO and VHI "
+                                      f"({f_low / 1e6:.1f} to {f_high / 1e6:.1f} MHz), nor do its neighbours")
+        band = neighbour
     volts = mid + (target - f_mid) * (high - low) / (f_high - f_low)
     if not 0.4 <= volts <= 1.3:
         raise sim.SimulationError(f"band {band} needs VCTRL = {volts:.3f} V for {target / 1e6:.1f} MHz, outside 0.4 to 1.3 V")
 
     if not tangent:
-        return band, volts, (f_high - f_low) / ((high - low) * target), chord
+        return band, volts, (f_high - f_low) / ((high - low) * target), logic
 
     # kappa at the operating point, which steers the trim on the whole deck
     below, above = ring_frequencies(folder, header, netlist, [(band, volts - 0.01), (band, volts + 0.01)],
@@ -184,7 +196,7 @@ def operating_point(folder, header, netlist, target, tangent=True):
     slope = (above - below) / 0.02
     kappa = slope / target
     volts += (target - (above + below) / 2) / slope
-    return band, volts, kappa, chord
+    return band, volts, kappa, logic
 
 
 # ==============================================================================
@@ -222,7 +234,7 @@ def calibrated_current(dt_true, dt_code, kappa_meas, sigma=SIGMA_REF):
 
     The calibration reads x = dt_true/sigma from the correlation but divides the table dt by it,
     so the sigma it infers carries the DTC's corner factor, while the dither's exp(x^2/2) takes the
-    true x. kappa_P is taken as KP_RATIO times the logic's kappa chord.
+    true x. kappa_P is taken as KP_RATIO times the logic's kappa.
     """
     x = dt_true / sigma
     sigma_table = gain.table_dt(dt_code) / x
