@@ -30,6 +30,7 @@ CYCLES      = 16              # REF cycles in the window, even, so every tone at
 TSTEP       = 25e-12          # largest time step, 50 a cycle at 800 MHz
 COARSE_STEP = 100e-12         # largest time step of the runs that only bracket the threshold
 OUT_PULSE   = 0.5e-9          # high time of the divider output flop's clock
+OUT_STAGES  = 4               # inverting stages at most between the output flop and DIV
 GAIN_VCTRL  = 0.01            # VCTRL +- this for kappa
 GAIN_VPROP  = 0.05            # VPROP +- this about VMID for kappa_P
 TUNE_SPAN   = 0.2             # VCTRL levels about VMID that place the target in its band
@@ -323,35 +324,49 @@ def divider_output(text, div_edges, vdd):
     flop's and the driver's delays, which the threshold search takes in with the rest.
     """
     lines = subckt_lines(text, "div")
-    drivers = [words for words in lines if words[0][0].lower() in "xm" and len(words) > 2 and words[1].upper() == "DIV"]
-    gates = {words[2].lower() for words in drivers}
-    if not drivers or len(gates) != 1:
-        raise BenchError("the divider's DIV is not driven by one stage with one input")
-    inner = gates.pop()
-    flops = []
-    for words in lines:
-        if words[0][0].lower() != "x" or any("=" in word for word in words):
-            continue
-        try:
-            found = ports(text, words[-1])
-        except BenchError:
-            continue
-        nets = dict(zip(found, (word.lower() for word in words[1:-1])))
-        if nets.get("Q") == inner and {"D", "CK", "CKB", "R", "RB"} <= set(nets):
-            flops.append((words, found))
+
+    def flop_at(node):
+        found_flops = []
+        for words in lines:
+            if words[0][0].lower() != "x" or any("=" in word for word in words):
+                continue
+            try:
+                found = ports(text, words[-1])
+            except BenchError:
+                continue
+            nets = dict(zip(found, (word.lower() for word in words[1:-1])))
+            if nets.get("Q") == node and {"D", "CK", "CKB", "R", "RB"} <= set(nets):
+                found_flops.append((words, found))
+        return found_flops
+
+    # walk back from DIV through single-input stages to the output flop
+    drivers, chain, node, flops = [], [], "div", []
+    for _ in range(OUT_STAGES):
+        stage = [words for words in lines if words[0][0].lower() in "xm" and len(words) > 2 and words[1].lower() == node]
+        gates = {words[2].lower() for words in stage}
+        if not stage or len(gates) != 1:
+            raise BenchError(f"the divider's node {node} is not driven by one stage with one input")
+        drivers += stage
+        node = gates.pop()
+        flops = flop_at(node)
+        if flops:
+            break
+        chain.append(node)
+    inner = node
     if len(flops) != 1:
-        raise BenchError(f"the divider's node {inner} is not driven by one flop with D, CK, CKB, R, RB and Q")
+        raise BenchError(f"no single flop with D, CK, CKB, R, RB and Q drives the divider's output stages "
+                         f"within {OUT_STAGES} stages of DIV")
     (flop, found), = flops
     names = {"VDD": "vdd", "VSS": "0", "D": "divd", "CK": "divck", "CKB": "divckb", "R": "0", "RB": "vdd",
              "Q": "divq"}
     rename = {"div": "div", inner: "divq", "vdd": "vdd", "vss": "0"}
+    rename.update({name: f"divout_{name}" for name in chain})
     copied = [f"xdivff {' '.join(names[port] for port in found)} {flop[-1]}"]
     for words in drivers + [words for words in lines if words[0].lower().startswith("cw_")
-                            and words[1].lower() in (inner, "div")]:
+                            and words[1].lower() in rename and words[1].lower() not in ("vdd", "vss")]:
         nodes = [rename.get(word.lower(), word) for word in words[1:]]
         copied.append(f"{words[0]}_divout {' '.join(nodes)}")
-    if any(word.lower() not in rename and word.lower() not in ("vdd", "vss")
-           for words in drivers for word in words[1:3]):
+    if any(word.lower() not in rename for words in drivers for word in words[1:3]):
         raise BenchError("the divider's output driver reaches a node of its own")
 
     rising = sorted([div_edges[0] - T_REF / 2] + [edge + half for edge in div_edges for half in (0, T_REF / 2)])
