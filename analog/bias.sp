@@ -64,30 +64,33 @@ xnoff2 IREF  enb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122
 xnoff3 kick  enb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * ---- bias currents for the reference ----------------------------------------
-* Copy of the beta multiplier's PMOS, 5 uA at tt
+* Copies of the beta multiplier's PMOS, 5 uA each at tt
 xptsc  tsc    pgate VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xptrep vrep   pgate VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * Tail of the VMID amplifier, half of IREF
 xntmid tmid   IREF  VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 cw_tsc  tsc  VSS 2f
 cw_tmid tmid VSS 2f
 
 * ---- V_SC ----------------------------------------------------------------------
-* I_SC*R_P/(dt*(VHI - VLO)) must stay flat, and VHI - VLO is 0.222 of VDD, so
-* V_SC is a fixed share of VDD less a drop that rises with temperature: an IREF
-* copy through res_high_po, the beta multiplier's own I*R. That drop takes out
-* R_P's steeper temperature slope against the DTC's wide resistor and the fall
-* of the DTC's rho when hot. xpvb opens the leg while EN is low. vtgt is 0.62 V
-* at tt and 0.60 V at ss 1.71 V -40 C, which leaves the charge switch 1 V of
-* gate drive.
+* The DTC step's non-R*C part (rho) varies by under 4% over corners and
+* temperature and rises 1.2% for 5% more VDD. V_SC follows it as 0.6 of a nearly
+* flat level plus 0.4 of VDD: the falling Vgs of an NMOS diode and the rising
+* drop of a copy of the beta multiplier's current in res_high_po make vrep, and
+* the three resistors into vtgt weigh vrep, VDD and ground (xpvb opens the
+* VDD leg while EN is low). vtgt is 0.60 V at
+* tt, which leaves the charge switch 1 V of gate drive at ss 1.71 V.
+xrrep  vrep   vdio  VSS sky130_fd_pr__res_high_po w=0.35 l=28
+xnrep  vdio   vdio  VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrva   vrep   vtgt  VSS sky130_fd_pr__res_high_po w=0.35 l=275
 xpvb   vbt    enb   VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xrx    vbt    vpt   VSS sky130_fd_pr__res_high_po w=0.69 l=25
-xnpt   vpt    IREF  VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xrvb   vpt    vtgt  VSS sky130_fd_pr__res_high_po w=0.35 l=400
+xrvb   vbt    vtgt  VSS sky130_fd_pr__res_high_po w=0.35 l=899
+cw_vbt vbt VSS 1f
 xrvc   vtgt   VSS   VSS sky130_fd_pr__res_high_po w=0.35 l=276
 * filters the amplifier's kick back at REF edges
 xcvt   vtgt   VSS   sky130_fd_pr__cap_mim_m3_1 w=16 l=16
-cw_vbt vbt VSS 1f
-cw_vpt vpt VSS 2f
+cw_vrep vrep VSS 2f
+cw_vdio vdio VSS 1f
 cw_vtgt vtgt VSS 4f
 
 * ---- phase generator ---------------------------------------------------------

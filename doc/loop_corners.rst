@@ -1,0 +1,34 @@
+.. ==============================================================================
+.. loop_corners.rst     whole transistor deck from the 1 ns step, run record
+.. ==============================================================================
+
+Leajit whole-deck runs from the 1 ns step
+=========================================
+
+1. Runs
+-------
+
+``make loop-corners`` runs the whole transistor deck at tt, ss and ff from the 1 ns phase step,
+outside the sign-off, with every analog block on transistors (schematic with wire loads), 10 ps rms
+of seeded Gaussian jitter on REF, and DT and the pump code set as the calibration would set them.
+Each run is recorded below with its date, failures included.
+
+.. list-table::
+   :header-rows: 1
+
+   * - date
+     - blocks
+     - corners
+     - result
+   * - 2026-12-23
+     - revision-2 blocks with the locked limits of that day (before the stiff R_P return, the pump's
+       start-up drive and the divider's output stages)
+     - tt, ss and ff together, at a lowered priority beside seven design runs (load average 12 to
+       15 on 8 cores)
+     - not finished. All three main runs had reached 24% to 29% of their 6.11 us after 45 to 52
+       minutes, so each would have needed about three hours against the bench's 120-minute
+       time-out, and the runs were stopped to free the machine. No lock figure was made.
+
+The last whole-deck figures from the 1 ns step on a quiet machine are those of the revision-2 design
+runs in doc/loop_timing.rst (tt 34 and ff 41 locked cycles). The deck from the 1 ns step has not been
+run on the present blocks, and the item stays in ``signoff/pending``.

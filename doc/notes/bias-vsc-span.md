@@ -77,3 +77,14 @@ others. The ISC line's error against C_SC·V_SC·f_REF is the bias_isc_error row
 adds its own ±2% at most. The dtc bench's rho table replaces the scratch DTC deck of the earlier design
 of V_SC, so its weights are now fitted to the committed DTC. A change of the DTC, of R_P's width or of
 the divider needs the fit again.
+
+## Taken out again
+
+The law above lowered ISC at 1.71 V, and at ff, 125 C and 1.71 V the pump's lowest code then drew
+2.648 nA down against 2.454 nA up at VINT = 0.4 V, so cp_mismatch read 7.6% against its 5% (cp bench in
+the clean-clone sign-off run of this design, schematic). The same bench gave 3.1% with the earlier
+V_SC section and the new VMID buffer, and 7.6% with the earlier pump and the new bias block, so the
+V_SC law alone moved the row. cp_mismatch was met before, so the earlier V_SC section (0.6 of a flat
+level plus 0.4 of VDD) is back, with the new VMID buffer kept. The window's span stays a term of the
+gain bench (kappa_span_pct), and the next attempt must leave the lowest code's down current at 0.4 V
+within the row at ff, 125 C and 1.71 V.
