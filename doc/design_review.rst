@@ -521,7 +521,7 @@ revision, which is not built yet, and stay open in ``signoff/pending``.
      - gain bench: the ring's frequency step under alternating decisions through the real pump,
        filter and return, as a term of gain_error (project row prop_step, 3%); lf bench: the
        return node's move per cycle (lf.vmid_step_pct, printed)
-     - STATUS22
+     - yes (the return moves 0.12 mV at most in the gain bench; prop_step missed, -10% to -17%)
    * - 23
      - The ring's filter shorts were a PMOS on the low fixed line and an NMOS on the high one, so
        neither closed. From a cold start the ring ran 3.4 times slow at 2 us at ss, -40 C, and
@@ -557,7 +557,7 @@ revision, which is not built yet, and stay open in ``signoff/pending``.
        N f_ref.
      - gain_error (gain bench, with the kappa term printed); logic-bench cases at kappa = 0.3 and
        0.62 with curved tuning
-     - STATUS26
+     - gain bench yes (gain_error met at four points, two stop at the kappa window); logic bench no
    * - 27
      - From a cold start the pump's mirror gate line (about 130 pF) settled in about 12 us from one
        10 uA copy of ISC, while acquisition needs the pump about 7 us after enable.
@@ -566,7 +566,7 @@ revision, which is not built yet, and stay open in ``signoff/pending``.
        current is within 1% of settled 3 us after EN.
      - cp bench: cold start of the bias block and the pump (project row isc_start); the model's
        lock time
-     - STATUS27
+     - yes (isc_start missed: the mirror line settles, the range and bias lines do not)
    * - 28
      - The two-run substitute's ten transistor cycles printed count and sign errors that no row
        judged, and its sign was judged against the behavioural run's mean error.
@@ -575,7 +575,7 @@ revision, which is not built yet, and stay open in ``signoff/pending``.
        against the decision that caused it.
      - loop bench at every corner (the substitute's transistor run at ss and ff, the last ten
        cycles of the whole deck at tt)
-     - STATUS28
+     - yes (both rows met at every corner)
    * - 29
      - An LVT NMOS differential converter needs about 0.60 V gate-source at ss, -40 C, plus its
        tail, so it is linear only above about 0.7 V, while VCTRL must work from 0.4 V.
@@ -601,7 +601,7 @@ revision, which is not built yet, and stay open in ``signoff/pending``.
      - f(VMID) gets its own 64-cycle window with the divider's position read, and V_SC is derived
        so that I_SC R_P/(dt (VHI - VLO)) is flat, which absorbs the span.
      - gain_error at 1.71 and 1.89 V (gain bench); logic-bench cases with N f_ref near VHI
-     - STATUS31
+     - the f(VMID) window yes; a V_SC law for the span was tried and taken out (doc/notes/bias-vsc-span.md); logic bench no
    * - 32
      - With the substitute at every corner, no CI run closed the loop through the transistor
        ring, whose band-bank plate creep once kept the whole deck from locking.
@@ -610,7 +610,7 @@ revision, which is not built yet, and stay open in ``signoff/pending``.
        least 40 locked cycles. The 1 ns whole deck at every corner is a recorded make target.
      - lock_tt, lock_short_tt, power and the transistor rows at tt (loop bench);
        ``make loop-corners`` (doc/loop_corners.rst)
-     - STATUS32
+     - short deck yes (lock_short_tt met); the 1 ns whole deck not yet run to the end on the present blocks
    * - 33
      - A differential converter's tail biased from an unfiltered line reaches the frequency at
        about -89 dBc/Hz at 1 MHz, against -102.
@@ -639,14 +639,14 @@ below.
      - minor
      - Every bench takes its neighbours from the netlist that sign-off gives it.
      - every bench
-     - STATUSA1
+     - partly: the lf and bias benches still load the blocks with copies of the ring's and pump's gates, and pfd and capture with stand-ins for the pump's inputs
    * - A2
      - The band arithmetic fixed VMID at 0.85 V, while the bias block gives about 0.81 V at ss and
        0.89 V at ff, and the cp bench held VPROP at 0.4725 VDD.
      - minor
      - Benches take VMID from the bias block at the corner.
      - ring, gain, cp and loop benches
-     - STATUSA2
+     - yes; the ring bench holds R_P's return at the bias block's measured VMID from a source during its steps
    * - A3
      - One sign-off cost about 490 simulation minutes, so CI needed about 70 minutes on 8 cores and
        could not end on 2.
@@ -654,7 +654,7 @@ below.
      - Every bench together within 200 simulation minutes by the design runs' times, no run over
        30, and CI within 40 minutes on 8 cores.
      - doc/ci_minutes.rst, from the clean-clone run
-     - STATUSA3
+     - partly: 239 minutes and 1911 s of wall time on 8 cores in the clean-clone run, so the wall time holds and the minutes do not
    * - A4
      - pd_offset drove both detector inputs with identical 100 ps edges, while REFD's edge is about
        60 ps and DIV's about 125 ps, and the loop settled 9.5 to 27 ps off centre.
@@ -662,4 +662,4 @@ below.
      - The offset is measured with REFD from the dtc and DIV from the divider at the corner, and
        the edges are equalised if the row is then missed.
      - pd_offset (bbpd bench)
-     - STATUSA4
+     - yes (pd_offset met, DIV through a copy of the DTC's last two stages)

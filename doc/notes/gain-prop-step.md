@@ -64,3 +64,13 @@ third of that two periods later, from the start of the run, which begins from th
 state (ss, -40 C, schematic). VPROP follows it through R_P. The tangent run therefore takes kappa and
 kappa_P from the voltages that both inputs reach in each window, solved together, since kappa is 50
 times kappa_P and VCTRL also creeps through R into C1.
+
+## 3. With the stiff return
+
+Once R_P returned to the follower and decoupling bank of the bias block, the same bench in the
+clean-clone sign-off run of commit 0fe2fd7 (schematic) read the return's move during the step run
+as 0.10 mV at most, and the step fell below the design value instead: -12.9% (tt, -40 C), -12.7% (ss,
+-40 C), -7.3% (ff, -40 C), -14.3% (tt, 125 C), -16.8% (ss, 125 C) and -15.2% (ff, 125 C). The return
+is no longer the cause. The lf bench shows VPROP ending each cycle 22 to 80 mV from its mean against 9
+to 19 mV from R_P and C_P alone, so the pump's proportional current most likely falls as VPROP swings
+away from VMID, and that is the next thing to trace. prop_step stays open with these figures.
