@@ -28,7 +28,15 @@ Each run is recorded below with its date, failures included.
      - not finished. All three main runs had reached 24% to 29% of their 6.11 us after 45 to 52
        minutes, so each would have needed about three hours against the bench's 120-minute
        time-out, and the runs were stopped to free the machine. No lock figure was made.
+   * - 2026-12-23
+     - the present blocks (commit 0fe2fd7: stiff R_P return, pump start-up drive, divider output
+       stages), run outside signoff by ``make -j3 loop-corners``
+     - tt (band 12, DT 4, code (2, 56)), ss (band 14, DT 3, code (2, 38)) and ff (band 10, DT 7,
+       code (3, 43)) together, beside a clean-clone CI run for 47 of its minutes
+     - not finished when the work stopped. After 54 minutes of main run the three decks had reached
+       76% (tt), 78% (ss) and 81% (ff) of their 6.05 us and were still running, so no lock figure
+       was made. A quiet machine needs about an hour a corner.
 
 The last whole-deck figures from the 1 ns step on a quiet machine are those of the revision-2 design
 runs in doc/loop_timing.rst (tt 34 and ff 41 locked cycles). The deck from the 1 ns step has not been
-run on the present blocks, and the item stays in ``signoff/pending``.
+run to the end on the present blocks, and the item stays in ``signoff/pending``.
