@@ -610,7 +610,7 @@ revision, which is not built yet, and stay open in ``signoff/pending``.
        least 40 locked cycles. The 1 ns whole deck at every corner is a recorded make target.
      - lock_tt, lock_short_tt, power and the transistor rows at tt (loop bench);
        ``make loop-corners`` (doc/loop_corners.rst)
-     - short deck yes (lock_short_tt met); the 1 ns whole deck not yet run to the end on the present blocks
+     - short deck yes (lock_short_tt met); the 1 ns whole deck locked at tt, ss and ff (doc/loop_corners.rst)
    * - 33
      - A differential converter's tail biased from an unfiltered line reaches the frequency at
        about -89 dBc/Hz at 1 MHz, against -102.
