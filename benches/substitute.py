@@ -122,9 +122,11 @@ rref    ref_s ref 50
 {levels}
 vtune   vtune_s 0 {tune}
 rtune   vtune_s vctrl 1k
+* the filter's R_P and C_P return to VMID through the offset, and its integral part follows
+* the tuning source on a node of its own
 vpofs   vpofs_n vmid {offset}
-rprop   vpofs_n vprop 10k
-xcprop  vprop 0 sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+rhold   vtune_s lfctrl 1k
+{instance(netlist, 'lf', 'xlf', dict(nets, VCTRL="lfctrl", VINT="lfctrl", VMID="vpofs_n"))}
 {instance(netlist, 'bias', 'xbias', nets)}
 {instance(netlist, 'ring', 'xring', ring_nets)}
 {instance(netlist, 'div', 'xdiv', nets)}
