@@ -311,15 +311,17 @@ xprdnt         prdn_cas      pcasc_n       prdn_mid      VSS  sky130_fd_pr__nfet
 xprdnsw        pdump         pdd_bar       prdn_cas      VSS  sky130_fd_pr__nfet_01v8      w=2     l=0.15  ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * ---- proportional dump buffer --------------------------------------------------
-* the integral dump buffer's two unity-gain 5T stages, at 5 uA tails
+* the integral dump buffer's two unity-gain 5T stages, at 5 uA tails. The input pairs are a
+* quarter of the integral buffer's, because their gates load VPROP and count in tau_P: at 8 and
+* 16 um they added about 28 fF at 160 MHz, and pdump only has to follow VPROP within millivolts
 xpbtn          pbuf_tail_n   ISC           VSS           VSS  sky130_fd_pr__nfet_01v8      w=1     l=2     ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2
 xpbtp          pbuf_tail_p   man_ref       VDD           VDD  sky130_fd_pr__pfet_01v8      w=2     l=4     ad=0.58 as=0.58 pd=4.58 ps=4.58 m=320
-xpbn1          pbuf_mir_p    VPROP         pbuf_tail_n   VSS  sky130_fd_pr__nfet_01v8_lvt  w=8     l=0.5   ad=2.32 as=2.32 pd=16.58 ps=16.58
-xpbn2          pdump         pdump         pbuf_tail_n   VSS  sky130_fd_pr__nfet_01v8_lvt  w=8     l=0.5   ad=2.32 as=2.32 pd=16.58 ps=16.58
+xpbn1          pbuf_mir_p    VPROP         pbuf_tail_n   VSS  sky130_fd_pr__nfet_01v8_lvt  w=2     l=0.5   ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpbn2          pdump         pdump         pbuf_tail_n   VSS  sky130_fd_pr__nfet_01v8_lvt  w=2     l=0.5   ad=0.58 as=0.58 pd=4.58 ps=4.58
 xpbp1          pbuf_mir_p    pbuf_mir_p    VDD           VDD  sky130_fd_pr__pfet_01v8_lvt  w=8     l=2     ad=2.32 as=2.32 pd=16.58 ps=16.58
 xpbp2          pdump         pbuf_mir_p    VDD           VDD  sky130_fd_pr__pfet_01v8_lvt  w=8     l=2     ad=2.32 as=2.32 pd=16.58 ps=16.58
-xpbp3          pbuf_mir_n    VPROP         pbuf_tail_p   VDD  sky130_fd_pr__pfet_01v8_lvt  w=16    l=0.5   ad=4.64 as=4.64 pd=32.58 ps=32.58
-xpbp4          pdump         pdump         pbuf_tail_p   VDD  sky130_fd_pr__pfet_01v8_lvt  w=16    l=0.5   ad=4.64 as=4.64 pd=32.58 ps=32.58
+xpbp3          pbuf_mir_n    VPROP         pbuf_tail_p   VDD  sky130_fd_pr__pfet_01v8_lvt  w=4     l=0.5   ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpbp4          pdump         pdump         pbuf_tail_p   VDD  sky130_fd_pr__pfet_01v8_lvt  w=4     l=0.5   ad=1.16 as=1.16 pd=8.58 ps=8.58
 xpbn3          pbuf_mir_n    pbuf_mir_n    VSS           VSS  sky130_fd_pr__nfet_01v8      w=4     l=2     ad=1.16 as=1.16 pd=8.58 ps=8.58
 xpbn4          pdump         pbuf_mir_n    VSS           VSS  sky130_fd_pr__nfet_01v8      w=4     l=2     ad=1.16 as=1.16 pd=8.58 ps=8.58
 xcpdump        pdump         VSS           sky130_fd_pr__cap_mim_m3_1 w=16 l=16

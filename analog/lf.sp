@@ -37,10 +37,12 @@ cw_vint VINT VSS 5f
 
 * ---- proportional node -------------------------------------------------------
 * R_P = 10.0 kohm at tt with its heads, the same width as R so the two track.
-* C_P = 0.10 pF gives tau_P about 1 ns, short against the 20 ns REF cycle.
+* C_P = 0.10 pF for the whole node gives tau_P about 1 ns, short against the
+* 20 ns REF cycle. The plate is 47 fF, because the pump's output adds about 35 fF,
+* the ring's input 9 fF and the wires 8 fF (tt, at 160 MHz).
 * With no proportional current VPROP rests at VMID through R_P.
 xrp    VPROP VMID VSS sky130_fd_pr__res_high_po w=0.69 l=20.11
-xcp    VPROP VSS sky130_fd_pr__cap_mim_m3_1 w=6.9 l=6.9
+xcp    VPROP VSS sky130_fd_pr__cap_mim_m3_1 w=4.7 l=4.7
 cw_vprop VPROP VSS 2f
 
 * ---- preset decode -----------------------------------------------------------

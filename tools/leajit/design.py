@@ -24,6 +24,7 @@ I_SC_LINE  = 10e-6
 SC_MIRROR  = 0.671       # ISC line over C_SC * V_SC * F_REF, as the bias block gives it
 
 # ---- loop filter
+# C_P is the whole proportional node's, the pump's output and the ring's input included
 R          = 20e3
 C1         = 40e-12
 C2         = 0.8e-12
