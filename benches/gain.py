@@ -40,6 +40,10 @@ BAND_STEP    = 25e-12
 BAND_START   = 6e-9        # the ring has started and settled to 1e-4 by this time
 BAND_STOP    = 28e-9       # three edges of the slowest band, near 150 MHz at ss
 LEVEL_STEP   = 25e-12      # 50 a cycle at 800 MHz
+# The tangents and the step run resolve steps of a few hundred ppm, which 25 ps does not: it read
+# kappa_P 1.3% and the alternating step 2% low against 10 ps, and 5 ps moved them by 0.1% and
+# 0.05% more (tt, -40 C). The CK periods scattered by 150 ppm at 25 ps and 60 ppm at 10 ps.
+FINE_STEP    = 10e-12
 LEVEL_CYCLES = 24          # CK cycles that give each level's frequency
 SETTLE       = 5e-9        # after each step of the tangent run
 CYCLES       = 24          # averaged in each window of the tangent run
@@ -57,6 +61,15 @@ PROBE_STEP    = 5e-12
 PROBE_FREQ    = 160e6      # near the design's 1 / (2 pi tau_P)
 AC_FREQ       = 1e6
 
+# ---- the pump's share of C_P: at the operating point REF does not run and the pump's ISC line
+# carries nothing, so its output is read in a transient with the pump biased, holding each
+# decision PORT_SETTLE and then taking PORT_CYCLES of a small tone at PROBE_FREQ into VPROP
+PORT_SETTLE   = 15e-9
+PORT_LEAD     = 2          # tone cycles left out while the node settles to the tone
+PORT_CYCLES   = 8
+PORT_TONE     = 1e-6       # about 5 mV on VPROP
+PORT_STEP     = 10e-12
+
 # ---- step run: decisions that alternate every REF cycle, driven through 50 ohm with 100 ps
 # edges, steer the pump at the calibrated code into the filter, whose R_P returns to the bias
 # block's VMID. From a cold start the pump's mirrors charge their gates from the ISC line for
@@ -73,6 +86,7 @@ RING_SETTLE   = 1          # REF cycles before the first measured decision
 RING_WARM     = 15e-9      # the ring starts this long before it
 STEP_PAIRS    = 3          # up and down cycles averaged, 0.8% of the step from their scatter
 PUMP_DRIFT    = 0.01       # largest change of I_P between the two halves of those cycles
+SETTLED_SPAN  = 5e-9       # I_P is the current over the last of each window, the node settled
 SWITCH_REACH  = 3e-9       # the pump's current turns within this of the decision
 
 
@@ -326,7 +340,7 @@ def tangents(folder, header, netlist, band, volts, state):
         prop.append((max(when, 0.0), dp))
         spans.append((when + SETTLE, when + length))
         when += length
-    runs = band_bits(band) + [f"tran {LEVEL_STEP:.3g} {when:.6g} 0 {LEVEL_STEP:.3g}",
+    runs = band_bits(band) + [f"tran {FINE_STEP:.3g} {when:.6g} 0 {FINE_STEP:.3g}",
                               "wrdata tangent.txt v(ck) v(vctrl) v(vprop)"]
     simulate("\n".join(ring_lines(header, netlist, f"band {band} tangents", state, pwl(ctrl), pwl(prop)) + control(runs)),
             folder, "gain_tangent")
@@ -374,20 +388,27 @@ def switched_caps(netlist):
     return found
 
 
-def passives(folder, header, netlist, state):
-    """R_P and C_P of the filter's proportional node, the largest move of VMID after a step of
-    the probe current, and C_SC from copies of the xcsc instances.
+def passives(folder, header, netlist, state, band, volts):
+    """R_P and the filter's side of C_P, with the ring's VPROP input at its band and VCTRL, the
+    largest move of VMID after a step of the probe current, and C_SC from copies of the xcsc
+    instances.
 
-    R_P is the DC change of VPROP - VMID over the probe current. C_P is the AC admittance left at
-    VPROP once R_P's current, (VPROP - VMID) / R_P, is taken away, so VMID's own response to the
-    probe drops out of both.
+    R_P is the DC change of VPROP - VMID over the probe current. C_P here is the AC admittance left
+    at VPROP once R_P's current, (VPROP - VMID) / R_P, is taken away, so VMID's own response to the
+    probe drops out of both. The pump's share is read in pump_port, where the pump is biased.
     """
     caps = switched_caps(netlist)
     lines = top(header, netlist, "filter and switched capacitor", state)
-    lines += [*held("preset", "{vdd}"), *held("psel", "0"),
+    lines += [*held("preset", "0"), *held("psel", "0"), *held("vctrl", f"{volts:.6f}"), *held("en_ring", "{vdd}"),
+              *[line for bit in range(4) for line in held(f"b{bit}", level(band >> bit & 1))],
               "iprobe_dc 0 vprop dc 0 ac 1",
               f"iprobe 0 vprop pwl(0 0 {PROBE_AT:.4g} 0 {PROBE_AT + 10e-12:.4g} {PROBE_CURRENT:.4g})",
-              "xlf vctrl vint vprop 0 vmid vlo vhi preset psel lf", "cw_vprop vprop 0 6f"]
+              "xlf vctrl vint vprop 0 vmid vlo vhi preset psel lf", "cw_vprop vprop 0 6f", "cw_vctrl vctrl 0 6f",
+              "xring vdd 0 vctrl vprop iref b0 b1 b2 b3 en_ring ck ring", "cw_ck ck 0 6f",
+              "* loads: the output buffer into 50 fF and the divider held in reset",
+              "xobuf vdd 0 ck clkout obuf", "cout clkout 0 50f",
+              *held("rstb", "0"), *held("nlow", "0"), *held("nhigh", "{vdd}"),
+              "xdiv vdd 0 ck rstb nlow nlow nlow nlow nhigh div_out div"]
     lines += ["vcsc csc 0 dc 0 ac 1"] + [f"{name}_copy csc 0 {rest}" for name, rest in caps]
     runs = ["op", "let across = v(vprop) - v(vmid)", 'echo "across_rest = $&across"',
             f"alter iprobe_dc dc={PROBE_CURRENT:.4g}", "op", "let across = v(vprop) - v(vmid)",
@@ -398,7 +419,8 @@ def passives(folder, header, netlist, state):
     for name, value in (("prop", "v(vprop)"), ("mid", "v(vmid)")):
         runs += [f"let {name}_re = real({value})", f"let {name}_im = imag({value})",
                  f'echo "{name}_re = $&{name}_re"', f'echo "{name}_im = $&{name}_im"']
-    runs += ["destroy all", f"tran {PROBE_STEP:.3g} {PROBE_STOP:.4g} 0 {PROBE_STEP:.3g}",
+    # the ring is stopped for VMID's step response, which it does not load, to spare its run time
+    runs += ["destroy all", "alter ven_ring dc=0", f"tran {PROBE_STEP:.3g} {PROBE_STOP:.4g} 0 {PROBE_STEP:.3g}",
              "wrdata probe.txt v(vprop) v(vmid)"]
     log = simulate("\n".join(lines + control(runs)), folder, "gain_passives")
     found = sim.measures(log, ["across_rest", "across_probed", "csc_f", "prop_re", "prop_im", "mid_re", "mid_im"])
@@ -411,7 +433,7 @@ def passives(folder, header, netlist, state):
     vmid = data["v(vmid)"]
     rest = float(np.interp(PROBE_AT, data["time"], vmid))
     kick = float(np.max(np.abs(vmid[data["time"] >= PROBE_AT] - rest)))
-    return dict(r_p=r_p, c_p=c_p, tau_p=r_p * c_p, c_sc=found["csc_f"], vmid_kick=kick)
+    return dict(r_p=r_p, c_filter=c_p, c_sc=found["csc_f"], vmid_kick=kick)
 
 
 # ==============================================================================
@@ -480,18 +502,20 @@ def bias_state(folder, header, netlist):
                        stop, "bias_state")
 
 
-def step_lines(header, netlist, code, band, volts, state, ring_on=None):
+def step_lines(header, netlist, code, band, volts, state, ring_on=None, hold=None):
     """The pump under alternating decisions with the filter and bias block, and with ring_on the
-    ring at its band, started then, with its loads."""
+    ring at its band, started then, with its loads. With hold True or False the decision is held
+    up or down instead."""
     rng, mantissa = code
     bits = [(mantissa >> bit) & 1 for bit in range(6)] + [(rng >> bit) & 1 for bit in range(3)]
     period = design.T_REF
     turn = REF_START + DECISION_LAG - EDGE / 2
     wave = f"{turn:.6g} {EDGE:.3g} {EDGE:.3g} {period - EDGE:.6g} {2 * period:.6g}"
+    up, down = (f"pulse(0 {{vdd}} {wave})", f"pulse({{vdd}} 0 {wave})") if hold is None else (level(hold), level(not hold))
 
     # ---- decisions through 50 ohm, up in even REF cycles and down in odd ones
     lines = top(header, netlist, f"proportional step at code ({rng}, {mantissa})", state)
-    lines += [*held("bup", f"pulse(0 {{vdd}} {wave})", "50"), *held("bdn", f"pulse({{vdd}} 0 {wave})", "50"),
+    lines += [*held("bup", up, "50"), *held("bdn", down, "50"),
               *held("pup", "0", "50"), *held("pdn", "0", "50"), *held("acq", "0"),
               "cw_bup bup 0 4f", "cw_bdn bdn 0 4f"]
 
@@ -544,20 +568,48 @@ def settled_state(folder, header, netlist, lines, stop, name):
             if kind == "voltage" and not re.fullmatch(r"v\((vdd|\w+_s|pace)\)", vector)}
 
 
-def step_run(folder, header, netlist, code, band, volts, state):
+def pump_port(folder, header, netlist, code, band, volts, start):
+    """The capacitance of the pump's VPROP output at PROBE_FREQ with the pump biased, from a tone
+    into VPROP with each decision held, as the mean of the two decisions.
+
+    The current read on its way into the filter, against VPROP, gives the pump's own admittance.
+    """
+    begin = PORT_SETTLE + PORT_LEAD / PROBE_FREQ
+    stop = begin + PORT_CYCLES / PROBE_FREQ + 1e-9
+    found = []
+    for hold in (True, False):
+        name = f"port_{'up' if hold else 'down'}"
+        lines = step_lines(header, netlist, code, band, volts, start, hold=hold)
+        lines += [f"itone 0 vprop sin(0 {PORT_TONE:.3g} {PROBE_FREQ:.4g} {PORT_SETTLE:.4g})"]
+        runs = ["save v(vprop) i(vprobe)", f"tran {PORT_STEP:.3g} {stop:.6g} 0 {PORT_STEP:.3g}",
+                f"wrdata {name}.txt v(vprop) i(vprobe)"]
+        simulate("\n".join(lines + control(runs)), folder, f"gain_{name}")
+        data = waves.read_wrdata(folder / f"{name}.txt")
+        time = data["time"]
+        if time[-1] < stop - 1e-12:
+            raise BenchError(f"the {name} run ended before its stop time")
+        prop = gain.tone(time, data["v(vprop)"], PROBE_FREQ, begin, PORT_CYCLES)
+        drawn = -gain.tone(time, data["i(vprobe)"], PROBE_FREQ, begin, PORT_CYCLES)
+        found.append((drawn / prop).imag / (2 * math.pi * PROBE_FREQ))
+    return float(np.mean(found)), found
+
+
+def step_run(folder, header, netlist, code, band, volts, state, kappa, kappa_p):
     """The ring's step under alternating decisions through the real pump, filter and R_P return,
     with the pump's current and the ISC line over the same cycles.
 
     The pump first runs STEP_SETTLE without the ring, and the run with the ring begins from every
     node voltage at its end, at the same REF phase and in the same order of decisions. Each
     window runs from one turn of the pump's current into the filter to the next, so the pump's
-    own delay after the decision drops out.
+    own delay after the decision drops out. I_P is the pump's settled current, and its own
+    capacitance on VPROP, read from the same starting state, is part of C_P.
     """
     period = design.T_REF
     vdd = sim.corner().vdd
     settled = 2 * math.ceil(STEP_SETTLE / (2 * period))
     start = settled_state(folder, header, netlist, step_lines(header, netlist, code, band, volts, state),
                           settled * period, "pump_settle")
+    c_pump, c_held = pump_port(folder, header, netlist, code, band, volts, start)
 
     diode, model = line_diode(netlist)
     probe = f"@m.xbias.{diode}.m{model}[id]"
@@ -566,8 +618,8 @@ def step_run(folder, header, netlist, code, band, volts, state):
     windows = 2 * STEP_PAIRS + 1
     stop = measured + windows * period + DECISION_LAG + SWITCH_REACH
     lines = step_lines(header, netlist, code, band, volts, start, ring_on)
-    saved = f"v(bup) v(ck) i(vprobe) v(xbias.vsc) v(vprop) v(vmid) {probe}"
-    runs = [f"save {saved}", f"tran {LEVEL_STEP:.3g} {stop:.6g} 0 {LEVEL_STEP:.3g}", f"wrdata step.txt {saved}"]
+    saved = f"v(bup) v(ck) i(vprobe) v(xbias.vsc) v(vprop) v(vmid) v(vctrl) {probe}"
+    runs = [f"save {saved}", f"tran {FINE_STEP:.3g} {stop:.6g} 0 {FINE_STEP:.3g}", f"wrdata step.txt {saved}"]
     simulate("\n".join(lines + control(runs)), folder, "gain_step", minutes=30)
 
     # ---- decisions, the pump's turns and the windows between them
@@ -590,6 +642,11 @@ def step_run(folder, header, netlist, code, band, volts, state):
     f_up, f_down, step = gain.alternating_step(rising, bounds, first_up)
     flows = gain.window_currents(time, current, bounds)
     up, down = (flows[0::2], flows[1::2]) if first_up else (flows[1::2], flows[0::2])
+    i_window = (float(np.mean(up)) - float(np.mean(down))) / 2
+    # the window's mean also carries the pump's own capacitance and the halves of the steering
+    # edges' charge that the bounds split, so I_P is the settled current before each next decision
+    flows = gain.settled_currents(time, current, [when for when, _ in decided[1:]], SETTLED_SPAN)
+    up, down = (flows[0::2], flows[1::2]) if first_up else (flows[1::2], flows[0::2])
     i_p = (float(np.mean(up)) - float(np.mean(down))) / 2
     half = STEP_PAIRS // 2
     early = (np.mean(up[:half]) - np.mean(down[:half])) / 2
@@ -600,12 +657,17 @@ def step_run(folder, header, netlist, code, band, volts, state):
                          f"so the pump has not settled after {STEP_SETTLE * 1e6:g} us")
 
     levels = {}
-    for name in ("vprop", "vmid"):
+    for name in ("vprop", "vmid", "vctrl"):
         means = np.array([window_mean(data, bounds[index:index + 2], f"v({name})") for index in range(len(bounds) - 1)])
         high, low = (means[0::2], means[1::2]) if first_up else (means[1::2], means[0::2])
         levels[name] = (float(np.mean(high)) - float(np.mean(low))) / 2
+    # the ring moves VCTRL against VPROP's step through its own converters, so that share is taken
+    # out before the rest of the ring's shortfall is read as the first-order lag on VPROP that gives it
+    own = (step - kappa * levels["vctrl"]) / (kappa_p * levels["vprop"])
+    lag = gain.equivalent_lag(time, data["v(vprop)"], bounds, first_up, own)
     span = (bounds[0], bounds[-1])
-    return dict(i_p=i_p, step=step, f_up=f_up, f_down=f_down, vprop_step=levels["vprop"], vmid_step=levels["vmid"],
+    return dict(lag=lag, i_p=i_p, i_window=i_window, c_pump=c_pump, c_held=c_held, step=step, f_up=f_up, f_down=f_down,
+                vprop_step=levels["vprop"], vmid_step=levels["vmid"], vctrl_step=levels["vctrl"], ring_own=own,
                 delay=float(np.mean(bounds - np.array([when for when, _ in decided]))),
                 i_sc=window_mean(data, span, probe.lower()), v_sc=window_mean(data, span, "v(xbias.vsc)"))
 
@@ -680,8 +742,8 @@ def main():
                          f"more than {100 * REACH:g}% from the target" + (f", and {cause}" if cause else ""))
 
     # ---- filter and switched capacitor
-    filt = passives(folder, header, netlist, state)
-    print(f"r_p_kohm = {filt['r_p'] / 1e3:.4f}\nc_p_pf = {filt['c_p'] * 1e12:.5f}\ntau_p_ns = {filt['tau_p'] * 1e9:.4f}")
+    filt = passives(folder, header, netlist, state, band, point["vctrl"])
+    print(f"r_p_kohm = {filt['r_p'] / 1e3:.4f}\nc_p_filter_pf = {filt['c_filter'] * 1e12:.5f}")
     print(f"vmid_kick_mv_per_ua = {filt['vmid_kick'] * 1e3 / (PROBE_CURRENT * 1e6):.4f}")
     c_sc = filt["c_sc"]
 
@@ -698,15 +760,28 @@ def main():
     print(f"icp_range = {code[0]}\nicp_mantissa = {code[1]}\ni_p_code_ua = {gain.code_current(code) * 1e6:.5f}")
 
     # ---- the ring's step through the real pump and return
-    run = step_run(folder, header, netlist, code, band, point["vctrl"], state)
-    ratio = gain.prop_step_ratio(run["step"], point["kappa_p"], run["i_p"], filt["r_p"], filt["c_p"])
+    run = step_run(folder, header, netlist, code, band, point["vctrl"], state, point["kappa"], point["kappa_p"])
+    c_p = filt["c_filter"] + run["c_pump"]
+    tau_p = filt["r_p"] * c_p
+    ratio = gain.prop_step_ratio(run["step"], point["kappa_p"], run["i_p"], filt["r_p"], c_p)
     ideal = point["kappa_p"] * run["i_p"] * filt["r_p"]
-    print(f"i_p_ua = {run['i_p'] * 1e6:.5f}\ni_p_r_p_mv = {run['i_p'] * filt['r_p'] * 1e3:.4f}")
+    node = run["i_p"] * filt["r_p"] * gain.alternating_share(tau_p)
+    print(f"c_p_pump_pf = {run['c_pump'] * 1e12:.5f}")
+    print(f"c_p_pump_up_pf = {run['c_held'][0] * 1e12:.5f}\nc_p_pump_down_pf = {run['c_held'][1] * 1e12:.5f}")
+    print(f"c_p_pf = {c_p * 1e12:.5f}\ntau_p_ns = {tau_p * 1e9:.4f}")
+    print(f"i_p_ua = {run['i_p'] * 1e6:.5f}\ni_p_window_ua = {run['i_window'] * 1e6:.5f}")
+    print(f"i_p_r_p_mv = {run['i_p'] * filt['r_p'] * 1e3:.4f}")
     print(f"f_up_mhz = {run['f_up'] / 1e6:.4f}\nf_down_mhz = {run['f_down'] / 1e6:.4f}")
     print(f"prop_step_ppm = {run['step'] * 1e6:.3f}")
-    print(f"prop_step_ideal_ppm = {ideal * gain.alternating_share(filt['tau_p']) * 1e6:.3f}")
-    print(f"prop_step_design_ppm = {ideal * (1 - filt['tau_p'] / design.T_REF) * 1e6:.3f}")
+    print(f"prop_step_ideal_ppm = {ideal * gain.alternating_share(tau_p) * 1e6:.3f}")
+    print(f"prop_step_design_ppm = {ideal * (1 - tau_p / design.T_REF) * 1e6:.3f}")
     print(f"vprop_step_mv = {run['vprop_step'] * 1e3:.4f}\nvmid_step_mv = {run['vmid_step'] * 1e3:.4f}")
+    print(f"vprop_step_err_pct = {100 * (run['vprop_step'] / node - 1):.3f}")
+    print(f"ring_vprop_err_pct = {100 * (run['step'] / (point['kappa_p'] * run['vprop_step']) - 1):.3f}")
+    print(f"vctrl_step_uv = {run['vctrl_step'] * 1e6:.3f}\nring_vctrl_pct = {100 * point['kappa'] * run['vctrl_step'] / run['step']:.3f}")
+    print(f"ring_own_err_pct = {100 * (run['ring_own'] - 1):.3f}")
+    if run["lag"] is not None:
+        print(f"ring_lag_ns = {run['lag'] * 1e9:.3f}")
     print(f"pump_turn_ps = {run['delay'] * 1e12:.1f}")
     print(f"i_sc_ua = {run['i_sc'] * 1e6:.4f}\nv_sc_v = {run['v_sc']:.5f}\nc_sc_pf = {c_sc * 1e12:.5f}")
     print(f"prop_step_err_pct = {100 * (ratio - 1):.3f}")
@@ -715,7 +790,7 @@ def main():
 
     # ---- gain against the design
     measured = gain.Measured(sigma=design.SIGMA_REF, i_p=run["i_p"], kappa=point["kappa"], kappa_p=point["kappa_p"],
-                             r_p=filt["r_p"], c_p=filt["c_p"], i_sc=run["i_sc"], v_sc=run["v_sc"], c_sc=c_sc,
+                             r_p=filt["r_p"], c_p=c_p, i_sc=run["i_sc"], v_sc=run["v_sc"], c_sc=c_sc,
                              sc_mirror=design.SC_MIRROR, prop_step=ratio)
     error, terms = gain.gain_error(cal, measured)
     span = levels["hi"]["vctrl"] - levels["lo"]["vctrl"]

@@ -303,6 +303,126 @@ def test_switch_times_and_window_currents():
         gain.window_currents(time, current, [turns[0], 200 * NS])
 
 
+def test_settled_currents_leave_out_the_edges():
+    # +2 uA up and -1.8 uA down, each turning 0.3 ns after its decision, with a spike of -12 uA
+    # between each decision and the turn and a 2 ns capacitive sag after the turn, which the
+    # window's mean carries and the settled current does not
+    time = np.linspace(0, 100 * NS, 200001)
+    decisions = 5 * NS + 20 * NS * np.arange(5)
+    bounds = decisions + 0.3 * NS
+    current = np.full_like(time, -1.8e-6)
+    for index, (low, high) in enumerate(zip(bounds, bounds[1:])):
+        inside = (time >= low) & (time < high)
+        level = 2e-6 if index % 2 == 0 else -1.8e-6
+        since = time[inside] - low
+        current[inside] = level * (1 - np.exp(-since / (2 * NS))) + np.where(time[inside] >= high - 0.3 * NS, -12e-6, 0)
+    settled = gain.settled_currents(time, current, decisions[1:], 5 * NS)
+    assert settled == pytest.approx([2e-6, -1.8e-6, 2e-6, -1.8e-6], rel=1e-3)
+    means = gain.window_currents(time, current, bounds)
+    assert means[0] == pytest.approx(2e-6 * (1 - 0.1) - 0.18e-6, rel=1e-3)
+    assert means[1] == pytest.approx(-1.8e-6 * (1 - 0.1) - 0.18e-6, rel=1e-3)
+    # spans that end at the turns take in the next edge's spike
+    late = gain.settled_currents(time, current, bounds[1:], 5 * NS)
+    assert late[0] == pytest.approx(2e-6 - 12e-6 * 0.3 / 5, rel=1e-2)
+
+
+def test_settled_currents_garbled():
+    time = np.linspace(0, 100 * NS, 20001)
+    current = np.ones_like(time) * 1e-6
+    ends = 25 * NS + 20 * NS * np.arange(3)
+    with pytest.raises(GainError, match="not shorter"):
+        gain.settled_currents(time, current, ends, 20 * NS)
+    with pytest.raises(GainError, match="beyond"):
+        gain.settled_currents(time, current, [3 * NS, 50 * NS], 5 * NS)
+    with pytest.raises(GainError, match="beyond"):
+        gain.settled_currents(time, current, [50 * NS, 120 * NS], 5 * NS)
+    with pytest.raises(GainError):
+        gain.settled_currents(time, current, ends[::-1], 5 * NS)
+    with pytest.raises(GainError):
+        gain.settled_currents(time, current[:-1], ends, 5 * NS)
+    with pytest.raises(GainError):
+        gain.settled_currents(time, np.append(current[:-1], math.nan), ends, 5 * NS)
+    with pytest.raises(GainError):
+        gain.settled_currents(time, current, ends, -5 * NS)
+
+
+def square_wave(tau=None, period=20 * NS, windows=8):
+    """+-1 alternating every period with 1 ps edges, up first, and the bounds of the windows after
+    the first two; with tau, the wave through that first-order lag."""
+    time = np.unique(np.concatenate([np.linspace(0, windows * period, 80001),
+                                     period * np.arange(windows + 1), period * np.arange(windows + 1) + 1e-12]))
+    wave = np.where((time // period) % 2 == 0, 1.0, -1.0)
+    wave[np.isin(time, period * np.arange(windows + 1))] = np.where(np.arange(windows + 1) % 2 == 0, -1.0, 1.0)
+    if tau:
+        wave = gain.lagged(time, wave, tau)
+    return time, wave, period * np.arange(2, windows + 1)
+
+
+def test_lagged_ramp_and_step():
+    time = np.linspace(0, 10 * NS, 10001)
+    ramp = gain.lagged(time, 1e8 * time, 0.5 * NS)
+    assert ramp[-1] == pytest.approx(1e8 * (10 * NS - 0.5 * NS), rel=1e-6)
+    step = gain.lagged(time, np.where(time > 0, 1.0, 0.0), 0.5 * NS)
+    assert step[np.searchsorted(time, 0.5 * NS)] == pytest.approx(1 - math.exp(-1), abs=2e-3)
+    with pytest.raises(GainError):
+        gain.lagged(time, step, 0)
+    with pytest.raises(GainError):
+        gain.lagged(time[::-1], step, 1 * NS)
+
+
+def test_window_step_and_the_lag_of_a_square_wave():
+    time, wave, bounds = square_wave()
+    assert gain.window_step(time, wave, bounds, True) == pytest.approx(1.0, rel=1e-3)
+    assert gain.window_step(time, wave, bounds, False) == pytest.approx(-1.0, rel=1e-3)
+    # a lag tau takes the alternating step to the share of an R*C of the same tau
+    time, slow, bounds = square_wave(0.3 * NS)
+    assert gain.window_step(time, slow, bounds, True) == pytest.approx(gain.alternating_share(0.3 * NS), rel=1e-3)
+    time, wave, bounds = square_wave()
+    for tau in (0.2 * NS, 0.5 * NS):
+        found = gain.equivalent_lag(time, wave, bounds, True, gain.alternating_share(tau))
+        assert found == pytest.approx(tau, abs=5e-12)
+    assert gain.equivalent_lag(time, wave, bounds, True, 1.02) is None
+    with pytest.raises(GainError, match="even a lag"):
+        gain.equivalent_lag(time, wave, bounds, True, 0.5)
+    with pytest.raises(GainError):
+        gain.window_step(time, wave, bounds[:1], True)
+    with pytest.raises(GainError):
+        gain.window_step(time, wave, [0.0, 300 * NS], True)
+    with pytest.raises(GainError, match="do not step"):
+        gain.equivalent_lag(time, np.ones_like(wave), bounds, True, 0.9)
+
+
+def test_tone_gives_the_admittance_of_a_capacitor():
+    # 1 uA at 160 MHz into 10 kohm and 0.15 pF; the capacitor's current leads its voltage by 90 deg
+    freq, r, c = 160e6, 10e3, 0.15e-12
+    omega = 2 * math.pi * freq
+    time = np.linspace(0, 100 * NS, 400001)
+    node = 1 / (1 / r + 1j * omega * c)
+    volts = 0.9 + abs(node) * 1e-6 * np.sin(omega * time + np.angle(node))
+    drawn = abs(1j * omega * c * node) * 1e-6 * np.sin(omega * time + np.angle(1j * omega * c * node))
+    admittance = gain.tone(time, drawn, freq, 20 * NS, 8) / gain.tone(time, volts, freq, 20 * NS, 8)
+    assert admittance.imag / omega == pytest.approx(c, rel=1e-4)
+    assert abs(admittance.real) < 1e-4 * omega * c
+    # a sine of amplitude A and phase 0 reads A / j, so the sign of a lag is kept
+    assert gain.tone(time, 3 * np.sin(omega * time), freq, 20 * NS, 8) == pytest.approx(-3j, abs=1e-4)
+    assert gain.tone(time, -3 * np.sin(omega * time), freq, 20 * NS, 8) == pytest.approx(3j, abs=1e-4)
+
+
+def test_tone_garbled():
+    time = np.linspace(0, 100 * NS, 4001)
+    wave = np.sin(2 * math.pi * 160e6 * time)
+    with pytest.raises(GainError, match="beyond"):
+        gain.tone(time, wave, 160e6, 90 * NS, 8)
+    with pytest.raises(GainError, match="whole number"):
+        gain.tone(time, wave, 160e6, 20 * NS, 2.5)
+    with pytest.raises(GainError):
+        gain.tone(time, wave[:-1], 160e6, 20 * NS, 8)
+    with pytest.raises(GainError):
+        gain.tone(time, wave, -160e6, 20 * NS, 8)
+    with pytest.raises(GainError):
+        gain.tone(time[::-1], wave, 160e6, 20 * NS, 8)
+
+
 # ==============================================================================
 # Nearest step and nearest code, in both orders
 # ==============================================================================

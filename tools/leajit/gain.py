@@ -196,7 +196,7 @@ class Measured:
     kappa: float
     kappa_p: float
     r_p: float
-    c_p: float
+    c_p: float           # the whole proportional node, the pump's output and the ring's input included
     i_sc: float          # current of the ISC line's diode
     v_sc: float
     c_sc: float
@@ -212,7 +212,7 @@ def gain_error(calibration, measured):
       rho    the pump's ideal I_SC * R_P against the dither's true step, both taken against the
              design, so the R and C corners cancel and V_SC against the DTC's non-R*C part remains
       isc    the ISC line against C_SC * V_SC * f_REF times the bias's mirror ratio
-      pump   the proportional charge per cycle against the code's share of the ISC line
+      pump   the pump's settled proportional current against the code's share of the ISC line
       kp     kappa_P / kappa against KP_RATIO
       prop   the ring's step through the real pump and R_P return against kappa_P * I_P * R_P's
       kappa  the tangent kappa against the logic's measurement
@@ -267,6 +267,65 @@ def prop_step_ratio(step, kappa_p, i_p, r_p, c_p):
     kappa_p, i_p, r_p = _positive(kappa_p, "kappa_P"), _positive(i_p, "I_P"), _positive(r_p, "R_P")
     c_p = _positive(c_p, "C_P")
     return step / (kappa_p * i_p * r_p * alternating_share(r_p * c_p))
+
+
+def lagged(time, values, tau):
+    """values through a first-order lag of time constant tau, starting settled at the first value,
+    exact for values linear between the time points."""
+    time, values = _series(time, "time"), _series(values, "the values")
+    tau = _positive(tau, "the lag")
+    if time.shape != values.shape or np.any(np.diff(time) <= 0):
+        raise GainError("time must rise and match the values")
+    decay = np.exp(-np.diff(time) / tau)
+    slope = np.diff(values) / np.diff(time)
+    out = np.empty_like(values)
+    out[0] = values[0]
+    for index in range(len(decay)):
+        # the lag of a ramp trails it by tau once settled
+        start = out[index] - values[index] + tau * slope[index]
+        out[index + 1] = values[index + 1] - tau * slope[index] + start * decay[index]
+    return out
+
+
+def window_step(time, values, bounds, first_up):
+    """Half the difference of the mean of values over up and down windows between bounds, from
+    whole pairs."""
+    time, values = _series(time, "time"), _series(values, "the values")
+    bounds = _series(bounds, "the window bounds")
+    if time.shape != values.shape or np.any(np.diff(time) <= 0) or np.any(np.diff(bounds) <= 0):
+        raise GainError("time must rise and match the values, and the bounds must rise")
+    if bounds[0] < time[0] or bounds[-1] > time[-1]:
+        raise GainError("the windows reach beyond the record")
+    means = np.array([_integral(time, values, low, high) / (high - low) for low, high in zip(bounds, bounds[1:])])
+    pairs = len(means) // 2
+    if pairs < 1:
+        raise GainError("no whole pair of up and down windows")
+    means = means[:2 * pairs]
+    up, down = (means[0::2], means[1::2]) if first_up else (means[1::2], means[0::2])
+    return (float(np.mean(up)) - float(np.mean(down))) / 2
+
+
+def equivalent_lag(time, values, bounds, first_up, share, longest=5e-9):
+    """The first-order lag that takes the alternating window step of values down to share of its
+    own, by bisection to 1 ps; None when share is 1 or more, which no lag gives."""
+    share = _positive(share, "the share")
+    longest = _positive(longest, "the longest lag")
+    if share >= 1:
+        return None
+    own = window_step(time, values, bounds, first_up)
+    if own == 0:
+        raise GainError("the values do not step between the windows")
+
+    def left(tau):
+        return window_step(time, lagged(time, values, tau), bounds, first_up) / own
+
+    if left(longest) > share:
+        raise GainError(f"even a lag of {longest * 1e9:.3g} ns leaves more than {share:.4f} of the step")
+    low, high = 0.0, longest
+    while high - low > 1e-12:
+        middle = (low + high) / 2
+        low, high = (middle, high) if left(middle) > share else (low, middle)
+    return (low + high) / 2
 
 
 def window_frequencies(edges, bounds):
@@ -333,6 +392,40 @@ def switch_times(time, current, decisions, rising, reach):
         t0, t1, i0, i1 = time[index], time[index + 1], current[index], current[index + 1]
         found.append(float(t0 - i0 * (t1 - t0) / (i1 - i0)))
     return np.array(found)
+
+
+def settled_currents(time, current, ends, span):
+    """Mean current over the span before each of ends, where the node has settled and the pump's
+    own capacitance no longer draws on its current. Each window should end at the next decision,
+    before the steering edge's charge."""
+    time, current = _series(time, "time"), _series(current, "the current")
+    ends = _series(ends, "the window ends")
+    span = _positive(span, "the settled span")
+    if time.shape != current.shape or np.any(np.diff(time) <= 0) or np.any(np.diff(ends) <= 0):
+        raise GainError("time must rise and match the current, and the ends must rise")
+    if ends[0] - span < time[0] or ends[-1] > time[-1]:
+        raise GainError("the settled spans reach beyond the record")
+    if len(ends) > 1 and span >= np.min(np.diff(ends)):
+        raise GainError(f"the settled span of {span * 1e9:.3g} ns is not shorter than every window")
+    return np.array([_integral(time, current, end - span, end) / span for end in ends])
+
+
+def tone(time, values, freq, start, cycles):
+    """Complex amplitude at freq of values over whole cycles from start: a sine of amplitude A and
+    phase p, A sin(2 pi f t + p), gives A exp(j p) / j, so that a current I(w) into a voltage V(w)
+    gives the admittance I(w) / V(w)."""
+    time, values = _series(time, "time"), _series(values, "the values")
+    freq, start = _positive(freq, "the frequency"), float(start)
+    if time.shape != values.shape or np.any(np.diff(time) <= 0):
+        raise GainError("time must rise and match the values")
+    if isinstance(cycles, bool) or not isinstance(cycles, int) or cycles <= 0:
+        raise GainError(f"a whole number of cycles is needed, not {cycles!r}")
+    stop = start + cycles / freq
+    if start < time[0] or stop > time[-1]:
+        raise GainError(f"{cycles} cycles from {start * 1e9:.3f} ns reach beyond the record")
+    grid = np.linspace(start, stop, 64 * cycles + 1)
+    wave = np.interp(grid, time, values) * np.exp(-2j * np.pi * freq * grid)
+    return complex(2 * np.trapezoid(wave, grid) / (stop - start))
 
 
 def window_currents(time, current, bounds):
