@@ -36,3 +36,25 @@ runs take half of each point, and the next cuts are there: the pump's 5 us with 
 (its drift check failed at 3 us, ss, -40 C, in the old pump run), and the step run's 170 ns of ring
 with the divider held in reset, which triples a ring deck's time but is the ring's load. The
 runs are the gain bench's at each point (schematic, N = 16).
+
+## Whole-node C_P and 10 ps steps
+
+The bench now also reads the pump's output in two 27 ns decks from the step run's settled state, the
+filter-side deck carries the ring and its loads, and the tangents and the step run take 10 ps steps
+(note on the proportional node's own capacitance). The CPU seconds of the runs of commit bc4ed40
+(`signoff sim -j 1`, two at a time on a machine shared with other runs, schematic) are listed below
+against the runs of commit a36606a at two of the points.
+
+| point | filter | pump output | tangents | step | minutes | wall time (s) |
+|---|---|---|---|---|---|---|
+| tt, -40 C, a36606a | 3.2 | | 30.0 | 50.8 | 3.85 | 232 |
+| ss, 125 C, a36606a | 3.0 | | 24.8 | 45.5 | 3.94 | 237 |
+| tt, -40 C | 16.8 | 30.9 | 55.3 | 103.8 | 5.73 | 346 |
+| ss, -40 C | 19.3 | 33.6 | 55.1 | 97.0 | 5.79 | 349 |
+| ff, -40 C | 21.7 | 32.8 | 58.2 | 113.3 | 6.30 | 380 |
+| tt, 125 C | 19.8 | 28.8 | 57.5 | 107.8 | 6.17 | 372 |
+| ss, 125 C | 15.4 | 27.5 | 50.5 | 91.0 | 5.63 | 339 |
+| ff, 125 C | 16.2 | 27.3 | 53.9 | 86.5 | 5.69 | 343 |
+
+The six points take 35.3 CPU minutes, against 3.85 and 3.94 a point before, so about 1.9 minutes a
+point were added, most of it by the finer steps.

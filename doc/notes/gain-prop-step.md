@@ -65,7 +65,7 @@ state (ss, -40 C, schematic). VPROP follows it through R_P. The tangent run ther
 kappa_P from the voltages that both inputs reach in each window, solved together, since kappa is 50
 times kappa_P and VCTRL also creeps through R into C1.
 
-## 3. With the stiff return
+## 4. With the stiff return
 
 Once R_P returned to the follower and decoupling bank of the bias block, the same bench in the
 clean-clone sign-off run of commit 0fe2fd7 (schematic) read the return's move during the step run
@@ -74,3 +74,13 @@ as 0.10 mV at most, and the step fell below the design value instead: -12.9% (tt
 is no longer the cause. The lf bench shows VPROP ending each cycle 22 to 80 mV from its mean against 9
 to 19 mV from R_P and C_P alone, so the pump's proportional current most likely falls as VPROP swings
 away from VMID, and that is the next thing to trace. prop_step stays open with these figures.
+
+## 5. The node's own capacitance
+
+Most of that shortfall came from the bench's C_P and I_P, which took the filter alone and the
+window's mean current, while the node also carried the pump's output and the ring's input (0.173 pF at
+tt and -40 C). With the node brought back to 0.1 pF and read whole, and I_P taken as the pump's settled
+current, VPROP's step lies within 1.34% of the design's node at every point, so the pump's current
+holds. prop_step then reads -3.2% (ff, -40 C) to -9.3% (ss, 125 C), and what is left is the ring's
+coupling of VPROP into VCTRL and its lag. The figures are in the note on the proportional node's own
+capacitance.
