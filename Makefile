@@ -9,7 +9,7 @@ PYTHON := $(VENV)/bin/python3
 # signoff's command benches call python3, so the environment's comes first
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: all loop timing test signoff bench crossings loop-corners setup clean
+.PHONY: all loop timing test signoff bench crossings loop-corners lf-return setup clean
 
 # ---- main job: the short closed loop at tt on transistors, 150 ps from lock
 all: loop
@@ -49,6 +49,16 @@ loop-corner-%: setup
 	$(PYTHON) benches/loop.py --plot build/loop-corners/lock_transient_$*.png > build/loop-corners/$*.log 2>&1; \
 	status=$$?; grep -E '^ *(band|dt_code|icp_range|icp_mantissa|start_error_ps|locked_cycles|settle_us|power_mw|sub_count_errors|sub_sign_errors|run_minutes|bench_minutes) =' \
 	build/loop-corners/$*.log; exit $$status
+
+# The pump's proportional current through R_P into VMID, about 4 minutes a point. No row reads it,
+# so it runs outside signoff, and its runs are recorded in doc/lf_return.rst.
+LF_RETURN_POINTS ?= tt:-40 tt:125 ss:-40 ss:125 ff:-40 ff:125
+LF_RETURN_JOBS   ?= 1
+
+lf-return: setup
+	mkdir -p build/lf-return
+	$(PYTHON) benches/lf_return.py $(LF_RETURN_POINTS:%=--point %) --jobs $(LF_RETURN_JOBS) \
+	> build/lf-return/summary.txt 2>&1; status=$$?; cat build/lf-return/summary.txt; exit $$status
 
 # ---- Python environment, made once and kept until requirements.txt changes
 setup: $(VENV)/ready
