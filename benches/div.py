@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ==============================================================================
-# div.py                 divider ratios at the ring's top and power
+# div.py                 divider ratios at the ring's top, and power
 # ==============================================================================
 import argparse
 import sys
@@ -49,7 +49,7 @@ def detectors(path):
 
 
 def header_lines(corner, folder):
-    return [f".include {sim.header(corner, folder)}", f".include {netlist(folder)}", ".option method=trap"]
+    return [f".include {sim.header(corner, folder)}", f".include {netlist(folder)}", ".option method=trap klu"]
 
 
 def divider_instance(bits, real):
@@ -269,7 +269,7 @@ def main():
     parser = argparse.ArgumentParser(description="Divider ratios at the ring's top frequency, and power.")
     parser.add_argument("--clock", type=float, help="drive CK from a pulse source at this frequency (MHz)")
     parser.add_argument("--moduli", help="comma-separated moduli (default 8 to 16)")
-    parser.add_argument("--no-power", action="store_true", help="skip the power run")
+    parser.add_argument("--power", action="store_true", help="also run the power run, which no row reads")
     options = parser.parse_args()
 
     corner = sim.corner()
@@ -309,7 +309,7 @@ def main():
     print(f"div_high_min_ps = {np.nanmin(highs) * 1e12:.1f}")
     print(f"div_low_min_ps = {np.nanmin(lows) * 1e12:.1f}")
 
-    if not options.no_power:
+    if options.power:
         deck, release = power_deck(corner, folder, real)
         sim.run(deck, folder, "power")
         power = measure_power(folder / "power.txt", corner.vdd, release)
