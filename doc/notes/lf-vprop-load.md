@@ -5,7 +5,7 @@ the earlier lf bench's VPROP copy with one small gate on it). In the loop VPROP 
 proportional outputs (the tops' drains, the overlap compensation and the proportional buffer's inputs)
 and the ring's VPROP converter. With those loads a 1 µA, 20 ns step into the pump's VPROP decays with
 tau_P = 1.62 ns at tt and 1.26 ns at ff, both at −40 °C (`make lf-return`, schematic with wire loads,
-doc/lf_return.rst).
+section 2 of "Leajit pump-return runs").
 
 Under alternating decisions the ring sees the share 1 − (2 tau_P/T) tanh(T/(2 tau_P)) of I_P·R_P,
 with T = 20 ns. The longer tau_P lowers that share from 0.904 to 0.838 at tt (−7.3%) and from 0.928 to
