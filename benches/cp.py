@@ -63,15 +63,9 @@ def bits(code):
     return [(mantissa >> bit) & 1 for bit in range(6)] + [(rng >> bit) & 1 for bit in range(3)]
 
 
-def fixture(code, acq=0, vint=0.7, vprop=0.85, cold=False):
-    """Supply, the bias block on its own supply, held outputs, and the code through 1 kohm.
-
-    VINT, VCTRL and VPROP are held, so each source's current is the pump's current into that
-    output. VPROP sits at the bias block's VMID level plus an offset, not on the VMID buffer
-    itself, which returns +-25 uA and not the 80 uA of the highest code. The pump's ISC port
-    takes the bias block's ISC line, with REF running from t = 0. A cold start ramps both
-    supplies and raises EN through 1 kohm once VDD is up.
-    """
+def supplies(cold=False):
+    """Supply, and the bias block on its own supply with REF running from t = 0. A cold start
+    ramps both supplies and raises EN through 1 kohm once VDD is up."""
     if cold:
         ramp = f"pwl(0 0 {RAMP[0]:.4g} 0 {RAMP[1]:.4g} {{vdd}})"
         lines = [f"vdd    vdd 0 {ramp}", f"vbias  vddb 0 {ramp}",
@@ -79,14 +73,24 @@ def fixture(code, acq=0, vint=0.7, vprop=0.85, cold=False):
                  "ren    ens en 1k"]
     else:
         lines = ["vdd    vdd 0 {vdd}", "vbias  vddb 0 {vdd}", "ren    vddb en 1k"]
-    lines += [f"vref   refs 0 pulse(0 {{vdd}} 0 {EDGE:.4g} {EDGE:.4g} {HALF / 2 - EDGE:.4g} {HALF:.4g})",
-              "rref   refs ref 50",
-              "xbias  vddb 0 en ref iref isc vmid vlo vhi bias",
-              "cw_iref iref 0 10f",
-              "cw_isc isc 0 10f",
-              f"vint   vint 0 {vint}",
-              f"vprop  vprop 0 {vprop:.6f}",
-              "vctrl  vctrl 0 0.7"]
+    return lines + [f"vref   refs 0 pulse(0 {{vdd}} 0 {EDGE:.4g} {EDGE:.4g} {HALF / 2 - EDGE:.4g} {HALF:.4g})",
+                    "rref   refs ref 50",
+                    "xbias  vddb 0 en ref iref isc vmid vlo vhi bias",
+                    "cw_iref iref 0 10f",
+                    "cw_isc isc 0 10f"]
+
+
+def fixture(code, acq=0, vint=0.7, vprop=0.85, cold=False):
+    """The supplies, held outputs, and the code through 1 kohm.
+
+    VINT, VCTRL and VPROP are held, so each source's current is the pump's current into that
+    output. VPROP sits at the bias block's VMID level plus an offset, not on the VMID buffer
+    itself, which returns +-25 uA and not the 80 uA of the highest code. The pump's ISC port
+    takes the bias block's ISC line.
+    """
+    lines = supplies(cold) + [f"vint   vint 0 {vint}",
+                              f"vprop  vprop 0 {vprop:.6f}",
+                              "vctrl  vctrl 0 0.7"]
     for index, level in enumerate(bits(code)):
         lines += [f"vc{index}    c{index}s 0 {'{vdd}' if level else '0'}", f"rc{index}    c{index}s c{index} 1k"]
     lines += [f"vacq   acqs 0 {'{vdd}' if acq else '0'}", "racq   acqs acq 1k"]
@@ -105,9 +109,11 @@ def header(corner, folder, state=None):
     """Models, cells and, once the bias block has settled, its nodes as the initial condition."""
     lines = [f".include {sim.header(corner, folder)}",
              f".include {sim.netlist(folder, ['cp', 'bias'])}",
-             ".option method=trap"]
+             ".option method=trap klu"]
     if state:
-        lines.append(".ic " + " ".join(f"v(xbias.{node})={value:.6f}" for node, value in sorted(state.items())))
+        # Newton never converges directly with the held nodes, so gmin stepping starts at once
+        lines += [".option noopiter",
+                  ".ic " + " ".join(f"v(xbias.{node})={value:.6f}" for node, value in sorted(state.items()))]
     return lines
 
 
@@ -145,31 +151,38 @@ def bias_nodes(netlist):
     return sorted(nodes)
 
 
-def cold_start(corner, folder):
+def cold_start(corner, folder, full=True):
     """Cold start of the bias block and the pump at the acquisition code, tracking up.
 
     Returns the bias block's nodes at the end, the ISC and VMID levels and the pump's mirror
     line and unit currents over the REF cycle that ends START after EN. Fails if ISC still moves.
+    Where only the mismatch is asked the bias block starts alone, since the pump loads the ISC
+    line with gates only and its settled nodes are the same, and no start currents are returned.
     """
     nodes = bias_nodes(sim.netlist(folder, ['cp', 'bias']))
     early = (COLD_END - CHECK - 2 * CYCLE, COLD_END - CHECK)
     late = (COLD_END - 2 * CYCLE, COLD_END)
     window = f"from={COLD_END - CYCLE:.6g} to={COLD_END:.6g}"
-    lines = [f"* cold start of the bias block and the pump at {corner.name}"]
-    lines += header(corner, folder) + fixture(ACQ_CODE, vprop=START_VPROP * corner.vdd, cold=True)
-    lines += steering({"bup": "{vdd}"})
-    lines += [".control", f"save v(isc) v(vmid) i(vint) i(vprop) {MIRROR} " + " ".join(f"v(xbias.{node})" for node in nodes),
-              f"tran {COLD_STEP:.4g} {COLD_END:.6g} 0 {COLD_STEP:.4g}",
-              f"let mirror = {MIRROR}",
-              f"meas tran isc_early avg v(isc) from={early[0]:.6g} to={early[1]:.6g}",
+    saved = " ".join(f"v(xbias.{node})" for node in nodes)
+    if full:
+        lines = [f"* cold start of the bias block and the pump at {corner.name}"]
+        lines += header(corner, folder) + fixture(ACQ_CODE, vprop=START_VPROP * corner.vdd, cold=True)
+        lines += steering({"bup": "{vdd}"})
+        lines += [".control", f"save v(isc) v(vmid) i(vint) i(vprop) {MIRROR} {saved}",
+                  f"tran {COLD_STEP:.4g} {COLD_END:.6g} 0 {COLD_STEP:.4g}",
+                  f"let mirror = {MIRROR}",
+                  f"meas tran start_m avg mirror {window}",
+                  f"meas tran start_i avg i(vint) {window}",
+                  f"meas tran start_q avg i(vprop) {window}"]
+    else:
+        lines = [f"* cold start of the bias block at {corner.name}"] + header(corner, folder) + supplies(cold=True)
+        lines += [".control", f"save v(isc) v(vmid) {saved}", f"tran {COLD_STEP:.4g} {COLD_END:.6g} 0 {COLD_STEP:.4g}"]
+    lines += [f"meas tran isc_early avg v(isc) from={early[0]:.6g} to={early[1]:.6g}",
               f"meas tran isc_late avg v(isc) from={late[0]:.6g} to={late[1]:.6g}",
-              f"meas tran vmid_late avg v(vmid) from={late[0]:.6g} to={late[1]:.6g}",
-              f"meas tran start_m avg mirror {window}",
-              f"meas tran start_i avg i(vint) {window}",
-              f"meas tran start_q avg i(vprop) {window}"]
+              f"meas tran vmid_late avg v(vmid) from={late[0]:.6g} to={late[1]:.6g}"]
     lines += [f"meas tran node{index} find v(xbias.{node}) at={COLD_END:.6g}" for index, node in enumerate(nodes)]
     lines += [".endc", ".end"]
-    names = ["isc_early", "isc_late", "vmid_late", "start_m", "start_i", "start_q"]
+    names = ["isc_early", "isc_late", "vmid_late"] + (["start_m", "start_i", "start_q"] if full else [])
     names += [f"node{index}" for index in range(len(nodes))]
     found = sim.measures(sim.run("\n".join(lines), folder, "cold"), names)
     drift = found["isc_late"] - found["isc_early"]
@@ -180,7 +193,7 @@ def cold_start(corner, folder):
     if not 0.3 * corner.vdd < found["vmid_late"] < 0.6 * corner.vdd:
         raise sim.SimulationError(f"VMID sits at {found['vmid_late']:.3g} V")
     state = {node: found[f"node{index}"] for index, node in enumerate(nodes)}
-    start = {kind: found[f"start_{kind}"] for kind in "miq"}
+    start = {kind: found[f"start_{kind}"] for kind in "miq"} if full else None
     return state, found["isc_late"], drift, found["vmid_late"], start
 
 
@@ -228,12 +241,12 @@ def dc_deck(corner, folder, points, state, vmid):
 
 def plan(full):
     """Operating points: at a supply where only cp_mismatch is asked, the mid and lowest codes'
-    tracking currents and the cold start's settled twin."""
+    tracking currents alone."""
     points = [(tag, code, state, vint, 0.0) for tag, code in (("mid", MID_CODE), ("low", LOW_CODE))
               for state in ("up", "dn") for vint in VINT]
-    points.append(("start", ACQ_CODE, "up", 0.7, 0.0))
     if not full:
         return points
+    points.append(("start", ACQ_CODE, "up", 0.7, 0.0))
     points += [("low", LOW_CODE, "hold", vint, 0.0) for vint in VINT]
     points += [("low", LOW_CODE, state, vint, offset) for state in ("up", "dn") for vint, offset in CHARGE_AT]
     points += [("high", HIGH_CODE, state, vint, offset) for state in ("up", "dn")
@@ -344,18 +357,19 @@ def main():
     # at a supply other than the corner's own only cp_mismatch is asked
     own = sim.CORNERS.get(corner.name, {}).get("vdd", corner.vdd)
     full = abs(corner.vdd - own) < 1e-6
-    state, isc, drift, vmid, start = cold_start(corner, folder)
+    state, isc, drift, vmid, start = cold_start(corner, folder, full)
     points = operating_points(corner, folder, state, isc, vmid, full)
     figures = {"isc_line_v": isc, "isc_drift_mv": drift * 1e3, "vmid_v": vmid}
 
     # cold start
-    settled = {kind: points[f"{point_name('start', 'up', 0.7, 0)}_{kind}"] for kind in "miq"}
-    figures["isc_start_err_pct"] = charge.start_error([start[kind] for kind in "miq"], [settled[kind] for kind in "miq"])
-    figures["start_mirror_err_pct"] = charge.start_error([start["m"]], [settled["m"]])
-    figures["start_int_err_pct"] = charge.start_error([start["i"]], [settled["i"]])
-    figures["start_prop_err_pct"] = charge.start_error([start["q"]], [settled["q"]])
-    figures["start_mirror_na"] = start["m"] * 1e9
-    figures["settled_mirror_na"] = settled["m"] * 1e9
+    if full:
+        settled = {kind: points[f"{point_name('start', 'up', 0.7, 0)}_{kind}"] for kind in "miq"}
+        figures["isc_start_err_pct"] = charge.start_error([start[kind] for kind in "miq"], [settled[kind] for kind in "miq"])
+        figures["start_mirror_err_pct"] = charge.start_error([start["m"]], [settled["m"]])
+        figures["start_int_err_pct"] = charge.start_error([start["i"]], [settled["i"]])
+        figures["start_prop_err_pct"] = charge.start_error([start["q"]], [settled["q"]])
+        figures["start_mirror_na"] = start["m"] * 1e9
+        figures["settled_mirror_na"] = settled["m"] * 1e9
 
     for label, code in (("mid", MID_CODE), ("low", LOW_CODE), ("high", HIGH_CODE), ("acq", ACQ_CODE)):
         figures[f"{label}_range"], figures[f"{label}_mantissa"] = code

@@ -10,7 +10,7 @@ import pytest
 
 from leajit import charge
 from leajit.charge import ChargeError
-from leajit.sim import SimulationError
+from leajit.sim import Corner, SimulationError
 
 ROOT = Path(__file__).resolve().parents[1]
 SPEC = importlib.util.spec_from_file_location("cp_bench", ROOT / "benches" / "cp.py")
@@ -254,13 +254,17 @@ def test_windows_start_on_an_up_edge_and_tile_the_pairs():
     assert round((edges[0] - T - bench.EDGE / 2) / (2 * T)) == min(bench.PAIRS)
 
 
-def test_the_reduced_plan_holds_every_mismatch_point_and_the_start():
+def test_the_reduced_plan_holds_every_mismatch_point_and_no_other():
     points = bench.plan(False)
     for code in ("mid", "low"):
         for state in ("up", "dn"):
             assert {vint for tag, _, kind, vint, _ in points if tag == code and kind == state} == set(bench.VINT)
-    assert [point for point in points if point[0] == "start"] == [("start", bench.ACQ_CODE, "up", 0.7, 0.0)]
+    assert {tag for tag, *_ in points} == {"mid", "low"} and len(points) == 4 * len(bench.VINT)
     assert set(bench.plan(False)) < set(bench.plan(True))
+
+
+def test_the_full_plan_holds_the_start_twin():
+    assert [point for point in bench.plan(True) if point[0] == "start"] == [("start", bench.ACQ_CODE, "up", 0.7, 0.0)]
 
 
 def test_the_full_plan_holds_the_charge_points_and_the_highest_code():
@@ -270,3 +274,19 @@ def test_the_full_plan_holds_the_charge_points_and_the_highest_code():
     assert {("low", LOW, "hold", vint, 0.0) for vint in bench.VINT} <= points
     assert sum(1 for point in points if point[0] == "high") == 6
     assert len(points) == len(bench.plan(True))
+
+
+def test_each_kind_of_point_runs_and_averages_its_own_cycles(monkeypatch, tmp_path):
+    monkeypatch.setattr(bench, "header", lambda corner, folder, state=None: [])
+    corner = Corner("tt", "tt", 1.8, 27.0, "typical", "typical")
+    points = [("mid", MID, "up", 0.7, 0.0), ("low", LOW, "hold", 1.3, 0.0), ("high", bench.HIGH_CODE, "dn", 0.4, -0.2)]
+    deck = bench.dc_deck(corner, tmp_path, points, {}, 0.85).splitlines()
+    stops = [float(line.split()[2]) for line in deck if line.startswith("tran ")]
+    assert stops == pytest.approx([bench.HOLD, bench.HOLD, bench.QUICK_HOLD])
+    expected = {"mid_up_070_p00": (bench.HOLD, bench.AVERAGE), "low_hold_130_p00": (bench.HOLD, bench.AVERAGE),
+                "high_dn_040_m20": (bench.QUICK_HOLD, bench.QUICK_AVG)}
+    for name, (hold, average) in expected.items():
+        words = next(line for line in deck if line.startswith(f"meas tran {name}_i ")).split()
+        window = {key: float(value) for key, value in (word.split("=") for word in words if "=" in word)}
+        assert (window["from"], window["to"]) == pytest.approx((hold - average, hold))
+    assert bench.QUICK_AVG < bench.QUICK_HOLD < bench.HOLD and bench.AVERAGE < bench.HOLD
