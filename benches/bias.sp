@@ -109,7 +109,7 @@ rpreset  preset 0 1k
 rpsel    psel   0 1k
 itest    vmid   0 pwl(0 0 11.5u 0 11.501u 25u 12.7u 25u 12.701u -25u 13.9u -25u 13.901u 0)
 
-.options method=trap
+.options method=trap klu
 .control
 tran 0.5n 14u
 

@@ -55,6 +55,7 @@ xdn   bdn 0 0 vlogic vlogic dnb sky130_fd_sc_hd__inv_2
 xrefn ref 0 0 vlogic vlogic refn sky130_fd_sc_hd__inv_1
 xcap  refn bup 0 0 vlogic vlogic captured sky130_fd_sc_hd__dfxtp_1
 
+.options method=trap klu
 .control
 * ---- REFD delay for each sign ------------------------------------------------
 * Two cycles with the sign held, then the REFD edge after REF edge 1 is timed.

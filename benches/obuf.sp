@@ -49,7 +49,7 @@ xdiv     ring_vdd 0 ck rstb n0 n1 n2 n3 n4 div_out div
 xobuf    vdd 0 ck out obuf
 cload    out 0 50f
 
-.options method=trap
+.options method=trap klu
 .control
 * ---- VMID and the band nearest 800 MHz there ---------------------------------
 * Bisection over the band code, as the band search does it, in short runs that
