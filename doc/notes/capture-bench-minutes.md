@@ -1,8 +1,8 @@
 # Capture bench: minutes
 
-The capture bench times the DTC's step in a 25 ns run and then runs 21 cycles of alternating dither
-signs (418 ns at a 25 ps largest step) through the DTC, the detector and the capture flop. Both runs
-are as long as the row needs, so only the solver was changed. With KLU the deck took 31.7 s and 31.6 s
+The capture bench times REFD for each dither sign in two 25 ns runs and then runs 21 cycles of
+alternating signs (418 ns at a 25 ps largest step) through the DTC, the detector and the capture flop.
+The runs are as long as the row needs, so only the solver was changed. With KLU the deck took 31.7 s and 31.6 s
 against 34.0 s and 32.8 s with the default solver at ss and −40 °C (two runs of each, alternated), and
 every figure reads the same to its last printed digit.
 
