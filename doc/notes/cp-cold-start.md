@@ -1,4 +1,4 @@
-# Pump: cold start of the mantissa line
+# Pump: cold start of the mantissa, range and bias lines
 
 ## 1. Fault
 
@@ -46,14 +46,114 @@ The mirror line is within 0.72% at every corner, with the least margin at 125 C,
 approach is slowest. isc_start_err_pct is the largest of the three figures, so the row reads 99.8 to
 100% and stays missed until the unit currents settle in time (section 4).
 
-## 4. Remaining fault
+## 4. Range and bias lines
 
 The mirror line now settles in time, but the unit currents do not. Each code's current passes two more
-slow lines after `man_ref`. The range diode `rng_gate` charges about 7 pF from I_M (0.5 to 1 uA) at the
-lower ranges, and the master diode `bias_p` (130 hvt bottoms, about 9 pF) is pulled down from VDD by the
-range's output I_C, 608 nA at the acquisition code and 32 nA at the lowest code, so it needs about 13 us
-at the acquisition code and much longer at the lowest code. `bias_n`, the return lines and the cascode
-followers follow `bias_p`. In a scratch cold start at ss and 125 C with the drive in place (EN at 1.5
-us) `bias_p` had moved 0.05 V of its 0.8 V at 3 us after EN, and 6.5 us after EN the proportional
-current into VPROP had only reached 3.7 uA. Each of these lines needs a start-up drive of its own, or a
-smaller load, before isc_start can be met.
+slow lines after `man_ref`. The range diode `rng_gate` charges about 7 pF from I_M (0.5 to 1 uA), and the
+master diode `bias_p` (130 hvt bottoms, about 9 pF) is pulled down from VDD by the range's output I_C, 608
+nA at the acquisition code and 32 nA at the lowest code. `bias_n`, the return lines and the cascode
+followers follow `bias_p`. In a scratch copy of the bench's cold start at ss and 125 C (same fixture and
+decks, acquisition code, schematic with wire loads, the schematic of this note's section 2) ISC was up 0.55
+us after EN, `man_ref` had settled 1 us after EN, `rng_gate` then took 3 us to reach its level and
+`bias_p` had moved 0.05 V of its 0.84 V 3 us after EN. At ss and -40 C the mantissa line settles 1.2 us
+after EN, so every later line has 1.8 us.
+
+The lines also interact through the pump's own loops, so `bias_p` alone is not enough. In the scratch
+runs with drives on `rng_gate` and `bias_p` only, the matching amplifier carried `bias_n` up to 100 mV past
+its level as it came up, and while the return line `rbias_p` was still high `pdump` fell from 0.80 V to
+0.34 V. The measured integral current moved with both, although `bias_p` was within 1 mV of its level.
+
+## 5. Drives tried on the range and bias lines
+
+Every drive compares a sense copy of its line with a copy of the current that feeds it, as the mantissa
+drive does, and is switched off at r = 6 and 7, where the lines are fast on their own and a reference
+would cost power at the highest code. The form that came closest (kept in the branch history as commit
+af67e2d, then taken out, see section 6) has these parts.
+
+| line | sense | reference | stages |
+|---|---|---|---|
+| `rng_gate` | D/8 diode units in the diode's own products (one from r = 4 up) | I_M / 8 from the mantissa bits, fractions by length | fast pull-up to 0.15 of the settled current, landing pull-up to 0.92 |
+| `bias_p` | ten master units | eight range output units | fast pull-down to 0.125, landing pull-down to 0.97, also on `pcasc_p` and `rbias_p` |
+| `bias_p`, from below | five master units | four range output units | pull-up where the master units carry 1.05 times as much |
+| `bias_n` | five `bias_n` units | five master units | fast pull-up to about 0.2, landing pull-up to 0.925, also on `pcasc_n` and `rbias_n` |
+
+The forms below failed, in the order they were tried. Each figure comes from the scratch copy of the
+bench's cold start and its settled twin (acquisition code, schematic with wire loads) at the corner named.
+
+1. A single nfet diode at the range comparison node, with the sense units on their tops. The node settled
+   at 0.25 V, below the sense units' compliance, so the pull-up stayed on at the settled line (ss, 125 C).
+   Bare sense bottoms fixed it.
+2. Fractions of the I_M copy by width. A 1 um wide copy carried 0.87 units and a 0.5 um one 0.66, so the
+   copy exceeded the sense unit and the drive stayed on. With both faults the settled integral current
+   read 81.5 nA against 72.8 nA (ss, 125 C). Fractions by length fixed it.
+3. A stacked diode at the same node. It needed 0.9 V to conduct, charging the node delayed the drive by
+   0.45 us, and the line then overshot by 30 mV (ss, 125 C).
+4. One stage per line with small bleeds (2 to 19 nA). The pull-up's gate rose at about 0.3 V/us once the
+   line had passed its level, the drive stayed on for over 1 us and `rng_gate` overshot by 16 mV, which
+   `bias_p` followed. With larger bleeds and short mirror devices the best one-stage form read 103.4%
+   (integral) at ss and 125 C, where the cp bench gave isc_start_err_pct = 3.401 as the scratch run did,
+   and 103.0% at tt and 125 C.
+5. No drive on `bias_n`. The matching amplifier lifted `bias_n` 100 mV past its level and the integral
+   current read 87.4% at ss and 125 C.
+6. Two stages without the recovery stage. At -40 C the fast stage's lag carried `bias_p` 36 to 70 mV past
+   its level, and the diode alone brought it back: 122% at tt and -40 C, 113% at ss and -40 C.
+7. A recovery stage with a top on its bleed. The bleed had no headroom at the diode's level and the stage
+   stayed on, so the settled integral current read 66.3 nA (ss, 125 C). A bare bleed fixed it. With
+   sixteen pull-up units instead of eight the stage ran away against the pull-down, and the integral
+   current read 3.5% of its settled value at ss and 125 C.
+8. Overshoot recovery on `rng_gate`. An hvt diode added on the comparison node conducted together with the
+   nfet diode, since Vtn + |Vtp| is below VDD, and both drives stayed on. A separate comparator, enabled
+   through three nfet switches near 1 V, starved its reference (1.2 nA) and stayed on at the settled line.
+
+## 6. Figures of the closest form
+
+The table below gives each figure of the closest form as a ratio of the start current to the settled
+twin's, over the REF cycle that ends 3 us after EN (scratch copy of the bench's cold start, schematic of
+commit af67e2d with wire loads). isc_start_err_pct is the largest deviation of the three.
+
+| corner | temp | mirror line | integral unit | proportional unit | isc_start_err_pct |
+|---|---|---|---|---|---|
+| tt | -40 C | 100.17% | 101.09% | 100.86% | 1.09 |
+| tt | 125 C | 99.96% | 99.25% | 99.06% | 0.94 |
+| ss | -40 C | 100.11% | 99.74% | 99.64% | 0.36 |
+| ss | 125 C | 99.98% | 98.93% | 98.71% | 1.29 |
+| ff | -40 C | 99.89% | 101.82% | 101.83% | 1.83 |
+| ff | 125 C | 99.94% | 99.48% | 99.64% | 0.52 |
+
+The cp bench on the same schematic (`signoff sim -j 1 signoff/leajit.toml cp --corner ss --at temp=125
+--at vdd=1.71` and `--corner tt --at temp=125`) gave isc_start_err_pct = 1.289 and 0.9403, the scratch
+figures. By the scratch figures the row is met at three points and missed at three. The lowest code (0, 32) is far from
+settled at 3 us even so: its integral unit carried 24.2% and its proportional unit 17.1% of their settled
+currents at ss and 125 C, against 0.29% and 0.07% without the drives.
+
+The table below compares the other rows of the cp bench at ss and 125 C on the two schematics (`signoff
+sim -j 1 signoff/leajit.toml cp --corner ss --at temp=125 --at vdd=1.71`, schematic with wire loads). It
+shows why the form was taken out again.
+
+| row | without the drives (committed) | with the drives (af67e2d) |
+|---|---|---|
+| isc_start_err_pct | 100 | 1.289 |
+| cp_mismatch | 0.3747% | 0.428% |
+| cp_low_code | 0.3679% | 1.134% |
+| cp_charge_int | -11.53% | -11.44% |
+| cp_charge_prop | -2.225% | -2.161% |
+| cp_power | 507.6 uW | 507.7 uW |
+| cp_low_leak | 0.2453% | 0.2438% |
+
+cp_low_code weakened because the lowest code's tracking-up current at VINT 0.7 V rose from 3.849 nA to
+3.900 nA (+1.3%) while the mid code's rose from 17.77 nA to 17.87 nA (+0.56%). In the scratch settled twin
+at the lowest code, taking out the `bias_p` drive alone brought its integral current back to 3.836 nA
+against 3.849 nA without any drive, while longer fast pull-downs (3.896 nA) and pull devices without drain
+junctions (3.897 nA) did not. The shift therefore comes from the drive's operating point and not from its
+pull devices' leakage, and its cause is not yet found. The drives' references add 3.2 uW at the
+acquisition code (settled twin at ss and 125 C, 115.7 uW against 112.6 uW) and 0.1 uW at the highest
+code (cp_power). The bench took 6.4 processor minutes at ss and 125 C with the drives against 4.2 without them.
+
+## 7. Remaining fault
+
+isc_start stays missed on the committed schematic (99.8 to 100%, section 3). A form that meets it must
+leave the lowest code's settled current where it is, which the `bias_p` drive of section 5 does not yet
+do, and must land `rng_gate` without overshoot. `rng_gate` comes back from an overshoot with a 0.4 us
+time constant, and 0.5 mV of it is still 1.1% of the current at 125 C. At -40 C the `bias_p` drive only
+starts once `rng_gate` is within about 30 mV of its level, because its reference follows `rng_gate`
+exponentially, so the range line must settle earlier there.
