@@ -68,6 +68,10 @@ xrpv6    pvs6  pvs7  VSS  sky130_fd_pr__res_high_po w=0.69 l=11.6
 xrpv7    pvs7  pvs8  VSS  sky130_fd_pr__res_high_po w=0.69 l=11.6
 xrpv8    pvs8  pvs9  VSS  sky130_fd_pr__res_high_po w=0.69 l=11.6
 xrpv9    pvs9  VSS   VSS  sky130_fd_pr__res_high_po w=0.69 l=11.6
+* 12 fF across the degeneration puts a zero near the tuning diode's pole, so the ring's step
+* follows VPROP within the REF cycle. Without it the step under alternating decisions read 2 to 7%
+* under the static kappa_P, the most at ss and 125 C, where ptun is slowest
+xclead   pvs0  VSS   sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2
 * Only the top starving devices are tuned, so this diode is the one mirror device between the
 * converters and the stages. Each stage copies 0.67 of its current.
 xptun    ptun  ptun  VDD   VDD  sky130_fd_pr__pfet_01v8_lvt w=36    l=0.35 ad=10.44 as=10.44 pd=72.58 ps=72.58

@@ -41,11 +41,11 @@ xring    vdd 0 vctrl vprop iref b0 b1 b2 b3 ringen ck ring
 cw_ck    ck 0 5f
 * The real pump would add about 80 s a point, so only its input gates
 * are here: the matching pair and dump buffer on VINT (n 2 + 8 um, p 4 + 16 um)
-* and the proportional buffer on VPROP (n 8 um, p 16 um), all L = 0.5 um.
+* and the proportional buffer on VPROP (n 2 um, p 4 um), all L = 0.5 um.
 xgintn   0   vint  0   0   sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9  as=2.9  pd=20.58 ps=20.58
 xgintp   vdd vint  vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 ad=5.8  as=5.8  pd=40.58 ps=40.58
-xgpropn  0   vprop 0   0   sky130_fd_pr__nfet_01v8_lvt w=8  l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xgpropp  vdd vprop vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xgpropn  0   vprop 0   0   sky130_fd_pr__nfet_01v8_lvt w=2  l=0.5 ad=0.58 as=0.58 pd=4.58  ps=4.58
+xgpropp  vdd vprop vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4  l=0.5 ad=1.16 as=1.16 pd=8.58  ps=8.58
 
 * ---- leakage copies ----------------------------------------------------------
 * Released filters with VCTRL held at the ends and the middle of its range.

@@ -29,6 +29,11 @@ unless ``LF_RETURN_JOBS`` is raised. Each run is recorded below, failures includ
        other design runs
      - tt and ff at −40 °C
      - both finished, in 3.0 minutes (tt) and 3.2 minutes (ff); the figures are in section 2
+   * - 2026-12-23
+     - the whole VPROP node at 0.1 pF (dump buffer's input pairs at a quarter, C_P plate 4.7 um
+       square) and the ring's VPROP lead, two runs at once
+     - tt and ss at −40 °C
+     - both finished, in 2.9 minutes (tt) and 2.8 minutes (ss); the figures are in section 3
 
 2. Figures
 ----------
@@ -110,3 +115,54 @@ proportional outputs and the ring's VPROP converter as in the loop, and tau_P re
 under the step against 1.2 and 1.8 mV there, where the step came 0.1 µs after the last preset was
 released. The loaded tau_P and what it does to prop_step are in the note "lf: proportional node's
 time constant under its loads".
+
+3. Figures on the 0.1 pF node
+-----------------------------
+
+The figures of the second record are listed in the table below (schematic with wire loads).
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt, −40 °C
+     - ss, −40 °C
+   * - vmid_step_pct
+     - +0.139%
+     - −0.122%
+   * - vmid_run_pct
+     - 1.41%
+     - 2.10%
+   * - vmid_run_end_pct
+     - 0.085%
+     - 0.411%
+   * - ip_rp_mv
+     - 144.1
+     - 176.7
+   * - ip_ua
+     - 14.82
+     - 16.22
+   * - vprop_hold_mv
+     - 26.0
+     - 64.7
+   * - vmid_hold_mv
+     - 2.34
+     - 2.26
+   * - vprop_step_mv
+     - 9.72
+     - 10.88
+   * - tau_p_ns
+     - 0.917
+     - 1.136
+   * - vprop_settle_ns
+     - 4.23
+     - 5.26
+   * - vmid_shift_mv
+     - 0.085
+     - 0.100
+
+tau_P is now 0.92 ns at tt, close to the design's 1 ns. VPROP still ends each alternating cycle 26.0 mV
+(tt) and 64.7 mV (ss) from the cycle's mean at this code, against about 13 and 20 mV from R_P and the
+node's capacitance alone (2·I_P·R_P·tau_P/T_REF), so at the top of the tracking range the pump's
+proportional current still changes within the cycle. At the calibrated codes of the gain bench VPROP's
+mean step lies within 1.3% of the node's (doc/notes/gain-prop-step-node.md).
