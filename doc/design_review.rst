@@ -519,9 +519,11 @@ revision, which is not built yet, and stay open in ``signoff/pending``.
        compensated for that load. The ring's VPROP converter will take the same node as its
        reference, so that what it still carries cancels.
      - gain bench: the ring's frequency step under alternating decisions through the real pump,
-       filter and return, as a term of gain_error (project row prop_step, 3%); lf bench: the
-       return node's move per cycle (lf.vmid_step_pct, printed)
-     - yes (the return moves 0.12 mV at most in the gain bench; prop_step missed, -10% to -17%)
+       filter and return, as a term of gain_error (project row prop_step, 3%); ``make lf-return``:
+       the return node's move per cycle (doc/lf_return.rst)
+     - yes (the return moves 0.1 mV at most in the gain bench; prop_step missed at ss -40 C and
+       ff 125 C, -3.7% to +3.4%, after three attempts: the stiff return, the whole VPROP node at
+       0.1 pF, a lead on the ring's VPROP converter; the rest is the ring's lag)
    * - 23
      - The ring's filter shorts were a PMOS on the low fixed line and an NMOS on the high one, so
        neither closed. From a cold start the ring ran 3.4 times slow at 2 us at ss, -40 C, and
@@ -566,7 +568,9 @@ revision, which is not built yet, and stay open in ``signoff/pending``.
        current is within 1% of settled 3 us after EN.
      - cp bench: cold start of the bias block and the pump (project row isc_start); the model's
        lock time
-     - yes (isc_start missed: the mirror line settles, the range and bias lines do not)
+     - yes (isc_start missed: the mirror line settles, the range and bias lines do not; drives on
+       those lines reached 0.36% to 1.83% but moved the lowest code's settled current and were
+       taken out, doc/notes/cp-cold-start.md)
    * - 28
      - The two-run substitute's ten transistor cycles printed count and sign errors that no row
        judged, and its sign was judged against the behavioural run's mean error.
@@ -639,7 +643,11 @@ below.
      - minor
      - Every bench takes its neighbours from the netlist that sign-off gives it.
      - every bench
-     - partly: the lf and bias benches still load the blocks with copies of the ring's and pump's gates, and pfd and capture with stand-ins for the pump's inputs
+     - partly: the substitute's fit run and the lf bench now take the filter and the ring from the
+       netlist; the lf bench keeps copies of the pump's input gates, the bias bench copies of the
+       ring's and pump's mirror gates, and pfd and capture stand-ins for the pump's inputs, because
+       the real pump costs 1.3 minutes a point in the lf bench and about 1.6 in the bias bench
+       (design runs), which CI's minutes do not allow
    * - A2
      - The band arithmetic fixed VMID at 0.85 V, while the bias block gives about 0.81 V at ss and
        0.89 V at ff, and the cp bench held VPROP at 0.4725 VDD.

@@ -81,12 +81,12 @@ the table below, with the worst case over the corners and both temperatures.
 | ring_kappa_p_ratio | 1/50 ± 3% | 0.01999 to 0.02001 | met | ring |
 | ring_kappa_p_linearity | ≤ 10% over VMID ± 200 mV | 19.1% (ss, −40 °C) | missed at ss and tt −40 °C | ring |
 | ring_power | ≤ 5 mW at tt | 1.12 to 1.93 mW | met | ring at tt |
-| isc_start | ≤ 1% 3 µs after EN | 100%: the mirror line settles, the range and bias lines do not | missed | cp, cold start |
+| isc_start | ≤ 1% 3 µs after EN | 100%: the mirror line settles, the range and bias lines do not (two attempts in doc/notes/cp-cold-start.md) | missed | cp, cold start |
 | cp_mismatch | ≤ 5% at 1.71 V | 3.09% (ff, 125 °C) | met | cp |
 | cp_low_code | ≤ 3% | 0.43% (ff, 125 °C) | met | cp |
 | cp_low_leak | ≤ 5% of the lowest code | 0.45% (ff, 125 °C) | met | cp |
 | cp_charge_int | ±5% at the lowest code | −11.5% (ss, 125 °C) to +15.5% (ff, −40 °C) | missed | cp |
-| cp_charge_prop | ±5% at the lowest code | −3.4% to +3.2%, but +5.37% at ff −40 °C | missed at ff −40 °C | cp |
+| cp_charge_prop | ±5% at the lowest code | −3.95% (ss, −40 °C) to +4.79% (ff, −40 °C) | met | cp |
 | cp_power | ≤ 500 µW at the highest code | 507.6 µW (ss, 125 °C), 398 to 487 µW elsewhere | missed at ss 125 °C | cp |
 | capture_sign | 0 errors | 0 | met | capture |
 | pfd_dead_zone | ≥ 150 ps | 302 ps (ff, −40 °C) | met | pfd |
@@ -96,8 +96,8 @@ the table below, with the worst case over the corners and both temperatures.
 | lf_preset_settle | ≤ 2 µs | 1.75 µs (ss, −40 °C) | met | lf |
 | lf_leakage | ≤ 700 pA | 371 pA (125 °C) | met | lf |
 | obuf_edge | ≤ 150 ps | 73.0 ps (ss, −40 °C) | met | obuf |
-| gain_error | ±14% | −8.6% (tt), −8.8% (ss) and −12.6% (ff) at −40 °C, −8.1% (ff, 125 °C); no κ window reaches 800 MHz at tt and ss at 125 °C | missed at two points | gain |
-| prop_step | ±3% | −7.3% (ff, −40 °C) to −16.8% (ss, 125 °C) | missed | gain |
+| gain_error | ±14% | +7.7% (tt), +10.7% (ss) and −0.2% (ff) at −40 °C, +3.6% (ff, 125 °C); no κ window reaches 800 MHz at tt and ss at 125 °C | not measured at two points | gain |
+| prop_step | ±3% | −3.68% (ff, 125 °C) to +3.37% (ss, −40 °C), three attempts recorded | missed at two points | gain |
 | lock_short_tt | ≥ 40 cycles at tt | 50 | met | loop at tt |
 | lock_substitute | ≥ 50 cycles at ss and ff | 146 (ss), 208 (ff) | met | loop at ss and ff |
 
@@ -133,7 +133,7 @@ Block figures that no row holds are listed below.
 | ring | power at 800 MHz | 1.12 mW (tt, −40 °C) to 1.93 mW (tt, 125 °C) | ring bench |
 | bias | V_SC | 0.596 V (ss, 125 °C) to 0.621 V (ff, 125 °C) | bias bench |
 | bias | power | 392 µW (ss, −40 °C) to 510 µW (ff, 125 °C), against a 300 µW budget | bias bench |
-| bias | R_P return's move under alternating ±I_P at 17 µA nominal | 0.47% of I_P·R_P at most, design runs | lf bench |
+| bias | R_P return's move under alternating ±I_P at 17 µA nominal | 0.14% of I_P·R_P at most (tt and ss, −40 °C) | `make lf-return` (doc/lf_return.rst) |
 | gain | R_P return's step during the ring's step run | 0.10 mV at most | gain bench |
 | spur | tone at f_ref/2 from the alternating dither | −50.4 dBc (ss, 125 °C), design run of the spur bench | spur bench |
 
