@@ -43,8 +43,8 @@ converters that bypass that filter, so κ and κ_P/κ are resistor ratios.
 
 Every figure below comes from the schematic with wire loads (transistor level, no layout is drawn
 yet), with the bias block feeding every bench at its corner. Unless a row says otherwise, each comes
-from the clean-clone sign-off run of 2026-12-23 on commit 0fe2fd7 (`.ci/run` with an empty HOME,
-1911 s on 8 cores), whose bench minutes are in doc/ci_minutes.rst. `signoff sim signoff/leajit.toml
+from the clean-clone sign-off run of 2026-12-23 on commit e3b0ef7 (`.ci/run` with an empty HOME,
+1456 s on 8 cores), whose bench minutes are in doc/ci_minutes.rst. `signoff sim signoff/leajit.toml
 BENCH --corner C` runs one bench, and `signoff run signoff/leajit.toml` runs every row at tt, ss
 (1.71 V, −40 °C) and ff (1.89 V, 125 °C), at −40 and 125 °C where a row says so. Rows that are not met,
 and the parts of the specification not built yet, are listed in `signoff/pending` with their reasons.
@@ -121,7 +121,7 @@ the sign-off run are listed below.
 | locked cycles at the end | 50 | 146 | 208 |
 | count and sign errors, ten transistor cycles | 0, 0 | 0, 0 | 0, 0 |
 | power | 2.64 mW | | |
-| bench minutes | 18.1 | 15.0 | 14.7 |
+| bench minutes | 13.5 | 11.9 | 11.4 |
 
 The whole deck from the 1 ns step at every corner is `make loop-corners`, and its runs are recorded in
 doc/loop_corners.rst.
