@@ -523,7 +523,7 @@ revision, which is not built yet, and stay open in ``signoff/pending``.
        the return node's move per cycle (doc/lf_return.rst)
      - yes (the return moves 0.1 mV at most in the gain bench; prop_step missed at ss -40 C and
        ff 125 C, -3.7% to +3.4%, after three attempts: the stiff return, the whole VPROP node at
-       0.1 pF, a lead on the ring's VPROP converter; the rest is the ring's lag)
+       0.1 pF, a zero capacitor on the ring's VPROP converter; the rest is the ring's lag)
    * - 23
      - The ring's filter shorts were a PMOS on the low fixed line and an NMOS on the high one, so
        neither closed. From a cold start the ring ran 3.4 times slow at 2 us at ss, -40 C, and

@@ -31,7 +31,7 @@ unless ``LF_RETURN_JOBS`` is raised. Each run is recorded below, failures includ
      - both finished, in 3.0 minutes (tt) and 3.2 minutes (ff); the figures are in section 2
    * - 2026-12-23
      - the whole VPROP node at 0.1 pF (dump buffer's input pairs at a quarter, C_P plate 4.7 um
-       square) and the ring's VPROP lead, two runs at once
+       square) and the zero capacitor on the ring's VPROP converter, two runs at once
      - tt and ss at −40 °C
      - both finished, in 2.9 minutes (tt) and 2.8 minutes (ss); the figures are in section 3
 

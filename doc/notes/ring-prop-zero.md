@@ -1,4 +1,4 @@
-# Ring: lead on the VPROP converter
+# Ring: zero on the VPROP converter
 
 ## 1. Fault
 
@@ -26,7 +26,7 @@ ss and 125 C), about 12 fF at tt. The held step, and so kappa_P and its linearit
 
 ## 3. Figures
 
-The gain bench's runs with the lead are listed in the table below, beside the runs without it of doc/notes/gain-prop-step-node.md
+The gain bench's runs with the zero capacitor are listed in the table below, beside the runs without it (the note "Gain: the proportional node's own capacitance and the pump's settled current")
 (`signoff sim -j 1 signoff/leajit.toml gain --corner C --at temp=T`, schematic with wire loads). At tt
 and ss at 125 C the bench prints the step and then stops for the kappa window, so signoff reads no
 value there.
@@ -40,14 +40,14 @@ value there.
 | ss, 125 C | -9.27 | +0.08 | no window | no window |
 | ff, 125 C | -8.42 | -3.68 | -1.45 | +3.64 |
 
-The lead scales with R·C at the corner, largest at ss, while the lag it cancels grows with temperature,
+The zero capacitor scales with R·C at the corner, largest at ss, while the lag it cancels grows with temperature,
 largest at 125 C. The spread across the points is therefore 7.1%, wider than the row's ±3%, and
 prop_step stays missed at ss -40 C (+3.37%) and ff 125 C (-3.68%). This is the third recorded design
 attempt at the row (the stiff return in doc/notes/bias-vmid-return.md, the node's capacitance in
-doc/notes/gain-prop-step-node.md, this lead). The lag itself belongs to the converters, which the ring's
+doc/notes/gain-prop-step-node.md, this zero capacitor). The lag itself belongs to the converters, which the ring's
 next revision replaces.
 
-gain_error moves up with the lead, because the ring's lag had offset the pump's own term. At ss and
+gain_error moves up with the zero capacitor, because the ring's lag had offset the pump's own term. At ss and
 -40 C the proportional current reads 8.6% above its code (gain_pump_pct), from the proportional sinks
 that share `bias_n` with the integral path (doc/notes/cp-proportional-hold.md), and gain_error is
 +10.7% against its ±14% row.
