@@ -301,7 +301,8 @@ cw_q        Q      VSS    0.5f
 .ends div_sff
 
 * ---- divider -----------------------------------------------------------------
-.subckt div VDD VSS CK RSTB N0 N1 N2 N3 N4 DIV
+* DIV stays the last port, after the position code P0..P11.
+.subckt div VDD VSS CK RSTB N0 N1 N2 N3 N4 P0 P1 P2 P3 P4 P5 P6 P7 P8 P9 P10 P11 DIV
 * reset synchronizer, set while RSTB is low and released on CK
 xrxp      RSTX   RSTB   VDD    VDD  sky130_fd_pr__pfet_01v8     w=0.84  l=0.15 ad=0.2436  as=0.2436  pd=2.26   ps=2.26
 xrxn      RSTX   RSTB   VSS    VSS  sky130_fd_pr__nfet_01v8     w=0.42  l=0.15 ad=0.1218  as=0.1218  pd=1.42   ps=1.42
@@ -358,6 +359,68 @@ xo2n      qb     qa     VSS    VSS  sky130_fd_pr__nfet_01v8     w=1     l=0.15 a
 xo3p      DIV    qb     VDD    VDD  sky130_fd_pr__pfet_01v8     w=5     l=0.15 ad=1.45    as=1.45    pd=10.58  ps=10.58
 xo3n      DIV    qb     VSS    VSS  sky130_fd_pr__nfet_01v8     w=2     l=0.15 ad=0.58    as=0.58    pd=4.58   ps=4.58
 
+* ---- position code, twelve-stage Johnson counter on CK -------------------------
+* Each flop holds the complement of its bit, so the flops' reset to one gives
+* state 0. One bit changes on each CK edge and no logic sits between the flops.
+* The counter leaves reset with the cells, from the same synchronizer.
+* clock buffer, 1.5 um input keeps the ring's CK load small, 4 um stages drive
+* 12 flops (about 40 fF a line with wire) within 70 ps at ss and -40 C
+xjc1p     jcka   CK     VDD    VDD  sky130_fd_pr__pfet_01v8     w=1.5   l=0.15 ad=0.435   as=0.435   pd=3.58   ps=3.58
+xjc1n     jcka   CK     VSS    VSS  sky130_fd_pr__nfet_01v8     w=0.75  l=0.15 ad=0.2175  as=0.2175  pd=2.08   ps=2.08
+xjc2p     jck    jcka   VDD    VDD  sky130_fd_pr__pfet_01v8     w=4     l=0.15 ad=1.16    as=1.16    pd=8.58   ps=8.58
+xjc2n     jck    jcka   VSS    VSS  sky130_fd_pr__nfet_01v8     w=2     l=0.15 ad=0.58    as=0.58    pd=4.58   ps=4.58
+xjc3p     jckb   jck    VDD    VDD  sky130_fd_pr__pfet_01v8     w=4     l=0.15 ad=1.16    as=1.16    pd=8.58   ps=8.58
+xjc3n     jckb   jck    VSS    VSS  sky130_fd_pr__nfet_01v8     w=2     l=0.15 ad=0.58    as=0.58    pd=4.58   ps=4.58
+
+* reset lines of the counter, 18 um of gates each (about 30 fF with wire)
+xjr1p     jreset run    VDD    VDD  sky130_fd_pr__pfet_01v8     w=2     l=0.15 ad=0.58    as=0.58    pd=4.58   ps=4.58
+xjr1n     jreset run    VSS    VSS  sky130_fd_pr__nfet_01v8     w=1     l=0.15 ad=0.29    as=0.29    pd=2.58   ps=2.58
+xjr2p     jrun   jreset VDD    VDD  sky130_fd_pr__pfet_01v8     w=2     l=0.15 ad=0.58    as=0.58    pd=4.58   ps=4.58
+xjr2n     jrun   jreset VSS    VSS  sky130_fd_pr__nfet_01v8     w=1     l=0.15 ad=0.29    as=0.29    pd=2.58   ps=2.58
+
+* counter, jq(k) = not P(k), fed back through one inverter from the last flop
+*        supply        D      CK     CKB    R      RB     Q
+xj0      VDD    VSS    jw     jck    jckb   jreset jrun   jq0    div_sff
+xj1      VDD    VSS    jq0    jck    jckb   jreset jrun   jq1    div_sff
+xj2      VDD    VSS    jq1    jck    jckb   jreset jrun   jq2    div_sff
+xj3      VDD    VSS    jq2    jck    jckb   jreset jrun   jq3    div_sff
+xj4      VDD    VSS    jq3    jck    jckb   jreset jrun   jq4    div_sff
+xj5      VDD    VSS    jq4    jck    jckb   jreset jrun   jq5    div_sff
+xj6      VDD    VSS    jq5    jck    jckb   jreset jrun   jq6    div_sff
+xj7      VDD    VSS    jq6    jck    jckb   jreset jrun   jq7    div_sff
+xj8      VDD    VSS    jq7    jck    jckb   jreset jrun   jq8    div_sff
+xj9      VDD    VSS    jq8    jck    jckb   jreset jrun   jq9    div_sff
+xj10     VDD    VSS    jq9    jck    jckb   jreset jrun   jq10   div_sff
+xj11     VDD    VSS    jq10   jck    jckb   jreset jrun   jq11   div_sff
+xjwp      jw     jq11   VDD    VDD  sky130_fd_pr__pfet_01v8     w=0.6   l=0.15 ad=0.174   as=0.174   pd=1.78   ps=1.78
+xjwn      jw     jq11   VSS    VSS  sky130_fd_pr__nfet_01v8     w=0.42  l=0.15 ad=0.1218  as=0.1218  pd=1.42   ps=1.42
+
+* outputs to the logic's input flops, each a flop input and its route (about 10 fF)
+xp0p      P0     jq0    VDD    VDD  sky130_fd_pr__pfet_01v8     w=1.5   l=0.15 ad=0.435   as=0.435   pd=3.58   ps=3.58
+xp0n      P0     jq0    VSS    VSS  sky130_fd_pr__nfet_01v8     w=0.75  l=0.15 ad=0.2175  as=0.2175  pd=2.08   ps=2.08
+xp1p      P1     jq1    VDD    VDD  sky130_fd_pr__pfet_01v8     w=1.5   l=0.15 ad=0.435   as=0.435   pd=3.58   ps=3.58
+xp1n      P1     jq1    VSS    VSS  sky130_fd_pr__nfet_01v8     w=0.75  l=0.15 ad=0.2175  as=0.2175  pd=2.08   ps=2.08
+xp2p      P2     jq2    VDD    VDD  sky130_fd_pr__pfet_01v8     w=1.5   l=0.15 ad=0.435   as=0.435   pd=3.58   ps=3.58
+xp2n      P2     jq2    VSS    VSS  sky130_fd_pr__nfet_01v8     w=0.75  l=0.15 ad=0.2175  as=0.2175  pd=2.08   ps=2.08
+xp3p      P3     jq3    VDD    VDD  sky130_fd_pr__pfet_01v8     w=1.5   l=0.15 ad=0.435   as=0.435   pd=3.58   ps=3.58
+xp3n      P3     jq3    VSS    VSS  sky130_fd_pr__nfet_01v8     w=0.75  l=0.15 ad=0.2175  as=0.2175  pd=2.08   ps=2.08
+xp4p      P4     jq4    VDD    VDD  sky130_fd_pr__pfet_01v8     w=1.5   l=0.15 ad=0.435   as=0.435   pd=3.58   ps=3.58
+xp4n      P4     jq4    VSS    VSS  sky130_fd_pr__nfet_01v8     w=0.75  l=0.15 ad=0.2175  as=0.2175  pd=2.08   ps=2.08
+xp5p      P5     jq5    VDD    VDD  sky130_fd_pr__pfet_01v8     w=1.5   l=0.15 ad=0.435   as=0.435   pd=3.58   ps=3.58
+xp5n      P5     jq5    VSS    VSS  sky130_fd_pr__nfet_01v8     w=0.75  l=0.15 ad=0.2175  as=0.2175  pd=2.08   ps=2.08
+xp6p      P6     jq6    VDD    VDD  sky130_fd_pr__pfet_01v8     w=1.5   l=0.15 ad=0.435   as=0.435   pd=3.58   ps=3.58
+xp6n      P6     jq6    VSS    VSS  sky130_fd_pr__nfet_01v8     w=0.75  l=0.15 ad=0.2175  as=0.2175  pd=2.08   ps=2.08
+xp7p      P7     jq7    VDD    VDD  sky130_fd_pr__pfet_01v8     w=1.5   l=0.15 ad=0.435   as=0.435   pd=3.58   ps=3.58
+xp7n      P7     jq7    VSS    VSS  sky130_fd_pr__nfet_01v8     w=0.75  l=0.15 ad=0.2175  as=0.2175  pd=2.08   ps=2.08
+xp8p      P8     jq8    VDD    VDD  sky130_fd_pr__pfet_01v8     w=1.5   l=0.15 ad=0.435   as=0.435   pd=3.58   ps=3.58
+xp8n      P8     jq8    VSS    VSS  sky130_fd_pr__nfet_01v8     w=0.75  l=0.15 ad=0.2175  as=0.2175  pd=2.08   ps=2.08
+xp9p      P9     jq9    VDD    VDD  sky130_fd_pr__pfet_01v8     w=1.5   l=0.15 ad=0.435   as=0.435   pd=3.58   ps=3.58
+xp9n      P9     jq9    VSS    VSS  sky130_fd_pr__nfet_01v8     w=0.75  l=0.15 ad=0.2175  as=0.2175  pd=2.08   ps=2.08
+xp10p     P10    jq10   VDD    VDD  sky130_fd_pr__pfet_01v8     w=1.5   l=0.15 ad=0.435   as=0.435   pd=3.58   ps=3.58
+xp10n     P10    jq10   VSS    VSS  sky130_fd_pr__nfet_01v8     w=0.75  l=0.15 ad=0.2175  as=0.2175  pd=2.08   ps=2.08
+xp11p     P11    jq11   VDD    VDD  sky130_fd_pr__pfet_01v8     w=1.5   l=0.15 ad=0.435   as=0.435   pd=3.58   ps=3.58
+xp11n     P11    jq11   VSS    VSS  sky130_fd_pr__nfet_01v8     w=0.75  l=0.15 ad=0.2175  as=0.2175  pd=2.08   ps=2.08
+
 * wire loads
 cw_ck       CK     VSS    3f
 cw_ckb      CKB    VSS    2f
@@ -384,4 +447,22 @@ cw_q        q      VSS    1f
 cw_qa       qa     VSS    1f
 cw_qb       qb     VSS    2f
 cw_div      DIV    VSS    2f
+cw_jcka     jcka   VSS    1f
+cw_jck      jck    VSS    6f
+cw_jckb     jckb   VSS    6f
+cw_jreset   jreset VSS    5f
+cw_jrun     jrun   VSS    5f
+cw_jw       jw     VSS    2f
+cw_p0       P0     VSS    1f
+cw_p1       P1     VSS    1f
+cw_p2       P2     VSS    1f
+cw_p3       P3     VSS    1f
+cw_p4       P4     VSS    1f
+cw_p5       P5     VSS    1f
+cw_p6       P6     VSS    1f
+cw_p7       P7     VSS    1f
+cw_p8       P8     VSS    1f
+cw_p9       P9     VSS    1f
+cw_p10      P10    VSS    1f
+cw_p11      P11    VSS    1f
 .ends div

@@ -6,7 +6,7 @@
 * starts from its stopped state once the bias runs, with a repeatable phase.
 
 .subckt pll VDD VSS REF EN OSCEN RSTB B0 B1 B2 B3 N0 N1 N2 N3 N4 DT0 DT1 DT2 DT3 DT4 DSIGN
-+ C0 C1 C2 C3 C4 C5 C6 C7 C8 ACQ PFDEN PRESET PSEL CLKOUT
++ C0 C1 C2 C3 C4 C5 C6 C7 C8 ACQ PFDEN PRESET PSEL CLKOUT P0 P1 P2 P3 P4 P5 P6 P7 P8 P9 P10 P11
 
 * ---- bias and filter
 xbias  VDD VSS EN REF IREF ISC VMID VLO VHI                      bias
@@ -14,7 +14,7 @@ xlf    VCTRL VINT VPROP VSS VMID VLO VHI PRESET PSEL             lf
 
 * ---- oscillator, divider and output
 xring  VDD VSS VCTRL VPROP IREF B0 B1 B2 B3 OSCEN CK             ring
-xdiv   VDD VSS CK RSTB N0 N1 N2 N3 N4 DIV                        div
+xdiv   VDD VSS CK RSTB N0 N1 N2 N3 N4 P0 P1 P2 P3 P4 P5 P6 P7 P8 P9 P10 P11 DIV div
 xobuf  VDD VSS CK CLKOUT                                         obuf
 
 * ---- reference path and detectors

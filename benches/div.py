@@ -1,8 +1,11 @@
 #!/usr/bin/env python3
 # ==============================================================================
-# div.py                 divider ratios at the ring's top, and power
+# div.py                 divider ratios, position code and power
 # ==============================================================================
 import argparse
+import math
+import os
+import re
 import sys
 from pathlib import Path
 
@@ -30,6 +33,18 @@ POWER_PERIODS = 2            # DIV periods averaged for power
 PERIODS       = 2            # DIV periods counted for every modulus, after its first edge
 STEPS         = 40           # time steps a CK cycle, for counting; the frequency comes from many cycles
 
+# ---- position code -----------------------------------------------------------------
+POSITION_BITS = 12
+STATES        = 2 * POSITION_BITS
+ROUTE_LOAD    = "8f"         # each P line's route to the logic, as DIV's at the top level
+LOW, HIGH     = 0.3, 0.7     # fractions of VDD below and above which a line reads as a level
+READ_STEPS    = 21           # sample instants across a CK edge
+READ_SPAN     = 100e-12      # sample instants from -READ_SPAN to +READ_SPAN about the edge
+READ_SPACING  = 1e-9         # least time between samples, so the sample flop settles
+READ_EDGE     = 100e-12
+READ_START    = 5            # CK cycles from RSTB rising to the first sampled edge
+FLOP          = "sky130_fd_sc_hd__dfxtp_1"
+
 
 def placeholder(block):
     lines = (ROOT / "analog" / f"{block}.sp").read_text().splitlines()
@@ -52,14 +67,43 @@ def header_lines(corner, folder):
     return [f".include {sim.header(corner, folder)}", f".include {netlist(folder)}", ".option method=trap klu"]
 
 
-def divider_instance(bits, real):
+def divider_instance(bits, real, flops=False):
     """The divider on its own supply, its code through 1 kohm, and its loads. bits holds one
-    level or one source value for each code bit."""
-    lines = ["vdiv   vddd 0 {vdd}", "vload  vddl 0 {vdd}", "xdiv   vddd 0 ck rstb n0 n1 n2 n3 n4 div div"]
+    level or one source value for each code bit. Each P line carries its route and the logic's
+    input flop: a copy of the kit flop's D stage, or with flops the kit flop itself, clocked by rdck."""
+    position = " ".join(f"p{index}" for index in range(POSITION_BITS))
+    lines = ["vdiv   vddd 0 {vdd}", "vload  vddl 0 {vdd}", f"xdiv   vddd 0 ck rstb n0 n1 n2 n3 n4 {position} div div"]
     for index, value in enumerate(bits):
         level = value if isinstance(value, str) else "{vdd}" if value else "0"
         lines += [f"vn{index}    n{index}s 0 {level}", f"rn{index}    n{index}s n{index} 1k"]
+    for index in range(POSITION_BITS):
+        lines.append(f"cw_p{index}  p{index} 0 {ROUTE_LOAD}")
+        if flops:
+            lines += [f"xrd{index}   rdck p{index} 0 0 vddl vddl rd{index} {FLOP}", f"cw_rd{index} rd{index} 0 2f"]
+        else:
+            lines += flop_input(f"pin{index}", f"p{index}")
     return lines + load_lines(real)
+
+
+def flop_input(name, node):
+    """The D stage of the kit flop (0.42 um nfet_01v8 and pfet_01v8_hvt) standing in for its input."""
+    return [f"x{name}n {name}o {node} 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 "
+            "ad=0.1218 as=0.1218 pd=1.42 ps=1.42",
+            f"x{name}p {name}o {node} vddl vddl sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 "
+            "ad=0.1218 as=0.1218 pd=1.42 ps=1.42"]
+
+
+def kit_flop(folder):
+    """The kit's own netlist of the sample flop, taken from the PDK into the run folder."""
+    library = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+    if not library.exists():
+        raise sim.SimulationError(f"no standard-cell netlist at {library}")
+    match = re.search(rf"(?ims)^\.subckt\s+{FLOP}\s.*?^\.ends\b", library.read_text())
+    if not match:
+        raise sim.SimulationError(f"{library} has no subcircuit {FLOP}")
+    path = Path(folder) / f"{FLOP}.spice"
+    path.write_text(match[0] + "\n")
+    return path
 
 
 def load_lines(real):
@@ -173,6 +217,120 @@ def measure_ratio(source, modulus, vdd, release, end=None):
     return dict(counts=counts, frequency=frequency, stuck=stuck, high=high, low=low)
 
 
+# ---- position code ------------------------------------------------------------------
+
+def johnson_bits(state):
+    """P0..P11 of a state: state k <= 12 has the k lowest bits set, state 12 + j the j lowest clear."""
+    state %= STATES
+    if state <= POSITION_BITS:
+        return [1] * state + [0] * (POSITION_BITS - state)
+    return [0] * (state - POSITION_BITS) + [1] * (STATES - state)
+
+
+def johnson_state(bits):
+    """The state of a word P0..P11 (bit 0 first), or None for a word that is no state or holds
+    a line between levels (None)."""
+    if len(bits) != POSITION_BITS or any(bit not in (0, 1) for bit in bits):
+        return None
+    ones = sum(bits)
+    if list(bits) == johnson_bits(ones):
+        return ones
+    if list(bits) == johnson_bits(STATES - ones):
+        return STATES - ones
+    return None
+
+
+def level(volts, vdd):
+    """1 above HIGH, 0 below LOW, None between."""
+    return 1 if volts > HIGH * vdd else 0 if volts < LOW * vdd else None
+
+
+def word_at(data, names, when, vdd):
+    return [level(float(np.interp(when, data["time"], data[f"v({name})"])), vdd) for name in names]
+
+
+def step(count):
+    """(bit, direction) of the one change that enters state count: +1 rising, -1 falling."""
+    state = count % STATES
+    if 1 <= state <= POSITION_BITS:
+        return state - 1, 1
+    return (state - POSITION_BITS - 1) % POSITION_BITS, -1
+
+
+def changes(data, names, vdd, start, stop):
+    """(time, bit, direction) of every mid-swing crossing of the P lines in (start, stop]."""
+    found = []
+    for bit, name in enumerate(names):
+        for direction, edge in ((1, "rise"), (-1, "fall")):
+            times = waves.crossings(data["time"], data[f"v({name})"], vdd / 2, edge)
+            found += [(when, bit, direction) for when in times[(times > start) & (times <= stop)]]
+    return sorted(found)
+
+
+def origin(data, clock_edges, release, vdd):
+    """Index of the CK edge at which the counter leaves state 0: the last edge before P0 first rises."""
+    rises = waves.crossings(data["time"], data["v(p0)"], vdd / 2, "rise")
+    rises = rises[rises > release]
+    if not len(rises):
+        raise waves.WaveformError("P0 never rose after RSTB: the position counter did not start")
+    index = int(np.searchsorted(clock_edges, rises[0])) - 1
+    if index < 0 or clock_edges[index] < release:
+        raise waves.WaveformError("P0 rose before the first CK edge after RSTB")
+    return index
+
+
+def count_at(clock_edges, first, when):
+    """CK count at an instant, 1 from the edge that leaves state 0 (index first)."""
+    return int(np.searchsorted(clock_edges, when, side="right")) - first
+
+
+def check_sequence(data, clock_edges, first, hold_from, end, vdd):
+    """Errors of the P lines against the Johnson sequence, and the CK cycles checked.
+
+    From hold_from to the edge at index first every line stays low. After it, each CK cycle
+    holds exactly the one change that the count gives, and the word at the next edge is that
+    count's state."""
+    names = [f"p{bit}" for bit in range(POSITION_BITS)]
+    errors = len(changes(data, names, vdd, hold_from, clock_edges[first]))
+    errors += johnson_state(word_at(data, names, clock_edges[first], vdd)) != 0
+    cycles = 0
+    for count in range(1, len(clock_edges) - first):
+        start, stop = clock_edges[first + count - 1], clock_edges[first + count]
+        if stop > end:
+            break
+        seen = [(bit, direction) for _, bit, direction in changes(data, names, vdd, start, stop)]
+        errors += seen != [step(count)] or johnson_state(word_at(data, names, stop, vdd)) != count % STATES
+        cycles += 1
+    return errors, cycles
+
+
+def offsets(clock_edges, first, divider_edges, modulus):
+    """C0 of each DIV rising edge: the k-th edge falls at CK count N*k + C0."""
+    return [count_at(clock_edges, first, edge) - modulus * (index + 1) for index, edge in enumerate(divider_edges)]
+
+
+def sample_plan(period, release):
+    """(CK edge index, offset) of each sample: READ_STEPS offsets across +-READ_SPAN, each at
+    its own edge. The edges are at least READ_SPACING apart, and the gaps alternate between two
+    whole numbers of cycles, so that the samples meet the changes of different bits."""
+    gap = max(1, math.ceil(READ_SPACING / period - 1e-9))
+    edge = round(release / period) + READ_START
+    plan = []
+    for index, shift in enumerate(np.linspace(-READ_SPAN, READ_SPAN, READ_STEPS)):
+        plan.append((edge, shift))
+        edge += gap + index % 2
+    return gap, plan
+
+
+def read_errors(reads):
+    """Reads off by more than one CK cycle from the count at their instant, or no state."""
+    bad = 0
+    for state, count in reads:
+        distance = None if state is None else min((state - count) % STATES, (count - state) % STATES)
+        bad += distance is None or distance > 1
+    return bad
+
+
 # ---- runs ------------------------------------------------------------------------
 
 def probe_deck(corner, folder, real):
@@ -230,8 +388,61 @@ def ratio_deck(corner, folder, moduli, mhz, use_ring, real):
     lines += [f"vrst   rstbs 0 {levels(reset)}", "rrst   rstbs rstb 1k"]
     lines += [".control", "set wr_singlescale", "set wr_vecnames",
               f"tran {period / STEPS:.4g} {stop:.6g} 0 {period / STEPS:.4g}",
-              "wrdata ratios.txt v(ck) v(div)", ".endc", ".end"]
+              f"wrdata ratios.txt v(ck) v(div) {position_vectors()}", ".endc", ".end"]
     return "\n".join(lines), plan
+
+
+def position_vectors():
+    return " ".join(f"v(p{bit})" for bit in range(POSITION_BITS))
+
+
+def read_deck(corner, folder, real, mhz):
+    """The divider from a 50 ohm clock at the ring's top frequency, its P lines sampled by the
+    kit flop once for each planned instant. The clock's mid-swing crossings fall at
+    m*period + READ_EDGE/2 at the source."""
+    period = 1e-6 / mhz
+    release = PULSE_SETTLE * period
+    gap, plan = sample_plan(period, release)
+    points = [(0.0, 0)]
+    for edge, shift in plan:
+        when = edge * period + READ_EDGE / 2 + shift
+        points += [(when - READ_EDGE / 2, 0), (when + READ_EDGE / 2, 1),
+                   (when + gap * period / 2 - READ_EDGE / 2, 1), (when + gap * period / 2 + READ_EDGE / 2, 0)]
+    stop = points[-1][0] + gap * period / 2
+    reads = " ".join(f"v(rd{bit})" for bit in range(POSITION_BITS))
+    lines = [f"* divider position read across CK edges at {mhz:.0f} MHz at {corner.name}"]
+    lines += header_lines(corner, folder) + [f".include {kit_flop(folder)}"]
+    lines += pulse_clock(mhz, READ_EDGE) + divider_instance(bits_of(16), real, flops=True) + reset_lines(release)
+    lines += [f"vrdck  rdcks 0 {levels(points)}", "rrdck  rdcks rdck 50"]
+    lines += [".control", "set wr_singlescale", "set wr_vecnames",
+              f"tran {period / STEPS:.4g} {stop:.6g} 0 {period / STEPS:.4g}",
+              f"wrdata reads.txt v(ck) v(rdck) {position_vectors()} {reads}", ".endc", ".end"]
+    return "\n".join(lines), release, gap * period
+
+
+def measure_reads(path, vdd, release, spacing):
+    """(offset from the nearest CK edge, count, state read) of each sample: the count at the
+    sample flop's clock crossing, and the state from its outputs just before the next sample
+    (spacing after the last)."""
+    data = waves.read_wrdata(path)
+    clock_edges = waves.crossings(data["time"], data["v(ck)"], vdd / 2, "rise")
+    first = origin(data, clock_edges, release, vdd)
+    samples = waves.crossings(data["time"], data["v(rdck)"], vdd / 2, "rise")
+    if len(samples) != READ_STEPS:
+        raise waves.WaveformError(f"{len(samples)} sample clock edges in the read run, not {READ_STEPS}")
+    names = [f"rd{bit}" for bit in range(POSITION_BITS)]
+    found = []
+    for index, when in enumerate(samples):
+        nearest = clock_edges[np.argmin(np.abs(clock_edges - when))]
+        held = (samples[index + 1] if index + 1 < len(samples) else when + spacing) - READ_EDGE
+        if held > data["time"][-1]:
+            raise waves.WaveformError("the read run ends before the last sample settles")
+        found.append((when - nearest, count_at(clock_edges, first, when), johnson_state(word_at(data, names, held, vdd))))
+    shifts = [shift for shift, _, _ in found]
+    if min(shifts) > -0.5 * READ_SPAN or max(shifts) < 0.5 * READ_SPAN:
+        raise waves.WaveformError(f"the samples fell {min(shifts) * 1e12:.0f} to {max(shifts) * 1e12:.0f} ps "
+                                  "from the CK edges, not across them")
+    return found
 
 
 def levels(points):
@@ -266,7 +477,7 @@ def measure_power(path, vdd, release):
 
 
 def main():
-    parser = argparse.ArgumentParser(description="Divider ratios at the ring's top frequency, and power.")
+    parser = argparse.ArgumentParser(description="Divider ratios and position code at the ring's top frequency, and power.")
     parser.add_argument("--clock", type=float, help="drive CK from a pulse source at this frequency (MHz)")
     parser.add_argument("--moduli", help="comma-separated moduli (default 8 to 16)")
     parser.add_argument("--power", action="store_true", help="also run the power run, which no row reads")
@@ -308,6 +519,45 @@ def main():
         print(f"{key} = {value}")
     print(f"div_high_min_ps = {np.nanmin(highs) * 1e12:.1f}")
     print(f"div_low_min_ps = {np.nanmin(lows) * 1e12:.1f}")
+
+    # position code through every modulus and reset of the ratio run
+    vdd = corner.vdd
+    clock_edges = waves.crossings(data["time"], data["v(ck)"], vdd / 2, "rise")
+    hold_from = (RING_SETTLE if use_ring else PULSE_SETTLE * 1e-6 / mhz) / 2
+    sequence_errors, cycles, found, firsts, margins = 0, 0, [], [], []
+    for modulus, release, end in plan:
+        first = origin(data, clock_edges, release, vdd)
+        errors_here, checked = check_sequence(data, clock_edges, first, hold_from, end, vdd)
+        sequence_errors += errors_here
+        cycles += checked
+        divider_edges = waves.crossings(data["time"], data["v(div)"], vdd / 2, "rise")
+        divider_edges = divider_edges[(divider_edges > release) & (divider_edges <= end)]
+        if not len(divider_edges):
+            raise waves.WaveformError(f"N = {modulus}: no DIV edge to place against the position count")
+        offset = offsets(clock_edges, first, divider_edges, modulus)
+        found += offset
+        firsts += [value + modulus for value in offset]
+        margins += [np.min(np.abs(clock_edges - edge)) for edge in divider_edges]
+        print(f"N = {modulus:2d}: position offsets {offset}, {checked} CK cycles, {errors_here} sequence errors")
+        hold_from = end + RESET_HOLD / 2
+    if cycles < 48:
+        raise waves.WaveformError(f"only {cycles} CK cycles of the position sequence were checked")
+    print(f"pos_sequence_errors = {sequence_errors}")
+    print(f"pos_cycles = {cycles}")
+    print(f"pos_offset_min = {min(found)}")
+    print(f"pos_offset_max = {max(found)}")
+    print(f"pos_first_min = {min(firsts)}")
+    print(f"pos_first_max = {max(firsts)}")
+    print(f"pos_div_margin_ps = {min(margins) * 1e12:.1f}")
+
+    # position read across CK edges by the kit flop
+    deck, release, spacing = read_deck(corner, folder, real, mhz)
+    sim.run(deck, folder, "reads")
+    reads = measure_reads(folder / "reads.txt", vdd, release, spacing)
+    print("offset from CK edge (ps)   count   state read")
+    for shift, count, state in reads:
+        print(f"{shift * 1e12:10.1f} {count:14d} {'none' if state is None else state:>12}")
+    print(f"pos_read_errors = {read_errors([(state, count) for _, count, state in reads])}")
 
     if options.power:
         deck, release = power_deck(corner, folder, real)

@@ -224,7 +224,7 @@ def ring_lines(header, netlist, title, state, vctrl=None, prop="dc 0", divider=T
               "xobuf vdd 0 ck clkout obuf", "cout clkout 0 50f"]
     if divider:
         lines += [*held("rstb", "0"), *held("nlow", "0"), *held("nhigh", "{vdd}"),
-                  "xdiv vdd 0 ck rstb nlow nlow nlow nlow nhigh div_out div"]
+                  "xdiv vdd 0 ck rstb nlow nlow nlow nlow nhigh pos0 pos1 pos2 pos3 pos4 pos5 pos6 pos7 pos8 pos9 pos10 pos11 div_out div"]
     else:
         lines += ["cw_divin ck 0 5f"]
     return lines
@@ -408,7 +408,7 @@ def passives(folder, header, netlist, state, band, volts):
               "* loads: the output buffer into 50 fF and the divider held in reset",
               "xobuf vdd 0 ck clkout obuf", "cout clkout 0 50f",
               *held("rstb", "0"), *held("nlow", "0"), *held("nhigh", "{vdd}"),
-              "xdiv vdd 0 ck rstb nlow nlow nlow nlow nhigh div_out div"]
+              "xdiv vdd 0 ck rstb nlow nlow nlow nlow nhigh pos0 pos1 pos2 pos3 pos4 pos5 pos6 pos7 pos8 pos9 pos10 pos11 div_out div"]
     lines += ["vcsc csc 0 dc 0 ac 1"] + [f"{name}_copy csc 0 {rest}" for name, rest in caps]
     runs = ["op", "let across = v(vprop) - v(vmid)", 'echo "across_rest = $&across"',
             f"alter iprobe_dc dc={PROBE_CURRENT:.4g}", "op", "let across = v(vprop) - v(vmid)",
@@ -540,7 +540,7 @@ def step_lines(header, netlist, code, band, volts, state, ring_on=None, hold=Non
               "* loads: the output buffer into 50 fF and the divider held in reset",
               "xobuf vdd 0 ck clkout obuf", "cout clkout 0 50f",
               *held("rstb", "0"), *held("nlow", "0"), *held("nhigh", "{vdd}"),
-              "xdiv vdd 0 ck rstb nlow nlow nlow nlow nhigh div_out div"]
+              "xdiv vdd 0 ck rstb nlow nlow nlow nlow nhigh pos0 pos1 pos2 pos3 pos4 pos5 pos6 pos7 pos8 pos9 pos10 pos11 div_out div"]
     return lines
 
 

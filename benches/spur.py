@@ -170,7 +170,7 @@ vpofs   vmid_ofs {ret} {prop}
 rhold   vctrl_s lfctrl 1k
 {instance(text, "lf", {"VCTRL": "lfctrl", "VINT": "lfctrl", "VMID": "vmid_ofs", "PRESET": "lfoff", "PSEL": "lfoff"}, "lf")}
 {instance(text, "ring", {**band_nets, "EN": "oscen"})}
-{instance(text, "div", {**modulus, "DIV": "divout"})}
+{instance(text, "div", {**modulus, "DIV": "divout", **{f"P{i}": f"pos{i}" for i in range(12)}})}
 {instance(text, "obuf", {})}
 cload   clkout 0 50f
 .control
@@ -404,7 +404,7 @@ def lock_deck(header, netlist, text, vdd, point, code, ref_edges, div_edges, sto
                                                             *(("ck",) if ring else ()), hold, line, "vmid", *probes)))
     oscillator = f"""* ---- ring at its band, loaded by the divider (held) and the output buffer
 {instance(text, "ring", {**band_nets, "EN": "oscen"})}
-{instance(text, "div", {**modulus, "DIV": "divout"})}
+{instance(text, "div", {**modulus, "DIV": "divout", **{f"P{i}": f"pos{i}" for i in range(12)}})}
 {instance(text, "obuf", {})}
 cload clkout 0 50f
 cw_ck ck 0 6f

@@ -129,7 +129,7 @@ rhold   vtune_s lfctrl 1k
 {instance(netlist, 'lf', 'xlf', dict(nets, VCTRL="lfctrl", VINT="lfctrl", VMID="vpofs_n"))}
 {instance(netlist, 'bias', 'xbias', nets)}
 {instance(netlist, 'ring', 'xring', ring_nets)}
-{instance(netlist, 'div', 'xdiv', nets)}
+{instance(netlist, 'div', 'xdiv', dict(nets, **{f'P{i}': f'pos{i}' for i in range(12)}))}
 {instance(netlist, 'obuf', 'xobuf', nets)}
 {instance(netlist, 'bbpd', 'xbbpd', nets)}
 {instance(netlist, 'pfd', 'xpfd', pfd_nets)}

@@ -367,7 +367,7 @@ def deck(header, netlist, settings, ref_edges, stop, save):
 * ---- supply and top level
 vsupply vdd 0 {vdd}
 xpll vdd 0 ref en oscen rstb b0 b1 b2 b3 n0 n1 n2 n3 n4 dt0 dt1 dt2 dt3 dt4 dsign
-+ c0 c1 c2 c3 c4 c5 c6 c7 c8 acq pfden preset psel clkout pll
++ c0 c1 c2 c3 c4 c5 c6 c7 c8 acq pfden preset psel clkout p0 p1 p2 p3 p4 p5 p6 p7 p8 p9 p10 p11 pll
 cload clkout 0 50f
 
 * ---- reference and dither through real source impedances
