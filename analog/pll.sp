@@ -40,4 +40,17 @@ cw_vprop  VPROP VSS 6f
 cw_iref   IREF  VSS 10f
 cw_isc    ISC   VSS 10f
 cw_vmid   VMID  VSS 4f
+* position code routes to the logic's input flops, as DIV's
+cw_p0      P0    VSS 8f
+cw_p1      P1    VSS 8f
+cw_p2      P2    VSS 8f
+cw_p3      P3    VSS 8f
+cw_p4      P4    VSS 8f
+cw_p5      P5    VSS 8f
+cw_p6      P6    VSS 8f
+cw_p7      P7    VSS 8f
+cw_p8      P8    VSS 8f
+cw_p9      P9    VSS 8f
+cw_p10     P10   VSS 8f
+cw_p11     P11   VSS 8f
 .ends pll
