@@ -67,7 +67,7 @@ rvp   filt  vprop 1k
 
 * ---- blocks ------------------------------------------------------------------
 xdtc  vdd 0 ref en dsign dt0 dt1 dt2 dt3 dt4 refd dtc
-xdiv  vdd 0 ck rstb n0 n1 n2 n3 n4 div div
+xdiv  vdd 0 ck rstb n0 n1 n2 n3 n4 p0 p1 p2 p3 p4 p5 p6 p7 p8 p9 p10 p11 div div
 xdut  vdd 0 refd div bup bdn bbpd
 xpfd  vdd 0 refd div pfden pup pdn pfd
 xcp   vdd 0 pup pdn bup bdn acq c0 c1 c2 c3 c4 c5 c6 c7 c8 0 vctrl vint vprop cp

@@ -43,7 +43,7 @@ rn1      n1 0 1k
 rn2      n2 0 1k
 rn3      n3 0 1k
 rn4      ring_vdd n4 1k
-xdiv     ring_vdd 0 ck rstb n0 n1 n2 n3 n4 div_out div
+xdiv     ring_vdd 0 ck rstb n0 n1 n2 n3 n4 p0 p1 p2 p3 p4 p5 p6 p7 p8 p9 p10 p11 div_out div
 
 * ---- device under test -------------------------------------------------------
 xobuf    vdd 0 ck out obuf
