@@ -9,12 +9,13 @@ xenp     enb   EN    VDD   VDD  sky130_fd_pr__pfet_01v8     w=0.84  l=0.15 ad=0.
 xenn     enb   EN    VSS   VSS  sky130_fd_pr__nfet_01v8     w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * ---- fixed current -----------------------------------------------------------
-* 4x the IB line's 10 uA, L=2 to match the bias block's diode
-xfix     pfix  IB    VSS   VSS  sky130_fd_pr__nfet_01v8     w=16    l=2    ad=4.64 as=4.64 pd=32.58 ps=32.58
+* 8x the IB line's 10 uA, L=2 to match the bias block's diode. The diodes carry twice the
+* stage copy's share, so their transconductance settles the 16 pF lines within 2 us of a cold start.
+xfix     pfix  IB    VSS   VSS  sky130_fd_pr__nfet_01v8     w=32    l=2    ad=9.28 as=9.28 pd=64.58 ps=64.58
 * diodes at the starving devices' lengths, so each stage copy is a width ratio
-xpfix    pfix  pfix  VDD   VDD  sky130_fd_pr__pfet_01v8_lvt w=1.1   l=0.35 ad=0.319 as=0.319 pd=2.78 ps=2.78
-xpcopy   nfix  pfix  VDD   VDD  sky130_fd_pr__pfet_01v8_lvt w=1.1   l=0.35 ad=0.319 as=0.319 pd=2.78 ps=2.78
-xnfix    nfix  nfix  VSS   VSS  sky130_fd_pr__nfet_01v8_lvt w=0.42  l=0.3  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpfix    pfix  pfix  VDD   VDD  sky130_fd_pr__pfet_01v8_lvt w=2.2   l=0.35 ad=0.638 as=0.638 pd=4.98 ps=4.98
+xpcopy   nfix  pfix  VDD   VDD  sky130_fd_pr__pfet_01v8_lvt w=2.2   l=0.35 ad=0.638 as=0.638 pd=4.98 ps=4.98
+xnfix    nfix  nfix  VSS   VSS  sky130_fd_pr__nfet_01v8_lvt w=0.84  l=0.3  ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * ---- fixed-line filters ------------------------------------------------------
 * 2 Mohm and 16 pF, a 5 kHz corner, so IB's and the diodes' noise is 46 dB down at 1 MHz
@@ -42,9 +43,13 @@ xcnf8    nfilt VSS   sky130_fd_pr__cap_mim_m3_1 w=28.15 l=28.15
 xcnf9    nfilt VSS   sky130_fd_pr__cap_mim_m3_1 w=28.15 l=28.15
 * EN low shorts both filter resistors, so the lines settle in a few hundred ns while the ring
 * is stopped. EN must stay low until the bias block has settled, since the filter's own time
-* constant is about 30 us. Minimum size, so the charge left on release is well below 1 mV.
-xspf     pfilt EN    pfix  VDD  sky130_fd_pr__pfet_01v8     w=0.84  l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xsnf     nfilt enb   nfix  VSS  sky130_fd_pr__nfet_01v8     w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* constant is about 30 us. Each short is a transmission gate of LVT devices, because either
+* device alone stops a body-affected threshold short of a line that sits near mid-supply.
+* Small devices, so the charge left on release is well below 1 mV on 16 pF.
+xspfn    pfilt enb   pfix  VSS  sky130_fd_pr__nfet_01v8_lvt w=4     l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xspfp    pfilt EN    pfix  VDD  sky130_fd_pr__pfet_01v8_lvt w=8     l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xsnfn    nfilt enb   nfix  VSS  sky130_fd_pr__nfet_01v8_lvt w=4     l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsnfp    nfilt EN    nfix  VDD  sky130_fd_pr__pfet_01v8_lvt w=8     l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * ---- tuning converters -------------------------------------------------------
 * wide LVT device near weak inversion, so the degeneration sets kappa
