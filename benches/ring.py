@@ -48,6 +48,16 @@ INJECT = {"pfix": 1.5e-6, "nfix": 1.5e-6, "ptun": 16e-6}
 FILTERED = ("pfix", "nfix")
 LEAST_STEP = 2e-3
 
+# Cold start: the supplies ramp from 0 V, the bias block's EN rises after them and the ring's EN
+# stays low, so the start-up shorts hold the filtered lines at their diodes. The settled levels
+# come from the operating point with everything powered.
+COLD_LINES = ("pfilt", "nfilt")
+COLD_RAMP = 100e-9       # of the supplies from 0 V
+COLD_ENABLE = 200e-9     # when the bias block's EN rises
+COLD_LENGTH = 4e-6       # after that edge, twice the row's limit
+COLD_STEP = 2e-9         # largest time step
+COLD_BAND = 1e-3         # settled within this of the operating point
+
 # Upper guess of each band's frequency, which sets the end bands' time steps. The top band runs
 # at most about 2.4 GHz, and every band below it adds a unit capacitor of at least 0.2 of the
 # fixed load. LEAST bounds the end bands from below, for the length of their levels (band 0 at
@@ -69,10 +79,11 @@ def frequency_guess(band):
 # ---- deck ----------------------------------------------------------------------
 
 def deck(header, netlist, control, vctrl, options="method=trap", enable=None, inject=None, prop="dc 0", loads=True,
-         ret="vmid"):
+         ret="vmid", supply="{vdd}", bias_enable="{vdd}"):
     """The bench deck. enable replaces the EN pulse, inject maps a line to its injection source's
-    value, prop is the source that sets R_P's return against the node ret, and loads=False
-    leaves out the loads on CK."""
+    value, prop is the source that sets R_P's return against the node ret, loads=False leaves
+    out the loads on CK, and supply and bias_enable replace the supplies' and the bias block's
+    EN sources."""
     enable = enable or "pulse(0 {vdd} 1n 100p 100p 1 2)"
     inject = {node: "dc 0" for node in PROBES} | (inject or {})
     sources = "\n".join(f"iinj_{node:5s} 0 xring.{node} {inject[node]}" for node in PROBES)
@@ -81,12 +92,12 @@ def deck(header, netlist, control, vctrl, options="method=trap", enable=None, in
 .include {Path(netlist).resolve()}
 
 * supplies: the ring alone on vring, so its power is read apart from its loads
-vring  vdd_ring 0 {{vdd}}
-vload  vdd_load 0 {{vdd}}
+vring  vdd_ring 0 {supply}
+vload  vdd_load 0 {supply}
 
 * bias block: IB and VMID at this corner, enabled from the start, with its
 * switched-capacitor reference clocked at 50 MHz through 50 ohm
-vben   ben_src 0 {{vdd}}
+vben   ben_src 0 {bias_enable}
 rben   ben_src ben 1k
 vref   ref_src 0 pulse(0 {{vdd}} 0 100p 100p 9.9n 20n)
 rref   ref_src ref 50
@@ -210,6 +221,40 @@ def converters(folder, header, netlist):
     return levels, slope_prop / slope_ctrl, lin
 
 
+def line_settle(folder, header, netlist):
+    """Time from the bias block's EN until every filtered line stays within COLD_BAND of its
+    settled level, from a cold start with the ring stopped."""
+    folder = Path(folder)
+    ramp = f"dc {{vdd}} pwl(0 0 {COLD_RAMP:.4g} {{vdd}})"
+    enable = f"dc {{vdd}} pwl(0 0 {COLD_ENABLE:.4g} 0 {COLD_ENABLE + 100e-12:.6g} {{vdd}})"
+    probes = " ".join(f"v(xring.{line})" for line in COLD_LINES)
+    control = ["op"]
+    for line in COLD_LINES:
+        control += [f"let {line}_dc = v(xring.{line})", f"print {line}_dc"]
+    control += ["destroy all", f"tran {COLD_STEP / 2:.3g} {COLD_ENABLE + COLD_LENGTH:.4g} 0 {COLD_STEP:.3g}",
+                f"wrdata cold.txt {probes}", "destroy all"]
+    log = sim.run(deck(header, netlist, "\n".join(control), f"dc {bands.VMID}", enable="dc 0", loads=False,
+                       supply=ramp, bias_enable=enable), folder, "ring_cold")
+    found = sim.measures(log, [f"{line}_dc" for line in COLD_LINES])
+    data = waves.read_wrdata(folder / "cold.txt")
+    time = data["time"]
+    if time[-1] < COLD_ENABLE + 0.99 * COLD_LENGTH:
+        raise RingError(f"the cold-start run ended at {time[-1] * 1e6:.3f} us")
+    worst = np.zeros_like(time)
+    for line in COLD_LINES:
+        worst = np.maximum(worst, np.abs(data[f"v(xring.{line})"] - found[f"{line}_dc"]))
+    outside = np.flatnonzero(worst > COLD_BAND)
+    if len(outside) == 0:
+        raise RingError("the filtered lines never left their settled levels, so the cold start did not run")
+    last = outside[-1]
+    if last == len(time) - 1:
+        raise RingError(f"a filtered line is still {worst[-1] * 1e3:.2f} mV from its operating point "
+                        f"{COLD_LENGTH * 1e6:.1f} us after EN")
+    share = (worst[last] - COLD_BAND) / (worst[last] - worst[last + 1])
+    settled = time[last] + share * (time[last + 1] - time[last])
+    return settled - COLD_ENABLE, {line: found[f"{line}_dc"] for line in COLD_LINES}
+
+
 # ---- tuning sweep ----------------------------------------------------------------
 
 def rough_ends(table):
@@ -291,8 +336,8 @@ def sweep(folder, header, netlist, vmid):
     """Every band at both ends of the control range, and the bands near TARGET at VMID as well.
 
     The end bands run first, sized from the guesses, and give the other bands' sizes. A band is
-    swept at VMID when its rough span reaches TARGET within NEAR, since only those can be the
-    band search's choice, and an end band among them runs again with the others.
+    swept at VMID when its rough or measured span reaches TARGET within NEAR, since only those can
+    be the band search's choice, and an end band among them runs again with the others.
     """
     least = {band: (LEAST[band],) * 2 for band in (0, 15)}
     table = tuning(folder, header, netlist, {0: (LOW, HIGH), 15: (LOW, HIGH)}, least, "ends",
@@ -302,6 +347,16 @@ def sweep(folder, header, netlist, vmid):
     grids = {band: (LOW, vmid, HIGH) if band in near else (LOW, HIGH) for band in range(16)
              if band in near or 0 < band < 15}
     table |= tuning(folder, header, netlist, grids, rough, "tune")
+
+    # The ladder is not even at every corner, so a band that the rough spans left out but whose
+    # measured span reaches TARGET is swept at VMID as well.
+    measured = {band: (bands.frequency_at(table, band, LOW), bands.frequency_at(table, band, HIGH)) for band in table}
+    missed = [band for band, (low, high) in measured.items()
+              if low / NEAR <= TARGET <= high * NEAR and band not in near]
+    if missed:
+        rough = rough | {band: measured[band] for band in missed}
+        table |= tuning(folder, header, netlist, {band: (LOW, vmid, HIGH) for band in missed}, rough, "extra")
+        near = sorted(near + missed)
     return dict(sorted(table.items())), rough, near
 
 
@@ -515,6 +570,11 @@ def main():
 
     # Both converters feed one diode, so kappa_P/kappa at DC is their transconductance ratio.
     # The fixed-point run below measures kappa_P directly at 800 MHz.
+    settle, settled = line_settle(folder, header, netlist)
+    for line, value in settled.items():
+        print(f"{line}_settled_v = {value:.4f}")
+    print(f"line_settle_us = {settle * 1e6:.4f}")
+
     levels, ratio, lin = converters(folder, header, netlist)
     vmid = levels["vmid"]
     for name, value in levels.items():
