@@ -12,10 +12,15 @@ xenn     enb   EN    VSS   VSS  sky130_fd_pr__nfet_01v8     w=0.42  l=0.15 ad=0.
 * 8x the IB line's 10 uA, L=2 to match the bias block's diode. The diodes carry twice the
 * stage copy's share, so their transconductance settles the 16 pF lines within 2 us of a cold start.
 xfix     pfix  IB    VSS   VSS  sky130_fd_pr__nfet_01v8     w=32    l=2    ad=9.28 as=9.28 pd=64.58 ps=64.58
-* diodes at the starving devices' lengths, so each stage copy is a width ratio
-xpfix    pfix  pfix  VDD   VDD  sky130_fd_pr__pfet_01v8_lvt w=2.2   l=0.35 ad=0.638 as=0.638 pd=4.98 ps=4.98
-xpcopy   nfix  pfix  VDD   VDD  sky130_fd_pr__pfet_01v8_lvt w=2.2   l=0.35 ad=0.638 as=0.638 pd=4.98 ps=4.98
-xnfix    nfix  nfix  VSS   VSS  sky130_fd_pr__nfet_01v8_lvt w=0.84  l=0.3  ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* Diodes at the starving devices' lengths, so each stage copy is a width ratio. Each diode and the
+* copy are two devices of the stage units' earlier width, because a single device of twice the
+* width sat 16 mV (PMOS) and 32 mV (NMOS) away and lowered the stages' fixed current.
+xpfix0   pfix  pfix  VDD   VDD  sky130_fd_pr__pfet_01v8_lvt w=1.1   l=0.35 ad=0.319 as=0.319 pd=2.78 ps=2.78
+xpfix1   pfix  pfix  VDD   VDD  sky130_fd_pr__pfet_01v8_lvt w=1.1   l=0.35 ad=0.319 as=0.319 pd=2.78 ps=2.78
+xpcopy0  nfix  pfix  VDD   VDD  sky130_fd_pr__pfet_01v8_lvt w=1.1   l=0.35 ad=0.319 as=0.319 pd=2.78 ps=2.78
+xpcopy1  nfix  pfix  VDD   VDD  sky130_fd_pr__pfet_01v8_lvt w=1.1   l=0.35 ad=0.319 as=0.319 pd=2.78 ps=2.78
+xnfix0   nfix  nfix  VSS   VSS  sky130_fd_pr__nfet_01v8_lvt w=0.42  l=0.3  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xnfix1   nfix  nfix  VSS   VSS  sky130_fd_pr__nfet_01v8_lvt w=0.42  l=0.3  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * ---- fixed-line filters ------------------------------------------------------
 * 2 Mohm and 16 pF, a 5 kHz corner, so IB's and the diodes' noise is 46 dB down at 1 MHz

@@ -12,33 +12,35 @@ start with the supplies ramped from 0 V and the ring's EN held low (row ring_lin
 
 The first gates (NMOS W=1 L=0.15, PMOS W=2 L=0.35) took 2.78 us at ss and -40 C and 1.85 us at tt and
 125 C. With the gates four times as wide it was 2.20 us at ss and -40 C, and the tail then followed the
-diodes' own time constant of about 160 ns on 16 pF. The diodes and the IB mirror now carry 80 uA, twice
-the earlier current, with the diodes twice as wide, so the stage copies keep their currents. The line
-then settles in 1.17 us at ss and -40 C and 1.07 us at ss and 125 C. These figures come from the
-bench's cold-start run alone (schematic with wire loads, outside signoff). The extra 80 uA costs about
-0.14 mW. The gates' channel charge on release is a few fC, under 0.3 mV on 16 pF.
+diodes' own time constant of about 160 ns on 16 pF. These figures come from the bench's cold-start run
+alone (schematic with wire loads, outside signoff). The diodes and the IB mirror now carry 80 uA, twice
+the earlier current, so the stage copies keep their currents while the diodes settle twice as fast.
+The extra 80 uA costs about 0.14 mW, and the gates' channel charge on release is a few fC, under
+0.3 mV on 16 pF.
 
-The settled levels moved with the wider diodes (at ss and -40 C pfilt from 0.645 to 0.661 V and nfilt
-from 1.048 to 1.016 V), because the minimum-width NMOS diode and its copies no longer sit at one width.
-The fixed current of the stages fell a little, and f_max at ss and -40 C fell from 1313 to 1259 MHz
-(ring bench, signoff sim, schematic).
+Each diode was first made one device of twice the width. The lines then settled at other levels (at
+ss and -40 C pfilt 0.661 V against 0.645 V and nfilt 1.016 V against 1.048 V), because the narrow
+devices do not scale with width, and the stages' fixed current fell. Band 13 at tt and -40 C then
+needed VCTRL = 0.832 V instead of 0.796 V, and the gain bench read prop_step at +3.63% against +2.55%
+with the earlier ring (tt, -40 C, signoff sim of both rings on one machine, schematic). At ss and
+125 C band 12 dropped out of the bench's VMID sweep, since the rough estimate from the end bands
+left it out, and the bench stopped. Each diode and the copy are now two devices of the earlier width,
+so every device sits exactly where it did, and the levels lie within 2 mV of the earlier ones
+(pfilt 0.6433 V and nfilt 1.0495 V at ss and -40 C). The bench now also sweeps at VMID every band
+whose measured span reaches 800 MHz.
 
-At ss and 125 C the lower fixed current moved band 13 to 862.7 MHz at VMID, and the bench's rough
-estimate from the end bands left band 12 (540.5 to 864.7 MHz) out of the VMID sweep, so the bench
-stopped. A band whose measured span reaches 800 MHz is now swept at VMID as well.
-
-The ring bench gave the figures below with the gates and the 80 uA diodes (signoff sim, schematic with
-wire loads, one run a point). Every ring row holds at the six points except ring_kappa_p_linearity,
-which was missed at the same three points before the change (the VPROP converter's headroom).
+The ring bench gave the figures below with the gates and the paired diodes (signoff sim, schematic
+with wire loads, one run a point, minutes of wall time on the shared machine). Every ring row holds
+at the six points except ring_kappa_p_linearity, which was missed at the same three points with the
+same figures before the change (the VPROP converter's headroom).
 
 | point | line settle | f_min | f_max | overlap | band, VCTRL | kappa_800 | linearity | noise | power | minutes |
 |---|---|---|---|---|---|---|---|---|---|---|
-| ss, -40 C | 1.167 us | 95.4 MHz | 1259 MHz | 18.7% | 14, 0.913 V | 0.554 | 19.1% | -105.1 dBc/Hz | 1.09 mW | 5.0 |
-| ss, 125 C | 1.066 us | 138.3 MHz | 1537 MHz | 16.2% | 13, 0.673 V | 0.584 | 11.5% | -106.5 dBc/Hz | 1.17 mW | 5.1 |
-| tt, -40 C | 0.823 us | 141.1 MHz | 1700 MHz | 15.7% | 13, 0.831 V | 0.519 | 12.2% | -107.2 dBc/Hz | 1.30 mW | 5.3 |
-| tt, 125 C | 0.823 us | 194.7 MHz | 1973 MHz | 31.2% | 11, 1.148 V | 0.331 | 8.7% | -109.7 dBc/Hz | 2.18 mW | 5.1 |
-| ff, -40 C | 0.596 us | 218.4 MHz | 2374 MHz | 17.6% | 11, 0.835 V | 0.474 | 8.7% | -108.7 dBc/Hz | 1.78 mW | 5.9 |
-| ff, 125 C | 0.621 us | 277.6 MHz | 2501 MHz | 37.4% | 9, 1.114 V | 0.304 | 6.8% | -111.5 dBc/Hz | 2.82 mW | 5.2 |
+| ss, -40 C | 1.246 us | 101.0 MHz | 1317 MHz | 19.6% | 14, 0.831 V | 0.585 | 19.1% | -105.5 dBc/Hz | 1.00 mW | 4.2 |
+| ss, 125 C | 1.132 us | 142.8 MHz | 1598 MHz | 20.3% | 12, 1.022 V | 0.554 | 11.5% | -105.1 dBc/Hz | 1.57 mW | 3.7 |
+| tt, -40 C | 0.870 us | 145.0 MHz | 1734 MHz | 16.3% | 13, 0.791 V | 0.535 | 12.2% | -107.3 dBc/Hz | 1.25 mW | 4.4 |
+| tt, 125 C | 0.864 us | 196.7 MHz | 2019 MHz | 34.3% | 11, 1.082 V | 0.368 | 8.7% | -109.1 dBc/Hz | 2.10 mW | 4.0 |
+| ff, -40 C | 0.613 us | 217.7 MHz | 2330 MHz | 12.8% | 11, 0.859 V | 0.443 | 8.7% | -108.9 dBc/Hz | 1.82 mW | 4.8 |
+| ff, 125 C | 0.638 us | 274.8 MHz | 2513 MHz | 39.5% | 9, 1.112 V | 0.316 | 6.8% | -111.2 dBc/Hz | 2.82 mW | 4.8 |
 
-kappa_p_ratio_dc read 0.01999 to 0.02001 at every point. At ff and 125 C kappa_800 fell from 0.315
-to 0.304, 1.3% above the row's lower limit.
+kappa_p_ratio_dc read 0.01999 to 0.02001 at every point.
