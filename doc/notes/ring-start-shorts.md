@@ -44,3 +44,16 @@ same figures before the change (the VPROP converter's headroom).
 | ff, 125 C | 0.638 us | 274.8 MHz | 2513 MHz | 39.5% | 9, 1.112 V | 0.316 | 6.8% | -111.2 dBc/Hz | 2.82 mW | 4.8 |
 
 kappa_p_ratio_dc read 0.01999 to 0.02001 at every point.
+
+The gain bench on this ring (signoff sim, schematic) read the figures below. The earlier ring gave
++7.68% and +2.55% at tt and -40 C in a run on the same machine.
+
+| point | band | gain_error | prop_step | minutes |
+|---|---|---|---|---|
+| tt, -40 C | 13 | +10.05% | +2.42% | 5.5 |
+| ss, -40 C | 14 | +11.15% | +3.63% (missed) | 5.7 |
+| ff, 125 C | 10 | +3.82% | -2.77% | 7.2 |
+
+At tt and -40 C the gain error moved by +2.4 points mostly through the fit's kappa term (+1.98% to
++2.79%) and the code's quantisation (-0.58% to +0.83%), since VCTRL at the operating point moved
+from 0.796 to 0.792 V.
