@@ -50,7 +50,8 @@ xcnf9    nfilt VSS   sky130_fd_pr__cap_mim_m3_1 w=28.15 l=28.15
 * is stopped. EN must stay low until the bias block has settled, since the filter's own time
 * constant is about 30 us. Each short is a transmission gate of LVT devices, because either
 * device alone stops a body-affected threshold short of a line that sits near mid-supply.
-* Small devices, so the charge left on release is well below 1 mV on 16 pF.
+* Wide enough that the tail follows the diodes' own 160 ns, and their channel charge on
+* release is a few fC, under 0.3 mV on 16 pF.
 xspfn    pfilt enb   pfix  VSS  sky130_fd_pr__nfet_01v8_lvt w=4     l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xspfp    pfilt EN    pfix  VDD  sky130_fd_pr__pfet_01v8_lvt w=8     l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xsnfn    nfilt enb   nfix  VSS  sky130_fd_pr__nfet_01v8_lvt w=4     l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
