@@ -155,55 +155,6 @@ xrga7sw8       rga7_link2    c8_bar        rga7_drain    VSS  sky130_fd_pr__nfet
 xrgob          rgo_mid       rng_gate      VSS           VSS  sky130_fd_pr__nfet_01v8      w=2     l=2     ad=0.58 as=0.58 pd=4.58 ps=4.58 m=8
 xrgot          bias_p        rng_gate      rgo_mid       VSS  sky130_fd_pr__nfet_01v8_lvt  w=4     l=0.5   ad=1.16 as=1.16 pd=8.58 ps=8.58 m=8
 
-* ---- range start-up ------------------------------------------------------------
-* From a cold start I_M alone charges the range diode's 7 pF in about 3 us. A sense copy of
-* D/8 diode units (one unit from r = 4 up) is compared with a copy of I_M / 8, and the difference
-* drives two pull-ups on the line. Bit 0 is left out of the copy, which only brings the fade-out
-* earlier. At r = 6 and 7 the copy is switched off, since there the diode's own current is large
-* and the copy would cost power at the highest code
-xrsur5         rsur5_drain   man_ref       VDD           VDD  sky130_fd_pr__pfet_01v8      w=2     l=4     ad=0.58 as=0.58 pd=4.58 ps=4.58 m=4
-xrsur4         rsur4_drain   man_ref       VDD           VDD  sky130_fd_pr__pfet_01v8      w=2     l=4     ad=0.58 as=0.58 pd=4.58 ps=4.58 m=2
-xrsur3         rsur3_drain   man_ref       VDD           VDD  sky130_fd_pr__pfet_01v8      w=2     l=4     ad=0.58 as=0.58 pd=4.58 ps=4.58
-* the fractions by length, since a 1 um wide copy carried 0.87 units and a 0.5 um one 0.66
-xrsur2         rsur2_drain   man_ref       VDD           VDD  sky130_fd_pr__pfet_01v8      w=2     l=8     ad=0.58 as=0.58 pd=4.58 ps=4.58
-xrsur1         rsur1_drain   man_ref       VDD           VDD  sky130_fd_pr__pfet_01v8      w=2     l=16    ad=0.58 as=0.58 pd=4.58 ps=4.58
-xrsur5sw       rsur5_drain   C5            rsu_ref       VSS  sky130_fd_pr__nfet_01v8      w=0.42  l=0.15  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xrsur4sw       rsur4_drain   C4            rsu_ref       VSS  sky130_fd_pr__nfet_01v8      w=0.42  l=0.15  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xrsur3sw       rsur3_drain   C3            rsu_ref       VSS  sky130_fd_pr__nfet_01v8      w=0.42  l=0.15  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xrsur2sw       rsur2_drain   C2            rsu_ref       VSS  sky130_fd_pr__nfet_01v8      w=0.42  l=0.15  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xrsur1sw       rsur1_drain   C1            rsu_ref       VSS  sky130_fd_pr__nfet_01v8      w=0.42  l=0.15  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xrsuen7        rsu_ref       c7_bar        rsu_sense     VSS  sky130_fd_pr__nfet_01v8      w=0.42  l=0.15  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xrsuen8        rsu_ref       c8_bar        rsu_sense     VSS  sky130_fd_pr__nfet_01v8      w=0.42  l=0.15  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* sense units 1 + b8 (1 + 2 b6 + 6 b7 + 6 b6 b7), the diode's own products
-xrsus0b        rsu_sense     rng_gate      VSS           VSS  sky130_fd_pr__nfet_01v8      w=2     l=2     ad=0.58 as=0.58 pd=4.58 ps=4.58
-xrsus1b        rsus1_drain   rng_gate      VSS           VSS  sky130_fd_pr__nfet_01v8      w=2     l=2     ad=0.58 as=0.58 pd=4.58 ps=4.58
-xrsus2b        rsus2_drain   rng_gate      VSS           VSS  sky130_fd_pr__nfet_01v8      w=2     l=2     ad=0.58 as=0.58 pd=4.58 ps=4.58 m=2
-xrsus3b        rsus3_drain   rng_gate      VSS           VSS  sky130_fd_pr__nfet_01v8      w=2     l=2     ad=0.58 as=0.58 pd=4.58 ps=4.58 m=6
-xrsus4b        rsus4_drain   rng_gate      VSS           VSS  sky130_fd_pr__nfet_01v8      w=2     l=2     ad=0.58 as=0.58 pd=4.58 ps=4.58 m=6
-xrsus1sw8      rsu_sense     c8_bar        rsus1_drain   VSS  sky130_fd_pr__nfet_01v8      w=0.42  l=0.15  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xrsus2sw8      rsu_sense     c8_bar        rsus2_link    VSS  sky130_fd_pr__nfet_01v8      w=0.42  l=0.15  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xrsus2sw6      rsus2_link    c6_bar        rsus2_drain   VSS  sky130_fd_pr__nfet_01v8      w=0.42  l=0.15  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xrsus3sw8      rsu_sense     c8_bar        rsus3_link    VSS  sky130_fd_pr__nfet_01v8      w=0.42  l=0.15  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xrsus3sw7      rsus3_link    c7_bar        rsus3_drain   VSS  sky130_fd_pr__nfet_01v8      w=0.42  l=0.15  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xrsus4sw8      rsu_sense     c8_bar        rsus4_link1   VSS  sky130_fd_pr__nfet_01v8      w=0.42  l=0.15  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xrsus4sw6      rsus4_link1   c6_bar        rsus4_link2   VSS  sky130_fd_pr__nfet_01v8      w=0.42  l=0.15  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xrsus4sw7      rsus4_link2   c7_bar        rsus4_drain   VSS  sky130_fd_pr__nfet_01v8      w=0.42  l=0.15  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* comparison diode and landing mirror at l=0.5, since at l=0.15 the mirror's drain-induced
-* barrier lowering carried the landing past its 0.92 and the line overshot by 13 mV at tt 125 C
-xrsudiode      rsu_sense     rsu_sense     VSS           VSS  sky130_fd_pr__nfet_01v8      w=0.5   l=0.5   ad=0.145 as=0.145 pd=1.58 ps=1.58
-xrsumirror     rsu_pull      rsu_sense     VSS           VSS  sky130_fd_pr__nfet_01v8      w=0.5   l=0.5   ad=0.145 as=0.145 pd=1.58 ps=1.58 m=8
-* landing stage, eight times the difference less three mantissa units, which fades out at 0.92
-* of the settled current at the acquisition code and empties the pull-up's gate
-xrsubleed      rsu_pull      man_ref       VDD           VDD  sky130_fd_pr__pfet_01v8      w=2     l=4     ad=0.58 as=0.58 pd=4.58 ps=4.58 m=3
-xrsupulld      rsu_pull      rsu_pull      VDD           VDD  sky130_fd_pr__pfet_01v8_hvt  w=0.42  l=0.35  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xrsupull       rng_gate      rsu_pull      VDD           VDD  sky130_fd_pr__pfet_01v8_hvt  w=0.42  l=0.35  ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=10
-* fast stage, sixteen times the difference less about 64 mantissa units, which slews the line
-* until the sense copy reaches about 0.15 of its settled current
-xrsufastm      rsu_fast      rsu_sense     VSS           VSS  sky130_fd_pr__nfet_01v8      w=0.5   l=0.5   ad=0.145 as=0.145 pd=1.58 ps=1.58 m=16
-xrsufastb      rsu_fast      man_ref       VDD           VDD  sky130_fd_pr__pfet_01v8      w=4     l=1     ad=1.16 as=1.16 pd=8.58 ps=8.58 m=8
-xrsufastd      rsu_fast      rsu_fast      VDD           VDD  sky130_fd_pr__pfet_01v8_hvt  w=0.42  l=0.35  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xrsufast       rng_gate      rsu_fast      VDD           VDD  sky130_fd_pr__pfet_01v8_hvt  w=4.2   l=0.35  ad=1.218 as=1.218 pd=9.98 ps=9.98 m=4
-
 * ---- bias lines ----------------------------------------------------------------
 * master diode of 10 units, so a unit carries I_I = I_C / 10 (3.2 nA to 0.81 uA)
 xbiaspb        bias_p_mid    bias_p        VDD           VDD  sky130_fd_pr__pfet_01v8_hvt  w=2     l=4     ad=0.58 as=0.58 pd=4.58 ps=4.58 m=10
@@ -215,92 +166,6 @@ xbiasnb        bias_n_mid    bias_n        VSS           VSS  sky130_fd_pr__nfet
 xbiasnt        bias_n        bias_n        bias_n_mid    VSS  sky130_fd_pr__nfet_01v8_lvt  w=1.05  l=0.15  ad=0.3045 as=0.3045 pd=2.68 ps=2.68 m=10
 * hvt bottoms under std tops keep the pmos bottom 0.15 to 0.3 V from VDD, so tops stay
 * saturated up to VINT = 1.3 V at 1.71 V
-
-* ---- master diode start-up ------------------------------------------------------
-* I_C alone pulls the 9 pF master line down at about 0.07 V/us. Ten master units are compared
-* with eight range output units, and the difference pulls bias_p, the proportional cascode line
-* and the return line down together, so the follower's 8 pF keeps pace with its input. At r = 6
-* and 7 the range units are switched off
-xpsusenseb     psu_sense_mid bias_p        VDD           VDD  sky130_fd_pr__pfet_01v8_hvt  w=2     l=4     ad=0.58 as=0.58 pd=4.58 ps=4.58 m=10
-xpsusenset     psu_sense     bias_p        psu_sense_mid VDD  sky130_fd_pr__pfet_01v8      w=0.84  l=0.25  ad=0.2436 as=0.2436 pd=2.26 ps=2.26 m=10
-xpsurefb       psu_ref_mid   rng_gate      VSS           VSS  sky130_fd_pr__nfet_01v8      w=2     l=2     ad=0.58 as=0.58 pd=4.58 ps=4.58 m=8
-xpsureft       psu_ref       rng_gate      psu_ref_mid   VSS  sky130_fd_pr__nfet_01v8_lvt  w=1     l=0.5   ad=0.29 as=0.29 pd=2.58 ps=2.58 m=8
-xpsuen7        psu_sense     c7_bar        psu_ref       VSS  sky130_fd_pr__nfet_01v8      w=0.42  l=0.15  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xpsuen8        psu_sense     c8_bar        psu_ref       VSS  sky130_fd_pr__nfet_01v8      w=0.42  l=0.15  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xpsudiode      psu_sense     psu_sense     VDD           VDD  sky130_fd_pr__pfet_01v8_hvt  w=0.42  l=0.35  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xpsumirror     psu_pull      psu_sense     VDD           VDD  sky130_fd_pr__pfet_01v8_hvt  w=0.42  l=0.35  ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=4
-xpsupulld      psu_pull      psu_pull      VSS           VSS  sky130_fd_pr__nfet_01v8      w=0.5   l=1     ad=0.145 as=0.145 pd=1.58 ps=1.58
-* landing stage, four times the difference less one range unit, which fades out at 0.97 of
-* the settled current. Long devices, since at l=0.15 the pull-downs left 58 pA in bias_p at ff
-* and 125 C, 0.2% of the lowest code's I_C
-xpsubleedb     psu_bleed_mid rng_gate      VSS           VSS  sky130_fd_pr__nfet_01v8      w=2     l=2     ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpsubleedt     psu_pull      rng_gate      psu_bleed_mid VSS  sky130_fd_pr__nfet_01v8_lvt  w=1     l=0.5   ad=0.29 as=0.29 pd=2.58 ps=2.58
-xpsupull       bias_p        psu_pull      VSS           VSS  sky130_fd_pr__nfet_01v8      w=0.5   l=1     ad=0.145 as=0.145 pd=1.58 ps=1.58 m=2
-xpsupullc      pcasc_p       psu_pull      VSS           VSS  sky130_fd_pr__nfet_01v8      w=0.5   l=1     ad=0.145 as=0.145 pd=1.58 ps=1.58 m=6
-xpsupullr      rbias_p       psu_pull      VSS           VSS  sky130_fd_pr__nfet_01v8      w=0.5   l=1     ad=0.145 as=0.145 pd=1.58 ps=1.58 m=2
-* fast stage, four times the difference less 28 range units, which fades out at 0.125. The
-* pull-downs are pmos, whose gates go to VDD once the stage is off: nmos pull-downs at zero
-* gate voltage leaked 0.73 nA out of bias_p at ss and 125 C and 6.7 nA at ff and 125 C, against
-* 32 nA of I_C at the lowest code. The hvt diode holds the gates off before man_ref is up
-xpsufastm      psu_fast      psu_sense     VDD           VDD  sky130_fd_pr__pfet_01v8_hvt  w=0.42  l=0.35  ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=4
-xpsufastbb     psu_fastb_mid rng_gate      VSS           VSS  sky130_fd_pr__nfet_01v8      w=2     l=2     ad=0.58 as=0.58 pd=4.58 ps=4.58 m=28
-xpsufastbt     psu_fast      rng_gate      psu_fastb_mid VSS  sky130_fd_pr__nfet_01v8_lvt  w=1     l=0.5   ad=0.29 as=0.29 pd=2.58 ps=2.58 m=28
-xpsufastd      psu_fast      psu_fast      VSS           VSS  sky130_fd_pr__nfet_01v8      w=0.5   l=0.15  ad=0.145 as=0.145 pd=1.58 ps=1.58
-xpsufastn      psu_fgate     psu_fast      VSS           VSS  sky130_fd_pr__nfet_01v8      w=0.5   l=0.15  ad=0.145 as=0.145 pd=1.58 ps=1.58 m=8
-xpsufastu      psu_fgate     psu_fgate     VDD           VDD  sky130_fd_pr__pfet_01v8_hvt  w=0.42  l=0.5   ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xpsufastk      psu_fgate     man_ref       VDD           VDD  sky130_fd_pr__pfet_01v8      w=2     l=4     ad=0.58 as=0.58 pd=4.58 ps=4.58 m=2
-xpsufast       VSS           psu_fgate     bias_p        VDD  sky130_fd_pr__pfet_01v8_lvt  w=4     l=0.35  ad=1.16 as=1.16 pd=8.58 ps=8.58 m=2
-xpsufastc      VSS           psu_fgate     pcasc_p       VDD  sky130_fd_pr__pfet_01v8_lvt  w=4     l=0.35  ad=1.16 as=1.16 pd=8.58 ps=8.58 m=2
-xpsufastr      VSS           psu_fgate     rbias_p       VDD  sky130_fd_pr__pfet_01v8_lvt  w=4     l=0.35  ad=1.16 as=1.16 pd=8.58 ps=8.58
-
-* A line pulled below its level comes back only on its diode's excess current, about 1 us at
-* -40 C. Five master units are compared with four range output units, and where they carry more
-* than 1.05 times as much, eight times the excess less two master units lifts bias_p back. Its
-* enable is on the master units, since without them the range units hold the node at ground.
-* Long mirror, since at l=0.15 its drain-induced barrier lowering moved the threshold to 1.013
-* and the stage stayed on at the settled line at ff and 125 C
-xphsenseb      phs_sense_mid bias_p        VDD           VDD  sky130_fd_pr__pfet_01v8_hvt  w=2     l=4     ad=0.58 as=0.58 pd=4.58 ps=4.58 m=5
-xphsenset      phs_top       bias_p        phs_sense_mid VDD  sky130_fd_pr__pfet_01v8      w=0.84  l=0.25  ad=0.2436 as=0.2436 pd=2.26 ps=2.26 m=5
-xphen7         phs_top       c7_bar        phs_sense     VSS  sky130_fd_pr__nfet_01v8      w=0.42  l=0.15  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xphen8         phs_top       c8_bar        phs_sense     VSS  sky130_fd_pr__nfet_01v8      w=0.42  l=0.15  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xphrefb        phs_ref_mid   rng_gate      VSS           VSS  sky130_fd_pr__nfet_01v8      w=2     l=2     ad=0.58 as=0.58 pd=4.58 ps=4.58 m=4
-xphreft        phs_sense     rng_gate      phs_ref_mid   VSS  sky130_fd_pr__nfet_01v8_lvt  w=4     l=0.5   ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4
-xphdiode       phs_sense     phs_sense     VSS           VSS  sky130_fd_pr__nfet_01v8      w=0.5   l=1     ad=0.145 as=0.145 pd=1.58 ps=1.58
-xphmirror      phs_pull      phs_sense     VSS           VSS  sky130_fd_pr__nfet_01v8      w=0.5   l=1     ad=0.145 as=0.145 pd=1.58 ps=1.58 m=8
-* bare bottoms, since a top left the bleed without headroom at the diode's level
-xphbleed       phs_pull      bias_p        VDD           VDD  sky130_fd_pr__pfet_01v8_hvt  w=2     l=4     ad=0.58 as=0.58 pd=4.58 ps=4.58 m=2
-xphpulld       phs_pull      phs_pull      VDD           VDD  sky130_fd_pr__pfet_01v8_hvt  w=0.42  l=0.35  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xphpull        bias_p        phs_pull      VDD           VDD  sky130_fd_pr__pfet_01v8_hvt  w=0.42  l=0.35  ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=8
-
-* ---- nmos diode start-up --------------------------------------------------------
-* bias_n only starts to charge once bias_p is down, through the ten copies' I_C into 4 pF.
-* Five bias_n units are compared with five master units, and the difference drives pull-ups on
-* bias_n, its cascode line and the return line. The matching amplifier takes about 2% of I_C out
-* of bias_n at ss and 125 C, so the landing stage, eight times the difference less three master
-* units, fades out at 0.925 of the copy's current to leave it that margin. Long mirrors, since
-* at l=0.15 the landing stage stayed on at the settled line at ss and -40 C
-xnsurefb       nsu_ref_mid   bias_p        VDD           VDD  sky130_fd_pr__pfet_01v8_hvt  w=2     l=4     ad=0.58 as=0.58 pd=4.58 ps=4.58 m=5
-xnsureft       nsu_ref       bias_p        nsu_ref_mid   VDD  sky130_fd_pr__pfet_01v8      w=0.84  l=0.25  ad=0.2436 as=0.2436 pd=2.26 ps=2.26 m=5
-xnsuen7        nsu_ref       c7_bar        nsu_sense     VSS  sky130_fd_pr__nfet_01v8      w=0.42  l=0.15  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xnsuen8        nsu_ref       c8_bar        nsu_sense     VSS  sky130_fd_pr__nfet_01v8      w=0.42  l=0.15  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xnsusenseb     nsu_sense_mid bias_n        VSS           VSS  sky130_fd_pr__nfet_01v8      w=1     l=4     ad=0.29 as=0.29 pd=2.58 ps=2.58 m=5
-xnsusenset     nsu_sense     bias_n        nsu_sense_mid VSS  sky130_fd_pr__nfet_01v8_lvt  w=1.05  l=0.15  ad=0.3045 as=0.3045 pd=2.68 ps=2.68 m=5
-xnsudiode      nsu_sense     nsu_sense     VSS           VSS  sky130_fd_pr__nfet_01v8      w=0.5   l=1     ad=0.145 as=0.145 pd=1.58 ps=1.58
-xnsumirror     nsu_pull      nsu_sense     VSS           VSS  sky130_fd_pr__nfet_01v8      w=0.5   l=1     ad=0.145 as=0.145 pd=1.58 ps=1.58 m=8
-xnsubleedb     nsu_bleed_mid bias_p        VDD           VDD  sky130_fd_pr__pfet_01v8_hvt  w=2     l=4     ad=0.58 as=0.58 pd=4.58 ps=4.58 m=3
-xnsubleedt     nsu_pull      bias_p        nsu_bleed_mid VDD  sky130_fd_pr__pfet_01v8      w=0.84  l=0.25  ad=0.2436 as=0.2436 pd=2.26 ps=2.26 m=3
-xnsupulld      nsu_pull      nsu_pull      VDD           VDD  sky130_fd_pr__pfet_01v8_hvt  w=0.42  l=0.35  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xnsupull       bias_n        nsu_pull      VDD           VDD  sky130_fd_pr__pfet_01v8_hvt  w=0.42  l=0.35  ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=2
-xnsupullc      pcasc_n       nsu_pull      VDD           VDD  sky130_fd_pr__pfet_01v8_hvt  w=0.42  l=0.35  ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=4
-xnsupullr      rbias_n       nsu_pull      VDD           VDD  sky130_fd_pr__pfet_01v8_hvt  w=0.42  l=0.35  ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=2
-* fast stage, four times the difference less a short copy of about 16 master units
-xnsufastm      nsu_fast      nsu_sense     VSS           VSS  sky130_fd_pr__nfet_01v8      w=0.5   l=1     ad=0.145 as=0.145 pd=1.58 ps=1.58 m=4
-xnsufastbb     nsu_fastb_mid bias_p        VDD           VDD  sky130_fd_pr__pfet_01v8_hvt  w=2     l=0.5   ad=0.58 as=0.58 pd=4.58 ps=4.58 m=2
-xnsufastbt     nsu_fast      bias_p        nsu_fastb_mid VDD  sky130_fd_pr__pfet_01v8      w=2     l=0.25  ad=0.58 as=0.58 pd=4.58 ps=4.58 m=2
-xnsufastd      nsu_fast      nsu_fast      VDD           VDD  sky130_fd_pr__pfet_01v8_hvt  w=0.42  l=0.35  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xnsufast       bias_n        nsu_fast      VDD           VDD  sky130_fd_pr__pfet_01v8_hvt  w=4.2   l=0.35  ad=1.218 as=1.218 pd=9.98 ps=9.98 m=6
-xnsufastc      pcasc_n       nsu_fast      VDD           VDD  sky130_fd_pr__pfet_01v8_hvt  w=4.2   l=0.35  ad=1.218 as=1.218 pd=9.98 ps=9.98 m=8
-xnsufastr      rbias_n       nsu_fast      VDD           VDD  sky130_fd_pr__pfet_01v8_hvt  w=4.2   l=0.35  ad=1.218 as=1.218 pd=9.98 ps=9.98 m=4
 
 * ---- replica and matching amplifier --------------------------------------------
 * one unit each way, through the same tops as the output units
@@ -446,15 +311,17 @@ xprdnt         prdn_cas      pcasc_n       prdn_mid      VSS  sky130_fd_pr__nfet
 xprdnsw        pdump         pdd_bar       prdn_cas      VSS  sky130_fd_pr__nfet_01v8      w=2     l=0.15  ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * ---- proportional dump buffer --------------------------------------------------
-* the integral dump buffer's two unity-gain 5T stages, at 5 uA tails
+* the integral dump buffer's two unity-gain 5T stages, at 5 uA tails. The input pairs are a
+* quarter of the integral buffer's, because their gates load VPROP and count in tau_P: at 8 and
+* 16 um they added about 28 fF at 160 MHz, and pdump only has to follow VPROP within millivolts
 xpbtn          pbuf_tail_n   ISC           VSS           VSS  sky130_fd_pr__nfet_01v8      w=1     l=2     ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2
 xpbtp          pbuf_tail_p   man_ref       VDD           VDD  sky130_fd_pr__pfet_01v8      w=2     l=4     ad=0.58 as=0.58 pd=4.58 ps=4.58 m=320
-xpbn1          pbuf_mir_p    VPROP         pbuf_tail_n   VSS  sky130_fd_pr__nfet_01v8_lvt  w=8     l=0.5   ad=2.32 as=2.32 pd=16.58 ps=16.58
-xpbn2          pdump         pdump         pbuf_tail_n   VSS  sky130_fd_pr__nfet_01v8_lvt  w=8     l=0.5   ad=2.32 as=2.32 pd=16.58 ps=16.58
+xpbn1          pbuf_mir_p    VPROP         pbuf_tail_n   VSS  sky130_fd_pr__nfet_01v8_lvt  w=2     l=0.5   ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpbn2          pdump         pdump         pbuf_tail_n   VSS  sky130_fd_pr__nfet_01v8_lvt  w=2     l=0.5   ad=0.58 as=0.58 pd=4.58 ps=4.58
 xpbp1          pbuf_mir_p    pbuf_mir_p    VDD           VDD  sky130_fd_pr__pfet_01v8_lvt  w=8     l=2     ad=2.32 as=2.32 pd=16.58 ps=16.58
 xpbp2          pdump         pbuf_mir_p    VDD           VDD  sky130_fd_pr__pfet_01v8_lvt  w=8     l=2     ad=2.32 as=2.32 pd=16.58 ps=16.58
-xpbp3          pbuf_mir_n    VPROP         pbuf_tail_p   VDD  sky130_fd_pr__pfet_01v8_lvt  w=16    l=0.5   ad=4.64 as=4.64 pd=32.58 ps=32.58
-xpbp4          pdump         pdump         pbuf_tail_p   VDD  sky130_fd_pr__pfet_01v8_lvt  w=16    l=0.5   ad=4.64 as=4.64 pd=32.58 ps=32.58
+xpbp3          pbuf_mir_n    VPROP         pbuf_tail_p   VDD  sky130_fd_pr__pfet_01v8_lvt  w=4     l=0.5   ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpbp4          pdump         pdump         pbuf_tail_p   VDD  sky130_fd_pr__pfet_01v8_lvt  w=4     l=0.5   ad=1.16 as=1.16 pd=8.58 ps=8.58
 xpbn3          pbuf_mir_n    pbuf_mir_n    VSS           VSS  sky130_fd_pr__nfet_01v8      w=4     l=2     ad=1.16 as=1.16 pd=8.58 ps=8.58
 xpbn4          pdump         pbuf_mir_n    VSS           VSS  sky130_fd_pr__nfet_01v8      w=4     l=2     ad=1.16 as=1.16 pd=8.58 ps=8.58
 xcpdump        pdump         VSS           sky130_fd_pr__cap_mim_m3_1 w=16 l=16
@@ -506,45 +373,6 @@ cw_rga7_drain         rga7_drain    VSS 1f
 cw_rga7_link1         rga7_link1    VSS 0.5f
 cw_rga7_link2         rga7_link2    VSS 0.5f
 cw_rgo_mid            rgo_mid       VSS 0.5f
-cw_rsu_ref            rsu_ref       VSS 2f
-cw_rsu_sense          rsu_sense     VSS 2f
-cw_rsu_pull           rsu_pull      VSS 2f
-cw_rsur5_drain        rsur5_drain   VSS 1f
-cw_rsur4_drain        rsur4_drain   VSS 1f
-cw_rsur3_drain        rsur3_drain   VSS 1f
-cw_rsur2_drain        rsur2_drain   VSS 1f
-cw_rsur1_drain        rsur1_drain   VSS 1f
-cw_rsus1_drain        rsus1_drain   VSS 1f
-cw_rsus2_drain        rsus2_drain   VSS 1f
-cw_rsus2_link         rsus2_link    VSS 0.5f
-cw_rsus3_drain        rsus3_drain   VSS 1f
-cw_rsus3_link         rsus3_link    VSS 0.5f
-cw_rsus4_drain        rsus4_drain   VSS 1f
-cw_rsus4_link1        rsus4_link1   VSS 0.5f
-cw_rsus4_link2        rsus4_link2   VSS 0.5f
-cw_psu_sense          psu_sense     VSS 2f
-cw_psu_sense_mid      psu_sense_mid VSS 0.5f
-cw_psu_ref            psu_ref       VSS 1f
-cw_psu_ref_mid        psu_ref_mid   VSS 0.5f
-cw_psu_pull           psu_pull      VSS 3f
-cw_psu_bleed_mid      psu_bleed_mid VSS 0.5f
-cw_nsu_ref            nsu_ref       VSS 1f
-cw_nsu_ref_mid        nsu_ref_mid   VSS 0.5f
-cw_nsu_sense          nsu_sense     VSS 2f
-cw_nsu_sense_mid      nsu_sense_mid VSS 0.5f
-cw_nsu_pull           nsu_pull      VSS 3f
-cw_nsu_bleed_mid      nsu_bleed_mid VSS 0.5f
-cw_rsu_fast           rsu_fast      VSS 3f
-cw_psu_fast           psu_fast      VSS 3f
-cw_psu_fgate          psu_fgate     VSS 3f
-cw_psu_fastb_mid      psu_fastb_mid VSS 0.5f
-cw_nsu_fast           nsu_fast      VSS 3f
-cw_nsu_fastb_mid      nsu_fastb_mid VSS 0.5f
-cw_phs_sense          phs_sense     VSS 2f
-cw_phs_sense_mid      phs_sense_mid VSS 0.5f
-cw_phs_top            phs_top       VSS 1f
-cw_phs_ref_mid        phs_ref_mid   VSS 0.5f
-cw_phs_pull           phs_pull      VSS 2f
 cw_bias_p             bias_p        VSS 5f
 cw_bias_p_mid         bias_p_mid    VSS 0.5f
 cw_copyn_mid          copyn_mid     VSS 0.5f

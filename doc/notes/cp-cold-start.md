@@ -149,7 +149,7 @@ pull devices' leakage, and its cause is not yet found. The drives' references ad
 acquisition code (settled twin at ss and 125 C, 115.7 uW against 112.6 uW) and 0.1 uW at the highest
 code (cp_power). The bench took 6.4 processor minutes at ss and 125 C with the drives against 4.2 without them.
 
-## 7. Remaining fault
+## 7. State after the second attempt
 
 isc_start stays missed on the committed schematic (99.8 to 100%, section 3). A form that meets it must
 leave the lowest code's settled current where it is, which the `bias_p` drive of section 5 does not yet
@@ -157,3 +157,112 @@ do, and must land `rng_gate` without overshoot. `rng_gate` comes back from an ov
 time constant, and 0.5 mV of it is still 1.1% of the current at 125 C. At -40 C the `bias_p` drive only
 starts once `rng_gate` is within about 30 mV of its level, because its reference follows `rng_gate`
 exponentially, so the range line must settle earlier there.
+
+## 8. Cause of the lowest code's shift
+
+The shift of section 6 comes from drive devices that are not off at the settled line. In the scratch
+settled points of the lowest code (0, 32) at ss and 125 C (bench fixture, settled bias block, tracking
+up at VINT 0.7 V, schematic of commit af67e2d with wire loads) the master diode carried 38.61 nA against
+38.10 nA without the drives, while the range output gave 37.67 nA in both. The currents of the drive
+devices at that point are listed in the table below, with the same point at ff and 125 C.
+
+| device | ss, 125 C | ff, 125 C |
+|---|---|---|
+| `bias_p` fast pull-down, nmos 8 x 4/0.15 at zero gate voltage | 0.73 nA out of the line | 6.69 nA out of the line |
+| `rbias_p` fast pull-down, nmos 6 x 4/0.15 | 0.55 nA | 4.92 nA |
+| `bias_p` recovery pull-up | 0.55 nA into the line | 7.17 nA into the line |
+| `bias_n` landing pull-up | 7.9 nA | 4.8 nA |
+
+The fast pull-downs leak through their channels at zero gate voltage, up to a quarter of the lowest
+code's 26.8 nA I_C at ff and 125 C. The recovery stage fights the leak, because its mirror (nfet 0.5/0.15,
+drain near 1.4 V against its diode's 0.15 to 0.3 V) multiplies the excess by far more than eight through
+drain-induced barrier lowering, so its threshold sits near 1.01 to 1.03 instead of 1.05. The `bias_n`
+landing stage has the same fault, and at ss and -40 C it stays on at every code (17.3 nA at the lowest,
+6.2 nA at the mid code), where the matching amplifier takes 8.8% of the copy's current out of `bias_n`.
+Taking out the fast pull-down alone gave 3.846 nA at the lowest code against 3.849 nA without drives, and
+taking out the recovery pull-up alone gave 3.963 nA (scratch settled points, ss and 125 C).
+
+## 9. Third attempt
+
+The third form keeps the drives of section 5 and changes the parts that stayed on at the settled line.
+
+| part | second attempt | third attempt |
+|---|---|---|
+| `bias_p`, `pcasc_p`, `rbias_p` fast pull-downs | nmos 4/0.15 on the fast diode | pmos lvt 4/0.35 from the line to VSS, gate pulled low by an 8-fold mirror of the fast diode and held at VDD by two mantissa units and an hvt diode |
+| `bias_p` landing pull-downs and their diode | nmos 0.5/0.15 | nmos 0.5/1 |
+| recovery and `bias_n` comparison mirrors | nmos 0.5/0.15 | nmos 0.5/1 |
+| range comparison diode, landing and fast mirrors | nmos 0.5/0.15 | nmos 0.5/0.5 |
+
+A pmos pull-down's gate is 0.7 V or more above its source once the stage is off, so it carries no channel
+current. The table below gives the lowest and mid codes' settled integral currents (tracking up, VINT
+0.7 V, scratch settled points, schematics with wire loads). The third form's figures were taken before
+the range mirrors were lengthened, and those mirrors carry nothing at the settled line.
+
+| corner | temp | lowest code, no drives / second / third | mid code, no drives / second / third |
+|---|---|---|---|
+| ss | 125 C | 3.849 / 3.900 / 3.846 nA | 17.770 / 17.875 / 17.771 nA |
+| ff | 125 C | 2.759 / 2.749 / 2.756 nA | 12.747 / 12.798 / 12.750 nA |
+| ss | -40 C | 3.833 / 3.833 / 3.833 nA | 17.696 / 17.696 / 17.695 nA |
+
+The lowest code still reads 0.1% low at ss and 125 C. The recovery pull-up (hvt pmos 8 x 0.42/0.35,
+gate at VDD) puts about 0.07 nA into `bias_p` beyond its channel current, and taking it out gave
+3.853 nA. The pmos fast pull-downs account for 0.04% and the long landing pull-downs for +0.08% in the
+other direction.
+
+With the short comparison mirrors replaced, the cold start lost the help that the second attempt's
+over-sensitive recovery stage had given it. The figures below are isc_start_err_pct of each variant
+tried, from the scratch copy of the bench's cold start and its settled twin (acquisition code,
+schematics with wire loads).
+
+| variant | tt -40 | tt 125 | ss -40 | ss 125 | ff -40 | ff 125 |
+|---|---|---|---|---|---|---|
+| range mirrors at l=0.15 | 0.29 | 5.41 | 1.72 | 0.93 | 3.39 | 5.12 |
+| range mirrors at l=0.5 (commit 70a6b5c) | 1.30 | 0.18 | 1.28 | 0.91 | 3.14 | 1.06 |
+| same, range landing bleed of four units | 0.28 | 0.53 | 1.58 | 4.57 | 1.79 | 0.15 |
+| no range fast stage, bleed of two units | 1.89 | 1.06 | 2.04 | 4.45 | 1.48 | 1.21 |
+| no range fast stage, landing mirror of twelve | 0.60 | 0.53 | 1.43 | 0.68 | 0.44 | 4.43 |
+| same, two mantissa units standing in the comparison | 2.82 | 1.36 | 2.76 | 4.63 | 2.58 | 4.74 |
+| same as the twelve, recovery threshold 1.033 | 0.61 | 0.65 | 1.44 | 4.10 | 0.42 | 4.03 |
+| commit 70a6b5c with six landing pull-up units | 2.06 | 4.32 | 2.69 | 3.59 | 0.93 | 1.03 |
+| range mirrors at l=0.15, short recovery and `bias_n` mirrors | 0.34 | 1.14 | 1.81 | 0.56 | 3.73 | 0.93 |
+
+The last form reads the lowest code 1.0% low at ff and 125 C (2.731 nA), because its recovery stage
+holds `bias_p` at the settled line again. No form is met at all six points. Every miss is the range
+line's overshoot and its slow return: `rng_gate` passed its level by 22 mV at ss and 125 C, 15 mV at
+ff and 125 C and 8 mV at ff and -40 C, and came back with a 0.4 us time constant, while `bias_p`
+followed it down and came back only on its diode's excess. The overshoot comes from the comparison
+node `rsu_sense`, whose diode carries only nanoamperes as the landing stage fades out, so the node
+lags the line more the nearer it gets. The range fast stage never fires at the acquisition code, since
+its 64-unit bleed exceeds sixteen times the whole reference (I_M / 8, 4.75 units at m = 38).
+
+The cp bench on commit 70a6b5c (`signoff sim -j 1 signoff/leajit.toml cp --corner C --at temp=T`,
+schematic with wire loads) is compared with the committed schematic in the table below. The committed
+figures at ff come from the same command on the committed schematic, and those at ss and 125 C from
+section 6. Each cell gives the committed figure and then that of commit 70a6b5c.
+
+| row | ss, 125 C | ff, -40 C | ff, 125 C |
+|---|---|---|---|
+| isc_start_err_pct | 100 / 0.912 | 100 / 3.142 | 100 / 1.059 |
+| cp_mismatch (1.71 V) | 0.3747 / 0.3753% | 0.3417 / 0.3417% | 3.088 / 3.527% |
+| cp_low_code | 0.3679 / 0.2588% | 0.2816 / 0.2595% | 0.4345 / 0.3251% |
+| cp_charge_int | -11.53 / -11.52% | +15.48 / +15.5% | -6.817 / -6.78% |
+| cp_charge_prop | -2.225 / -2.18% | +4.793 / +5.401% | +1.666 / +2.616% |
+| cp_power | 507.6 / 507.7 uW | 398.1 / 398.3 uW | 418.0 / 418.5 uW |
+| cp_low_leak | 0.2453 / 0.2455% | 0.1211 / 0.1212% | 0.447 / 0.4472% |
+
+cp_charge_prop goes from met to missed at ff and -40 C and moves by about one point at ff and 125 C,
+cp_mismatch at ff, 125 C and 1.71 V rises from 3.088% to 3.527%, and cp_power rises by 0.1 to 0.5 uW at
+the highest code although the drives' references are switched off there. None of these causes is
+traced. cp_low_code moves the other way because the lowest code's current still reads about 0.1% low
+(2.756 nA against 2.759 nA at ff and 125 C). The form was therefore taken out again, and the pump is the
+one without drives. The bench took 5.13 processor minutes at ff and -40 C with the drives against 3.77
+without them, 4.36 against 3.97 at ff and 125 C, and 4.13 at ss and 125 C.
+
+## 10. Remaining fault
+
+isc_start stays missed after three attempts. The form that leaves the settled currents within 0.1%
+(commit 70a6b5c) read 0.912% at ss and 125 C, 1.059% at ff and 125 C and 3.142% at ff and -40 C in the
+cp bench, and 0.18% to 3.14% over the six points in the scratch runs. A form that meets the row needs a
+range line that lands without overshoot at every corner, for example a comparison node held out of its
+nanoampere range near fade-out by a bias that matches the bleed exactly, and the moves of
+cp_charge_prop, cp_mismatch and cp_power in the table above traced.
