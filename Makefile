@@ -60,6 +60,16 @@ lf-return: setup
 	$(PYTHON) benches/lf_return.py $(LF_RETURN_POINTS:%=--point %) --jobs $(LF_RETURN_JOBS) \
 	> build/lf-return/summary.txt 2>&1; status=$$?; cat build/lf-return/summary.txt; exit $$status
 
+# The ring's phase-noise budget at 800 MHz, an estimate from its impulse sensitivity function and
+# .noise, at tt and at ss 125 C, about 8 minutes a point. RING picks another ring netlist.
+RING ?= analog/ring.sp
+
+.PHONY: budget
+budget: setup
+	mkdir -p build/budget
+	$(PYTHON) model/budget.py --netlist $(RING) --point tt --point ss:125 --plot doc/phase_noise_ring.png \
+	> build/budget/summary.txt 2>&1; status=$$?; cat build/budget/summary.txt; exit $$status
+
 # ---- Python environment, made once and kept until requirements.txt changes
 setup: $(VENV)/ready
 
