@@ -61,7 +61,7 @@ lf-return: setup
 	> build/lf-return/summary.txt 2>&1; status=$$?; cat build/lf-return/summary.txt; exit $$status
 
 # The ring's phase-noise budget at 800 MHz, an estimate from its impulse sensitivity function and
-# .noise, at tt and at ss 125 C, about 8 minutes a point. RING picks another ring netlist.
+# .noise, at tt and at ss 125 C, about 6 minutes a point. RING picks another ring netlist.
 RING ?= analog/ring.sp
 
 .PHONY: budget
