@@ -10,7 +10,8 @@ Leajit ring phase-noise budget
 
 The ring's phase noise at 800 MHz is estimated from its impulse sensitivity function (ISF) and the
 noise of its devices, in the formulation of Hajimiri and Lee (A general theory of phase noise in
-electrical oscillators, sections III to V). ngspice has no periodic noise analysis and its devices
+electrical oscillators, sections on phase-noise sidebands, cyclostationary noise sources and the
+upconversion of 1/f noise). ngspice has no periodic noise analysis and its devices
 are silent in transient, so every figure here is an estimate from simulated sensitivities and device
 noise, made on the schematic with wire loads. ``make budget`` runs it at tt (27 °C) and at ss
 (125 °C), and ``RING=path`` takes another ring netlist with the same stage nodes a, b and c.
@@ -53,7 +54,7 @@ architecture gives the ring −96 dBc/Hz at 1 MHz and a 1/f³ corner of at most 
 
    * - figure
      - tt, 27 °C
-     - ss, 125 °C
+     - ss, 1.71 V, 125 °C
    * - band, VCTRL
      - 12, 0.9172 V
      - 12, 1.0250 V
@@ -71,7 +72,7 @@ architecture gives the ring −96 dBc/Hz at 1 MHz and a 1/f³ corner of at most 
      - 1.93 MHz
    * - bias lines and converters as FM
      - −107.82 dBc/Hz
-     - −89.28 dBc/HzINES
+     - −105.00 dBc/Hz
    * - Γ_rms, Γ_dc (q_max = C_node · swing)
      - 2.04, 0.322 (103 fF, 1.54 V)
      - 3.25, 0.471 (104 fF, 1.34 V)

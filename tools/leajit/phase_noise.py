@@ -171,7 +171,8 @@ def white_effective(isf_values, densities):
 
     The points must be equally spaced over one period. The source's density at each point is
     its peak density times alpha^2, so mean(Gamma^2 S) is Gamma_eff,rms^2 i_n^2/df (Hajimiri and
-    Lee, A general theory of phase noise in electrical oscillators, section IV-B).
+    Lee, A general theory of phase noise in electrical oscillators, section on cyclostationary noise
+    sources).
     """
     isf_values, densities = _frozen(isf_values, densities)
     return float(np.mean(isf_values ** 2 * densities))
@@ -181,7 +182,8 @@ def flicker_effective(isf_values, densities):
     """Gamma_eff,dc^2 times the source's density at the offset, in A^2/Hz.
 
     A slow source is modulated by the cycle as alpha(x) = sqrt(S(x)/S_peak), so only the mean of
-    Gamma times alpha carries it to the carrier (same paper, sections IV-B and V). The sign of each
+    Gamma times alpha carries it to the carrier (same paper, sections on cyclostationary noise sources
+    and on the upconversion of 1/f noise). The sign of each
     point comes from its ISF value, since a source's current into its node keeps one sign.
     """
     isf_values, densities = _frozen(isf_values, densities)
@@ -275,8 +277,9 @@ def owner(element, depth):
 def ssb(effective, q_max, offset):
     """L(offset) as a ratio, from Gamma^2 i_n^2/df in A^2/Hz.
 
-    L = Gamma^2 (i_n^2/df) / (2 q_max^2 dw^2) with dw = 2 pi offset (Hajimiri and Lee, equation
-    21), valid where the phase deviation is small.
+    L = Gamma^2 (i_n^2/df) / (2 q_max^2 dw^2) with dw = 2 pi offset (Hajimiri and Lee, A general
+    theory of phase noise in electrical oscillators, section on phase-noise sidebands), valid where
+    the phase deviation is small.
     """
     effective, q_max = float(effective), float(q_max)
     offset = _array(np.atleast_1d(offset), "offsets")
