@@ -130,8 +130,9 @@ longer holds the bias block's flicker down.
 
 The ring misses −96 dBc/Hz by 2.6 dB at tt and by 6.7 dB at ss and 125 °C, the worst of the two
 points, and its corner lies six to twelve times above 300 kHz. The three
-inverter NMOS devices' flicker leads, and the changes that the ring's next revision can make are
-recorded in doc/notes/budget-ring-flicker.md.
+inverter NMOS devices' flicker leads. A scratch copy of the ring with those devices at W = 12,
+L = 0.3 reads −97.03 dBc/Hz at tt with its corner at 988 kHz (band 14, estimate, schematic), and
+the changes that the ring's next revision can make are recorded in doc/notes/budget-ring-flicker.md.
 
 3. Checks
 ---------

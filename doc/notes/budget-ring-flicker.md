@@ -29,5 +29,11 @@ The ring's next revision can:
 3. Lengthen the bottom starving devices (L = 0.3 now) for their white and flicker share, once the
    NMOS inverters are fixed.
 
-None of these has been simulated here. The estimate on a scratch copy of the ring with any of them
-is `python3 model/budget.py --netlist COPY --point tt`.
+The first was tried on a scratch copy of the ring with only the three inverter NMOS devices changed
+to W = 12, L = 0.3 (`python3 model/budget.py --netlist COPY --point tt`, schematic, 8.3 simulation
+minutes). The band search then picks band 14 at VCTRL = 0.7802 V (800.64 MHz), and the estimate is
+-97.03 dBc/Hz at 1 MHz (white -100.02, flicker -100.07), with the 1/f^3 corner at 988 kHz. The inverter
+NMOS flicker falls to 34.9%, each device near -106.3 dBc/Hz, and the starving devices lead with
+29.8% white and 11.4% flicker. The corner is still above 300 kHz, so the starving devices (the
+second and third items) are needed as well, and the ss 125 C point has not been run on the copy. The
+band moves up by two, so the range rows must be checked again with the ring bench.
