@@ -27,7 +27,6 @@ module loop_tb;
     // ---- behavioural blocks
     localparam real DTC_DELAY  = 1.0;                   // ns
     localparam real RESOLVE    = 1.0;                   // ns
-    localparam real PRESET_TAU = 60.0;                  // ns
     localparam real POS_DELAY  = 0.03;                  // ns
     localparam real REF_JITTER = 0.5;                   // ps
 
@@ -36,7 +35,8 @@ module loop_tb;
     localparam real CAL_LIMIT  = 80000.0;               // ns
     localparam real KAPPA_TOL  = 0.02;
     localparam real ACQ_TOL    = 0.025;
-    localparam int  BIAS_CYCLES  = 150;
+    localparam int  BIAS_CYCLES  = 100;                 // the ring's filtered lines, 2 us
+    localparam real ISC_WAIT     = 3000.0;              // ns, ISC settled before the pump runs
     localparam int  START_CYCLES = 8;
     localparam int  QUIET_CYCLES = 4;
 
@@ -114,6 +114,7 @@ module loop_tb;
     real    f8_mhz;            // band 8 at VMID
     real    offset_ps;         // detector offset, + favours up decisions
     real    walk_ps;           // ring phase random walk per CK cycle
+    real    preset_tau;        // ns, the preset switches' settling
     integer modulus;
     integer dt_start;          // -1 leaves DT_START at its reset value
     bit     extra_latency;
@@ -125,6 +126,9 @@ module loop_tb;
     integer case_index = 0;
 
     integer seed_ref, seed_det, seed_walk;
+
+    // ---- sequence events, the first after each release
+    real t_release, t_en, t_oscen, t_rstb, t_lock, t_unlock, t_acq, t_handover, t_cal_done, t_fail;
 
     function real ref_noise();
         ref_noise = $dist_normal(seed_ref, 0, 1000000) / 1.0e6;
@@ -213,7 +217,7 @@ module loop_tb;
         if (seen_preset === 1'b1 || seen_psel === 1'b1) begin
             level = (seen_preset === 1'b1 && seen_psel !== 1'b1) ? VMID :
                     (seen_preset === 1'b1) ? VMID + HALF_SPAN : VMID - HALF_SPAN;
-            fade  = $exp(-span / PRESET_TAU);
+            fade  = $exp(-span / preset_tau);
             vctrl = level + (vctrl - level) * fade;
             vint  = level + (vint - level) * fade;
             vprop = VMID + (vprop - VMID) * $exp(-span / TAU_P);
@@ -299,6 +303,8 @@ module loop_tb;
     real    t_ref_next = T_REF;
     real    t_refd_last = -1.0e9;
     real    t_refd_pending = -1.0e9;
+    logic   sign_pending, sign_last;
+    logic [4:0] code_pending, code_last;
     integer ref_count = 0;
     integer ck_history [0:1023];
     integer ck_count = 0;
@@ -314,6 +320,8 @@ module loop_tb;
 
             // DSIGN and DT as set at the last edge move this edge's REFD
             t_refd_pending = $realtime + DTC_DELAY + dither_ns(dsign, dt);
+            sign_pending   = dsign;
+            code_pending   = dt;
             refd <= #(t_refd_pending - $realtime) 1'b1;
             refd <= #(t_refd_pending - $realtime + T_REF / 2.0) 1'b0;
             pump_flush($realtime);
@@ -328,6 +336,8 @@ module loop_tb;
 
     always @(posedge refd) begin
         t_refd_last = $realtime;
+        sign_last   = sign_pending;
+        code_last   = code_pending;
         pfd_edge(1'b1, $realtime);
     end
 
@@ -392,13 +402,18 @@ module loop_tb;
     real    err_sum, err_square;
     integer err_count;
 
+    integer agree_sum [0:31];
+    integer agree_count [0:31];
+
     task automatic decide(input real t_div);
         real t_next, t_pick, error, t_out;
-        logic verdict;
+        logic verdict, picked_last, pair_sign;
+        logic [4:0] pair_code;
 
         // REFD edge nearest the DIV edge, the coming one predicted from DSIGN and DT now
-        t_next = (t_refd_pending > t_div) ? t_refd_pending : t_ref_next + DTC_DELAY + dither_ns(dsign, dt);
-        t_pick = (t_div - t_refd_last <= t_next - t_div) ? t_refd_last : t_next;
+        t_next = (t_refd_pending >= t_div) ? t_refd_pending : t_ref_next + DTC_DELAY + dither_ns(dsign, dt);
+        picked_last = (t_div - t_refd_last <= t_next - t_div);
+        t_pick = picked_last ? t_refd_last : t_next;
         error  = t_div - t_pick;
         if (acq === 1'b0 && lock === 1'b1) begin
             err_sum    = err_sum + error;
@@ -407,6 +422,14 @@ module loop_tb;
         end
 
         verdict = (error + offset_ps * 1.0e-3 + det_sigma * 1.0e-3 * det_noise()) > 0.0;
+
+        // the dither's correlation as an ideal pairing sees it, for each DT
+        if (acq === 1'b0 && t_handover > 0.0) begin
+            pair_sign = picked_last ? sign_last : (t_refd_pending >= t_div) ? sign_pending : dsign;
+            pair_code = picked_last ? code_last : (t_refd_pending >= t_div) ? code_pending : dt;
+            agree_sum[pair_code]   = agree_sum[pair_code] + ((pair_sign == verdict) ? -1 : 1);
+            agree_count[pair_code] = agree_count[pair_code] + 1;
+        end
         if (trace_decisions) $display("decision %0.3f us error %+0.2f ps up %b ACQ %b VCTRL %0.4f VINT %0.4f",
                                       t_div / 1000.0, error * 1000.0, verdict, acq, vctrl, vint);
         t_out   = ((t_div > t_pick) ? t_div : t_pick) + RESOLVE + (extra_latency ? T_REF : 0.0);
@@ -417,6 +440,37 @@ module loop_tb;
         decide($realtime);
         pfd_edge(1'b0, $realtime);
     end
+
+    // ---- normal distribution, erf after Abramowitz and Stegun 7.1.26
+    function real phi(input real x);
+        real z, t, e;
+        z = (x < 0.0 ? -x : x) / $sqrt(2.0);
+        t = 1.0 / (1.0 + 0.3275911 * z);
+        e = 1.0 - t * (0.254829592 + t * (-0.284496736 + t * (1.421413741 + t * (-1.453152027 + t * 1.061405429)))) * $exp(-z * z);
+        phi = 0.5 * (1.0 + (x < 0.0 ? -e : e));
+    endfunction
+
+    function real phi_inverse(input real p);
+        real low, high, middle;
+        low  = -8.0;
+        high = 8.0;
+        repeat (60) begin
+            middle = (low + high) / 2.0;
+            if (phi(middle) < p) low = middle;
+            else high = middle;
+        end
+        phi_inverse = (low + high) / 2.0;
+    endfunction
+
+    // sigma that an ideal correlator reads at a DT from the bench's own pairing, in ps at the corner
+    function real ideal_sigma(input integer code);
+        real m;
+        ideal_sigma = 0.0;
+        if (agree_count[code] > 0) begin
+            m = real'(agree_sum[code]) / agree_count[code];
+            if (m > 0.0 && m < 1.0) ideal_sigma = u_ps * (code + 1) / phi_inverse((1.0 + m) / 2.0);
+        end
+    endfunction
 
     // ---- trace of the loop every microsecond with +trace
     initial begin
@@ -488,7 +542,6 @@ module loop_tb;
     end
 
     // ---- sequence events, the first after each release
-    real t_release, t_en, t_oscen, t_rstb, t_lock, t_unlock, t_acq, t_handover, t_cal_done, t_fail;
     real t_relock, t_rearm;
     integer lock_drops, kappa_runs, handovers;
     bit dither_early, dither_stuck;
@@ -595,6 +648,7 @@ module loop_tb;
         f8_mhz        = 600.0;
         offset_ps     = 0.0;
         walk_ps       = 0.2;
+        preset_tau    = 200.0;
         modulus       = 16;
         dt_start      = -1;
         extra_latency = 1'b0;
@@ -621,6 +675,10 @@ module loop_tb;
         err_sum      = 0.0;
         err_square   = 0.0;
         err_count    = 0;
+        for (int code = 0; code < 32; code++) begin
+            agree_sum[code]   = 0;
+            agree_count[code] = 0;
+        end
     endtask
 
     task automatic clear_watches();
@@ -681,7 +739,7 @@ module loop_tb;
     task automatic run_case();
         real target, t_end, t_action, kappa_model, kappa_read, dv, f_low, f_high, rms;
         integer ck_span, final_band;
-        logic [4:0]  n_before;
+        logic [15:0] word;
         bit          acted;
         string       note;
 
@@ -700,10 +758,14 @@ module loop_tb;
 
         // the register writes wait out the two-flop release of reset
         repeat (4) @(posedge ref_clk);
-        if (modulus != 16) reg_write(CONTROL, 16'(modulus));
-        if (dt_start >= 0) reg_write(DTCTL, 16'(dt_start));
         if (modulus != 16 || dt_start >= 0) begin
             logic [15:0] control, dtctl;
+            @(negedge ref_clk);
+            #2;
+            reg_read(CONTROL, control);
+            reg_read(DTCTL, dtctl);
+            if (modulus != 16) reg_write(CONTROL, {control[15:5], 5'(modulus)});
+            if (dt_start >= 0) reg_write(DTCTL, {dtctl[15:5], 5'(dt_start)});
             @(negedge ref_clk);
             #2;
             reg_read(CONTROL, control);
@@ -728,8 +790,8 @@ module loop_tb;
                     t_rearm = $realtime;
                 end
                 if (new_modulus != 0) begin
-                    n_before = ndiv;
-                    reg_write(CONTROL, 16'(new_modulus));
+                    reg_read(CONTROL, word);
+                    reg_write(CONTROL, {word[15:5], 5'(new_modulus)});
                     modulus = new_modulus;
                     target  = modulus * F_REF_MHZ;
                     t_rearm = t_action;
@@ -763,10 +825,10 @@ module loop_tb;
                  fmt_time(t_lock - t_release), fmt_time(t_cal_done - t_release), fmt_time(t_fail - t_release));
 
         // ---- start-up sequence
-        $sformat(note, "EN %s, OSCEN %0.0f cycles later, RSTB %0.0f cycles after OSCEN", fmt_time(t_en - t_release),
-                 (t_oscen - t_en) / T_REF, (t_rstb - t_oscen) / T_REF);
+        $sformat(note, "EN %s, OSCEN %0.0f cycles later, RSTB %0.0f cycles after OSCEN, ACQ %s after EN", fmt_time(t_en - t_release),
+                 (t_oscen - t_en) / T_REF, (t_rstb - t_oscen) / T_REF, fmt_time(t_acq - t_en));
         judge("start_sequence", t_en > 0.0 && t_oscen - t_en >= BIAS_CYCLES * T_REF - 1.0 &&
-              t_rstb - t_oscen >= START_CYCLES * T_REF - 1.0, note);
+              t_rstb - t_oscen >= START_CYCLES * T_REF - 1.0 && t_acq - t_en >= ISC_WAIT, note);
 
         // ---- band and kappa
         $sformat(note, "band %0d spans %0.2f to %0.2f MHz, target %0.2f MHz", final_band, f_low, f_high, target);
@@ -842,6 +904,8 @@ module loop_tb;
                 judge("reacquired", handovers >= 2 && kappa_runs == 1, note);
             end
         end
+        $display("note %s ideal correlator at DT %0d: %0d pairs, sigma %0.2f ps at the corner, %0.2f ps in table units (detector's own %0.2f ps)",
+                 case_name, dt, agree_count[dt], ideal_sigma(dt), ideal_sigma(dt) * U_TABLE / u_ps, sigma_ps);
         $display("note %s done at %s", case_name, fmt_time(t_end - t_release));
     endtask
 
@@ -938,6 +1002,7 @@ module loop_tb;
         case_name = name;
         sigma_ps  = sigma;
         u_ps      = step;
+        if (step < 1.5) preset_tau = 330.0;
         if (chosen(name)) run_case();
         else case_index = case_index + 1;
     endtask
@@ -975,11 +1040,12 @@ module loop_tb;
         sweep("ff_sigma30",  30.0, 3.26);
 
         // ---- out of the codes' reach, and a detector paired one cycle late
+        // The ring at 1 ps is quieter, so its wander does not lift the total above the sigma set.
         start("ff_sigma1_fail");
-        sigma_ps = 1.0; u_ps = 3.26; expect_fail = 1'b1;
+        sigma_ps = 1.0; u_ps = 3.26; walk_ps = 0.02; expect_fail = 1'b1;
         finish_case();
         start("ss_sigma80_fail");
-        sigma_ps = 80.0; u_ps = 1.28; expect_fail = 1'b1;
+        sigma_ps = 80.0; u_ps = 1.28; preset_tau = 330.0; expect_fail = 1'b1;
         finish_case();
         start("latency_fail");
         extra_latency = 1'b1; expect_fail = 1'b1;

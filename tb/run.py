@@ -196,7 +196,7 @@ def simulate(bench, work):
         if not shutil.which(tool):
             raise BenchError(f"{tool} is not on PATH")
     image = work / f"{bench}.vvp"
-    build = subprocess.run(["iverilog", "-g2012", "-o", str(image), "-s", bench,
+    build = subprocess.run(["iverilog", "-g2012", "-o", str(image), "-s", bench, "-I", str(ROOT / "rtl"),
                             str(ROOT / "tb" / f"{bench}.sv"), *map(str, sources())],
                            capture_output=True, text=True)
     if build.returncode != 0:
