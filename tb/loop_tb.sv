@@ -508,6 +508,11 @@ module loop_tb;
         $display("check %s %s %s %s", case_name, name, passed ? "pass" : "fail", detail);
     endtask
 
+    // An x or z anywhere makes the reduction x.
+    function bit unknown(input logic [63:0] value);
+        unknown = ((^value) === 1'bx);
+    endfunction
+
     // ---- continuous watches, judged once a case
     bit watching = 1'b0;
     bit seen_unknown, seen_early_release, seen_n_moved, seen_bad_code;
@@ -515,11 +520,11 @@ module loop_tb;
 
     always @(negedge ref_clk) begin
         if (watching) begin
-            if ($isunknown(outputs) && !seen_unknown) begin
+            if (unknown(outputs) && !seen_unknown) begin
                 seen_unknown = 1'b1;
                 $sformat(unknown_note, "outputs %b at %0.1f ns", outputs, $realtime);
             end
-            if ((icp[5:0] < 6'd32 || $isunknown(icp) || $isunknown(dt)) && !seen_bad_code) begin
+            if ((icp[5:0] < 6'd32 || unknown({icp, dt})) && !seen_bad_code) begin
                 seen_bad_code = 1'b1;
                 $sformat(code_note, "icp %b dt %b at %0.1f ns", icp, dt, $realtime);
             end
@@ -546,7 +551,8 @@ module loop_tb;
     integer lock_drops, kappa_runs, handovers;
     bit dither_early, dither_stuck;
     logic [8:0] handover_icp, acq_icp, fail_icp;
-    logic [4:0] handover_dt, fail_dt, jump_dt;
+    logic [4:0] handover_dt, fail_dt, jump_dt, unlock_dt, second_dt;
+    bit         second_seen;
     bit codes_moved_after_fail;
 
     always @(posedge en)     if (watching && t_en < 0.0) t_en = $realtime;
@@ -554,11 +560,14 @@ module loop_tb;
     always @(posedge rstb)   if (watching && t_rstb < 0.0) t_rstb = $realtime;
     always @(posedge lock)   if (watching) begin
         if (t_lock < 0.0) t_lock = $realtime;
-        else if (t_rearm > 0.0 && t_relock < 0.0) t_relock = $realtime;
+        else if (t_rearm > 0.0 && t_unlock > t_rearm && t_relock < t_unlock) t_relock = $realtime;
     end
     always @(negedge lock)   if (watching) begin
         lock_drops = lock_drops + 1;
-        if (t_unlock < 0.0) t_unlock = $realtime;
+        if (t_unlock < 0.0 || t_unlock < t_rearm) begin
+            t_unlock  = $realtime;
+            unlock_dt = dt;
+        end
     end
     always @(posedge cal_fail) if (watching && t_fail < 0.0) begin
         #1;
@@ -704,6 +713,8 @@ module loop_tb;
         dither_stuck  = 1'b0;
         dither_cycles = 0;
         codes_moved_after_fail = 1'b0;
+        second_seen = 1'b0;
+        second_dt   = 5'bx;
         cal_done    = 1'b0;
     endtask
 
@@ -712,7 +723,8 @@ module loop_tb;
         @(negedge ref_clk);
         #2;
         reg_read(STATUS, status_word);
-        if (status_word[6] === 1'b1 && t_cal_done < 0.0) t_cal_done = $realtime;
+        if (status_word[6] === 1'b1 && !cal_done && (t_cal_done < 0.0 || t_cal_done < t_rearm)) t_cal_done = $realtime;
+        cal_done = (status_word[6] === 1'b1);
         if (acq === 1'b1 && t_acq < 0.0) begin
             t_acq   = $realtime;
             acq_icp = icp;
@@ -729,9 +741,10 @@ module loop_tb;
                 #(T_REF + 1.0);
                 handover_icp = icp;
                 handover_dt  = dt;
-            end else if (t_rearm > 0.0 && handovers == 2) begin
+            end else if (t_rearm > 0.0 && t_unlock > t_rearm && !second_seen) begin
+                second_seen = 1'b1;
                 #(T_REF + 1.0);
-                if (dt !== jump_dt) $display("note %s DT %0d at the second hand-over, %0d before", case_name, dt, jump_dt);
+                second_dt = dt;
             end
         end
     end
@@ -741,9 +754,11 @@ module loop_tb;
         integer ck_span, final_band;
         logic [15:0] word;
         bit          acted;
-        string       note;
+        string       note, what;
 
         case_index = case_index + 1;
+        if (new_modulus != 0) what = "new N";
+        else what = "jump";
         settle_model();
         clear_watches();
         target = modulus * F_REF_MHZ;
@@ -862,13 +877,30 @@ module loop_tb;
         end else begin
             $sformat(note, "CAL_FAIL %b at %s", cal_fail, fmt_time(t_fail - t_release));
             judge("no_cal_fail", cal_fail === 1'b0 && t_fail < 0.0, note);
-            $sformat(note, "CAL_DONE %s after release", fmt_time(t_cal_done - t_release));
-            judge("cal_time", t_cal_done > 0.0 && t_cal_done - t_release <= CAL_LIMIT + ((t_rearm > 0.0) ? 1.0e9 : 0.0), note);
-            $display("judge %s settled sigma_ps=%0.4f u_ps=%0.4f kappa=%0.6f icp=%0d sigma_reg=%0d dt=%0d",
-                     case_name, sigma_ps, u_ps, kappa_model, icp, sigma_word, dt);
+            if (t_rearm > 0.0) begin
+                $sformat(note, "CAL_DONE %s after the %s", fmt_time(t_cal_done - t_rearm), what);
+                judge("cal_time", t_cal_done > t_rearm && t_cal_done - t_rearm <= CAL_LIMIT, note);
+            end else begin
+                $sformat(note, "CAL_DONE %s after release", fmt_time(t_cal_done - t_release));
+                judge("cal_time", t_cal_done > 0.0 && t_cal_done - t_release <= CAL_LIMIT, note);
+            end
+            if (unknown({icp, sigma_word, dt})) begin
+                judge("icp_settled", 1'b0, "ICP, SIGMA or DT unknown");
+                judge("sigma_estimate", 1'b0, "ICP, SIGMA or DT unknown");
+            end else
+                $display("judge %s settled sigma_ps=%0.4f u_ps=%0.4f kappa=%0.6f icp=%0d sigma_reg=%0d dt=%0d",
+                         case_name, sigma_ps, u_ps, kappa_model, icp, sigma_word, dt);
         end
-        $display("judge %s acquisition icp=%0d kappa_reg=%0d", case_name, acq_icp, kappa_word);
-        $display("judge %s handover icp=%0d kappa_reg=%0d", case_name, handover_icp, kappa_word);
+
+        // codes judged by run.py against gain.py
+        if (t_acq < 0.0 || unknown({acq_icp, kappa_word}))
+            judge("icp_acquisition", 1'b0, "no acquisition code read");
+        else
+            $display("judge %s acquisition icp=%0d kappa_reg=%0d", case_name, acq_icp, kappa_word);
+        if (t_handover < 0.0 || unknown({handover_icp, kappa_word}))
+            judge("icp_handover", 1'b0, "no hand-over");
+        else
+            $display("judge %s handover icp=%0d kappa_reg=%0d", case_name, handover_icp, kappa_word);
         judge("dither_sign", !dither_early && !dither_stuck && dither_cycles > 0,
               dither_early ? "DSIGN moved before hand-over" : dither_stuck ? "DSIGN missed a toggle in tracking" :
               (dither_cycles > 0) ? "held at 0, then toggling" : "never toggled");
@@ -892,16 +924,17 @@ module loop_tb;
         // ---- a new N or a jump in the ring
         if (t_rearm > 0.0) begin
             $sformat(note, "LOCK cleared %s after the %s, %0d losses", fmt_time(t_unlock - t_rearm),
-                     (new_modulus != 0) ? "new N" : "jump", lock_drops);
-            judge("lock_lost", t_unlock > 0.0 && t_unlock - t_rearm <= 5000.0, note);
-            $sformat(note, "LOCK again %s after the %s", fmt_time(t_relock - t_rearm), (new_modulus != 0) ? "new N" : "jump");
-            judge("relock_time", t_relock > 0.0 && t_relock - t_rearm <= LOCK_LIMIT, note);
+                     what, lock_drops);
+            judge("lock_lost", t_unlock > t_rearm && t_unlock - t_rearm <= 5000.0, note);
+            $sformat(note, "LOCK again %s after the %s", fmt_time(t_relock - t_rearm), what);
+            judge("relock_time", t_relock > t_unlock && t_unlock > t_rearm && t_relock - t_rearm <= LOCK_LIMIT, note);
             if (new_modulus != 0) begin
                 $sformat(note, "%0d kappa runs, N %0d", kappa_runs, ndiv);
                 judge("band_search_again", kappa_runs >= 2 && ndiv === 5'(new_modulus), note);
             end else begin
-                $sformat(note, "%0d hand-overs, DT %0d before the jump and %0d now", handovers, jump_dt, dt);
-                judge("reacquired", handovers >= 2 && kappa_runs == 1, note);
+                $sformat(note, "%0d hand-overs, %0d kappa runs, DT %0d at the loss of lock and %0d at the next hand-over",
+                         handovers, kappa_runs, unlock_dt, second_dt);
+                judge("reacquired", handovers >= 2 && kappa_runs == 1 && second_dt === unlock_dt, note);
             end
         end
         $display("note %s ideal correlator at DT %0d: %0d pairs, sigma %0.2f ps at the corner, %0.2f ps in table units (detector's own %0.2f ps)",
