@@ -585,17 +585,19 @@ module loop_tb;
 
     // ---- DSIGN held at 0 before the first hand-over and toggling on every REF edge after it
     // The edge of each hand-over itself is not judged.
-    logic   last_dsign, last_acq;
+    logic   last_dsign;
+    bit     tracking, last_tracking;
     integer dither_cycles;
     always @(posedge ref_clk) begin
         #1;
         if (watching) begin
             if (t_handover < 0.0 && dsign !== 1'b0) dither_early = 1'b1;
-            if (t_handover > 0.0 && cal_fail !== 1'b1 && dither_cycles < 1000 && acq === 1'b0 && last_acq === 1'b0) begin
+            tracking = (acq === 1'b0 && preset === 1'b0 && psel === 1'b0 && rstb === 1'b1);
+            if (t_handover > 0.0 && cal_fail !== 1'b1 && dither_cycles < 1000 && tracking && last_tracking) begin
                 if (dsign === last_dsign) dither_stuck = 1'b1;
                 dither_cycles = dither_cycles + 1;
             end
-            last_acq = acq;
+            last_tracking = tracking;
             if (t_fail > 0.0 && (icp !== fail_icp || dt !== fail_dt)) codes_moved_after_fail = 1'b1;
             last_dsign = dsign;
         end
