@@ -1,7 +1,10 @@
 // =============================================================================
 // leajit_ctrl.sv        Leajit control logic, top level
 // =============================================================================
-module leajit_ctrl (
+module leajit_ctrl #(
+    parameter int PRESET_SETTLE = 24,
+    parameter int C0            = 0
+) (
     input  logic        \ref ,
     input  logic        rst_n,
     input  logic        div,
@@ -27,27 +30,187 @@ module leajit_ctrl (
     output logic        cal_fail
 );
 
+    // ---- reset: asserted at once, released on the second REF edge
+    logic [1:0] reset_sync;
+    logic       rst_core_n;
+
     always_ff @(posedge \ref  or negedge rst_n) begin
-        if (!rst_n) begin
-            band     <= 4'd8;
-            ndiv     <= 5'd16;
-            dt       <= 5'd15;
-            dsign    <= 1'b0;
-            icp      <= {3'd3, 6'd32};
-            acq      <= 1'b0;
-            pfden    <= 1'b0;
-            preset   <= 1'b1;
-            psel     <= 1'b0;
-            oscen    <= 1'b0;
-            rstb     <= 1'b0;
-            en       <= 1'b0;
-            lock     <= 1'b0;
-            cal_fail <= 1'b0;
-        end else begin
-            en       <= 1'b1;
-        end
+        if (!rst_n)
+            reset_sync <= '0;
+        else
+            reset_sync <= {reset_sync[0], 1'b1};
     end
 
-    assign reg_rdata = 16'd0;
+    assign rst_core_n = reset_sync[1];
+
+    // ---- decision captured on the falling REF edge
+    logic decision;
+
+    always_ff @(negedge \ref  or negedge rst_core_n) begin
+        if (!rst_core_n)
+            decision <= 1'b0;
+        else
+            decision <= bup;
+    end
+
+    // ---- interconnect
+    logic [15:0] ck_total;
+    logic        ck_valid, div_quiet;
+    logic [4:0]  n_value, dt_start;
+    logic        override_en, dt_hold, cal_hold, icp_override_en;
+    logic [3:0]  override_band;
+    logic [8:0]  icp_override, icp_acq, icp_track;
+    logic        control_write, cal_write;
+    logic [3:0]  state_code;
+    logic [1:0]  level, search_phase;
+    logic        search_start, search_stop, from_release, search_done;
+    logic        kappa_ready, reach_fail, bad_read;
+    logic [15:0] kappa, sigma;
+    logic        cal_ready, cal_restart, cal_done;
+    logic        acquiring, tracking, tracking_next;
+    logic        waiting, handover, acq_fail, loss;
+
+    div_count #(.C0(C0)) counter (
+        .clk      (\ref ),
+        .rst_n    (rst_core_n),
+        .div      (div),
+        .pos      (pos),
+        .ndiv     (ndiv),
+        .running  (rstb),
+        .ck_total (ck_total),
+        .ck_valid (ck_valid),
+        .quiet    (div_quiet)
+    );
+
+    seq sequencer (
+        .clk           (\ref ),
+        .rst_n         (rst_core_n),
+        .level         (level),
+        .search_phase  (search_phase),
+        .search_done   (search_done),
+        .cal_ready     (cal_ready),
+        .waiting       (waiting),
+        .handover      (handover),
+        .acq_fail      (acq_fail),
+        .loss          (loss),
+        .control_write (control_write),
+        .n_value       (n_value),
+        .div_quiet     (div_quiet),
+        .state_code    (state_code),
+        .search_start  (search_start),
+        .search_stop   (search_stop),
+        .from_release  (from_release),
+        .cal_restart   (cal_restart),
+        .acquiring     (acquiring),
+        .tracking      (tracking),
+        .tracking_next (tracking_next),
+        .ndiv          (ndiv),
+        .en            (en),
+        .oscen         (oscen),
+        .rstb          (rstb),
+        .acq           (acq),
+        .pfden         (pfden),
+        .preset        (preset),
+        .psel          (psel)
+    );
+
+    band_search #(.PRESET_SETTLE(PRESET_SETTLE)) search (
+        .clk           (\ref ),
+        .rst_n         (rst_core_n),
+        .start         (search_start),
+        .stop          (search_stop),
+        .from_release  (from_release),
+        .ndiv          (ndiv),
+        .override_en   (override_en),
+        .override_band (override_band),
+        .ck_total      (ck_total),
+        .ck_valid      (ck_valid),
+        .band          (band),
+        .level         (level),
+        .phase         (search_phase),
+        .kappa_ready   (kappa_ready),
+        .done          (search_done),
+        .kappa         (kappa),
+        .reach_fail    (reach_fail),
+        .bad_read      (bad_read)
+    );
+
+    lock_det lock_detector (
+        .clk       (\ref ),
+        .rst_n     (rst_core_n),
+        .acquiring (acquiring),
+        .tracking  (tracking),
+        .ndiv      (ndiv),
+        .ck_total  (ck_total),
+        .ck_valid  (ck_valid),
+        .decision  (decision),
+        .waiting   (waiting),
+        .handover  (handover),
+        .acq_fail  (acq_fail),
+        .loss      (loss),
+        .lock      (lock)
+    );
+
+    gain_cal calibration (
+        .clk         (\ref ),
+        .rst_n       (rst_core_n),
+        .decision    (decision),
+        .tracking    (tracking),
+        .restart     (cal_restart || cal_write),
+        .kappa_ready (kappa_ready),
+        .kappa       (kappa),
+        .dt_start    (dt_start),
+        .dt_hold     (dt_hold),
+        .cal_hold    (cal_hold),
+        .ready       (cal_ready),
+        .dt          (dt),
+        .dsign       (dsign),
+        .icp_acq     (icp_acq),
+        .icp_track   (icp_track),
+        .cal_fail    (cal_fail),
+        .cal_done    (cal_done),
+        .sigma       (sigma)
+    );
+
+    regs registers (
+        .clk             (\ref ),
+        .rst_n           (rst_core_n),
+        .addr            (reg_addr),
+        .wdata           (reg_wdata),
+        .we              (reg_we),
+        .rdata           (reg_rdata),
+        .n_value         (n_value),
+        .override_en     (override_en),
+        .override_band   (override_band),
+        .dt_start        (dt_start),
+        .dt_hold         (dt_hold),
+        .cal_hold        (cal_hold),
+        .icp_override    (icp_override),
+        .icp_override_en (icp_override_en),
+        .control_write   (control_write),
+        .cal_write       (cal_write),
+        .state           (state_code),
+        .lock            (lock),
+        .cal_fail        (cal_fail),
+        .cal_done        (cal_done),
+        .reach_fail      (reach_fail),
+        .band            (band),
+        .sigma           (sigma),
+        .kappa           (kappa),
+        .icp             (icp),
+        .dt              (dt),
+        .bad_read        (bad_read),
+        .acq_fail        (acq_fail)
+    );
+
+    // ---- pump code: acquisition code until hand-over, then the calibrated or override code
+    always_ff @(posedge \ref  or negedge rst_core_n) begin
+        if (!rst_core_n)
+            icp <= 9'(leajit_pkg::ACQ_RESET_CODE);
+        else if (tracking_next)
+            icp <= icp_override_en ? icp_override : icp_track;
+        else
+            icp <= icp_acq;
+    end
 
 endmodule
