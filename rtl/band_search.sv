@@ -3,14 +3,13 @@
 // =============================================================================
 module band_search
     import leajit_pkg::*;
-#(
-    parameter int PRESET_SETTLE = 24
-) (
+(
     input  logic        clk,
     input  logic        rst_n,
     input  logic        start,
     input  logic        stop,
     input  logic        from_release,
+    input  logic [9:0]  preset_settle,
     input  logic [4:0]  ndiv,
     input  logic        override_en,
     input  logic [3:0]  override_band,
@@ -26,39 +25,39 @@ module band_search
     output logic        bad_read
 );
 
-    // ---- preset levels and timing
+    // ---- preset levels
     localparam logic [1:0] MID = 2'd0;
     localparam logic [1:0] LO  = 2'd1;
     localparam logic [1:0] HI  = 2'd2;
 
-    // The CK count reaches this block three REF cycles after the instant it describes
-    // (two synchroniser flops and the count register), so every settle adds them.
-    localparam int LAT        = 3;
-    localparam int BAND_WAIT  = 2 + LAT - 1;
-    // The preset pins follow level through one more flop in seq.
-    localparam int LEVEL_WAIT = PRESET_SETTLE + LAT;
+    // The CK count reaches this block three REF cycles after the instant it describes (two
+    // synchroniser flops and the count register), and the preset pins follow level through one
+    // more flop in seq, so each settle is lengthened by those cycles.
+    localparam int LAT = 3;
+    localparam logic [10:0] BAND_WAIT = 11'(2 + LAT - 1);
 
-    typedef enum logic [2:0] {IDLE, SETTLE, COUNT, NEXT, FIT, ROOT, SCALE, LAST} state_t;
-    typedef enum logic [1:0] {SAR, FIFTH, KAPPA} stage_t;
+    logic [10:0] level_wait;
+    assign level_wait = 11'(preset_settle) + 11'(LAT);
+
+    typedef enum logic [2:0] {IDLE, SETTLE, COUNT, NEXT, FIT, ROOT, SCALE} state_t;
+    typedef enum logic [2:0] {SAR, PAIR_FIRST, PAIR_SECOND, MIDDLE, KAPPA_FIRST, KAPPA_SECOND} stage_t;
 
     state_t      state;
     stage_t      stage;
-    logic [7:0]  timer;
-    logic [7:0]  hold;
+    logic [10:0] timer;
     logic [15:0] start_ck;
     logic [11:0] result;
     logic [1:0]  trial;
-    logic [11:0] known_count;
-    logic [3:0]  known_band;
-    logic        pass;
-    logic [1:0]  step;
+    logic [11:0] other_count;
+    logic [3:0]  other_band;
+    logic        other_known;
     logic        retried;
     logic [11:0] count_lo, count_mid, count_hi;
     logic        sqrt_go, divide_go;
 
-    // ---- window targets
+    // ---- window targets in CK cycles
     logic [11:0] target_short, target_long;
-    assign target_short = 12'(ndiv) << 5;
+    assign target_short = 12'(ndiv) << 4;
     assign target_long  = 12'(ndiv) << 6;
 
     // ---- window result, saturated to 12 bits
@@ -67,35 +66,26 @@ module band_search
     assign span_ck    = ck_total - start_ck;
     assign span_count = span_ck > 16'd4095 ? 12'd4095 : span_ck[11:0];
 
-    // ---- kappa windows' order of levels
-    function automatic logic [1:0] level_of(input logic second_pass, input logic [1:0] index);
-        if (!second_pass)
-            level_of = index == 2'd0 ? MID : index == 2'd1 ? LO : HI;
-        else
-            level_of = index == 2'd0 ? HI : index == 2'd1 ? MID : LO;
+    function automatic logic [11:0] distance(input logic [11:0] count, input logic [11:0] target);
+        distance = count > target ? count - target : target - count;
     endfunction
 
-    // ---- fit terms, all in CK counts of a 64-cycle window
+    // ---- fit terms, in CK counts of a 64-cycle window
     logic signed [13:0] twice_slope, twice_bend, offset;
     logic signed [31:0] square;
     logic signed [31:0] slope_up, slope_down;
-    logic signed [16:0] eight_target, eight_mid, upper_edge, lower_edge;
     logic               rising, miss_up, miss_down, neighbour;
 
-    assign twice_slope  = 14'(count_hi) - 14'(count_lo);
-    assign twice_bend   = 14'(count_hi) + 14'(count_lo) - (14'(count_mid) << 1);
-    assign offset       = 14'(target_long) - 14'(count_mid);
-    assign square       = 32'(twice_slope) * 32'(twice_slope) + ((32'(twice_bend) * 32'(offset)) <<< 3);
-    assign slope_up     = 32'(twice_slope) + (32'(twice_bend) <<< 1);
-    assign slope_down   = 32'(twice_slope) - (32'(twice_bend) <<< 1);
-    assign eight_target = 17'(target_long) <<< 3;
-    assign eight_mid    = 17'(count_mid) <<< 3;
-    assign upper_edge   = eight_mid + (17'(twice_slope) <<< 1) + 17'(twice_bend);
-    assign lower_edge   = eight_mid - (17'(twice_slope) <<< 1) + 17'(twice_bend);
-    assign rising       = count_lo < count_mid && count_mid < count_hi;
-    assign miss_up      = target_long > count_hi;
-    assign miss_down    = target_long < count_lo;
-    assign neighbour    = miss_up ? band != 4'd15 : band != 4'd0;
+    assign twice_slope = 14'(count_hi) - 14'(count_lo);
+    assign twice_bend  = 14'(count_hi) + 14'(count_lo) - (14'(count_mid) << 1);
+    assign offset      = 14'(target_long) - 14'(count_mid);
+    assign square      = 32'(twice_slope) * 32'(twice_slope) + ((32'(twice_bend) * 32'(offset)) <<< 3);
+    assign slope_up    = 32'(twice_slope) + (32'(twice_bend) <<< 1);
+    assign slope_down  = 32'(twice_slope) - (32'(twice_bend) <<< 1);
+    assign rising      = count_lo < count_mid && count_mid < count_hi;
+    assign miss_up     = target_long > count_hi;
+    assign miss_down   = target_long < count_lo;
+    assign neighbour   = miss_up ? band != 4'd15 : band != 4'd0;
 
     // ---- arithmetic units
     logic        sqrt_done;
@@ -130,14 +120,12 @@ module band_search
             state       <= IDLE;
             stage       <= SAR;
             timer       <= '0;
-            hold        <= '0;
             start_ck    <= '0;
             result      <= '0;
             trial       <= '0;
-            known_count <= '0;
-            known_band  <= '0;
-            pass        <= 1'b0;
-            step        <= '0;
+            other_count <= '0;
+            other_band  <= '0;
+            other_known <= 1'b0;
             retried     <= 1'b0;
             count_lo    <= '0;
             count_mid   <= '0;
@@ -158,19 +146,18 @@ module band_search
             kappa_ready <= 1'b0;
             done        <= 1'b0;
             bad_read    <= 1'b0;
-            if (hold != '0)
-                hold <= hold - 1'b1;
+            // one cycle after kappa, so that seq sees the calibration's ready already cleared
+            done        <= kappa_ready;
 
             if (start) begin
-                state      <= SETTLE;
-                level      <= MID;
-                pass       <= 1'b0;
-                step       <= '0;
-                retried    <= 1'b0;
-                reach_fail <= 1'b0;
-                timer      <= from_release ? 8'(LEVEL_WAIT) : 8'(BAND_WAIT);
+                state       <= SETTLE;
+                level       <= MID;
+                retried     <= 1'b0;
+                other_known <= 1'b0;
+                reach_fail  <= 1'b0;
+                timer       <= from_release ? level_wait : BAND_WAIT;
                 if (override_en) begin
-                    stage <= KAPPA;
+                    stage <= MIDDLE;
                     band  <= override_band;
                 end else begin
                     stage <= SAR;
@@ -188,7 +175,7 @@ module band_search
                             timer <= timer - 1'b1;
                         end else if (ck_valid) begin
                             start_ck <= ck_total;
-                            timer    <= stage == KAPPA ? 8'd63 : 8'd31;
+                            timer    <= stage == SAR ? 11'd15 : 11'd63;
                             state    <= COUNT;
                         end else begin
                             bad_read <= 1'b1;
@@ -201,121 +188,138 @@ module band_search
                             result <= span_count;
                             state  <= NEXT;
                         end else begin
-                            // measured again from the next read
+                            // the window is measured again from the next read
                             bad_read <= 1'b1;
                             state    <= SETTLE;
                         end
 
                     NEXT: begin
                         state <= SETTLE;
-                        timer <= 8'(BAND_WAIT);
+                        timer <= BAND_WAIT;
                         case (stage)
+                            // binary search in 16-cycle windows, B3 first
                             SAR: begin
                                 logic [3:0] kept;
                                 kept = result <= target_short ? band : band & ~(4'd1 << trial);
                                 if (trial != 2'd0) begin
                                     band  <= kept | (4'd1 << (trial - 2'd1));
                                     trial <= trial - 2'd1;
-                                end else if (result <= target_short) begin
-                                    if (kept == 4'd15) begin
-                                        stage <= KAPPA;
-                                        timer <= 8'(LAT - 1);
-                                    end else begin
-                                        known_count <= result;
-                                        known_band  <= kept;
-                                        band        <= kept + 4'd1;
-                                        stage       <= FIFTH;
-                                    end
                                 end else begin
-                                    known_count <= result;
-                                    known_band  <= band;
-                                    band        <= kept;
-                                    stage       <= FIFTH;
+                                    // the band it ends on and its neighbour across the target,
+                                    // the one already set first
+                                    other_band <= result <= target_short ? band + 4'd1 : kept;
+                                    if (result <= target_short && band == 4'd15)
+                                        stage <= MIDDLE;
+                                    else
+                                        stage <= PAIR_FIRST;
+                                    timer <= '0;
                                 end
                             end
 
-                            FIFTH: begin
-                                logic [11:0] distance_new, distance_known;
-                                logic        take_known;
-                                distance_new   = result > target_short ? result - target_short : target_short - result;
-                                distance_known = known_count > target_short ? known_count - target_short
-                                                                            : target_short - known_count;
-                                take_known = distance_known < distance_new ||
-                                             (distance_known == distance_new && known_band < band);
-                                stage <= KAPPA;
-                                if (take_known)
-                                    band <= known_band;
+                            PAIR_FIRST: begin
+                                other_count <= result;
+                                other_known <= 1'b1;
+                                band        <= other_band;
+                                other_band  <= band;
+                                stage       <= PAIR_SECOND;
+                            end
+
+                            PAIR_SECOND: begin
+                                logic take_first;
+                                take_first = distance(other_count, target_long) < distance(result, target_long) ||
+                                             (distance(other_count, target_long) == distance(result, target_long) &&
+                                              other_band < band);
+                                if (take_first) begin
+                                    count_mid   <= other_count;
+                                    other_count <= result;
+                                    other_band  <= band;
+                                    band        <= other_band;
+                                end else begin
+                                    count_mid <= result;
+                                end
+                                // far side of the target first, so VCTRL ends on the level
+                                // nearest the operating point
+                                level <= (take_first ? other_count : result) < target_long ? LO : HI;
+                                timer <= level_wait;
+                                stage <= KAPPA_FIRST;
+                            end
+
+                            MIDDLE: begin
+                                count_mid <= result;
+                                level     <= result < target_long ? LO : HI;
+                                timer     <= level_wait;
+                                stage     <= KAPPA_FIRST;
+                            end
+
+                            KAPPA_FIRST: begin
+                                if (level == LO)
+                                    count_lo <= result;
                                 else
-                                    timer <= 8'(LAT - 1);
+                                    count_hi <= result;
+                                level <= level == LO ? HI : LO;
+                                timer <= level_wait;
+                                stage <= KAPPA_SECOND;
                             end
 
                             default: begin
-                                logic [1:0] here;
-                                here = level_of(pass, step);
-                                if (here == LO)
+                                if (level == LO)
                                     count_lo <= result;
-                                else if (here == HI)
-                                    count_hi <= result;
                                 else
-                                    count_mid <= result;
-                                if (step != 2'd2) begin
-                                    step  <= step + 2'd1;
-                                    level <= level_of(pass, step + 2'd1);
-                                    timer <= 8'(LEVEL_WAIT);
-                                end else begin
-                                    state <= FIT;
-                                end
+                                    count_hi <= result;
+                                state <= FIT;
                             end
                         endcase
                     end
 
+                    // reach check, the neighbouring-band retry, then kappa from the fit
                     FIT:
-                        begin
-                            if (!rising) begin
-                                reach_fail <= 1'b1;
-                                kappa      <= 16'(KAPPA_RESET);
-                                kappa_ready <= 1'b1;
-                                hold       <= level != MID ? 8'(PRESET_SETTLE) : 8'd0;
-                                level      <= MID;
-                                state      <= LAST;
-                            end else if ((miss_up || miss_down) && neighbour && !retried && !override_en) begin
-                                band    <= miss_up ? band + 4'd1 : band - 4'd1;
-                                retried <= 1'b1;
-                                pass    <= 1'b1;
-                                step    <= '0;
-                                stage   <= KAPPA;
-                                timer   <= 8'(BAND_WAIT);
-                                state   <= SETTLE;
-                            end else if (miss_up || miss_down) begin
-                                logic signed [31:0] edge_slope;
-                                logic [1:0]         end_level;
-                                edge_slope = miss_up ? slope_up : slope_down;
-                                end_level  = miss_up ? HI : LO;
-                                reach_fail <= 1'b1;
-                                hold       <= level != end_level ? 8'(PRESET_SETTLE) : 8'd0;
-                                level      <= end_level;
-                                if (edge_slope <= 0) begin
-                                    kappa       <= 16'(KAPPA_RESET);
-                                    kappa_ready <= 1'b1;
-                                    state       <= LAST;
+                        if (!rising) begin
+                            reach_fail  <= 1'b1;
+                            kappa       <= 16'(KAPPA_RESET);
+                            kappa_ready <= 1'b1;
+                            state       <= IDLE;
+                        end else if ((miss_up || miss_down) && neighbour && !retried && !override_en) begin
+                            logic [3:0] next_band;
+                            next_band = miss_up ? band + 4'd1 : band - 4'd1;
+                            band    <= next_band;
+                            retried <= 1'b1;
+                            state   <= SETTLE;
+                            if (other_known && other_band == next_band) begin
+                                // its VMID count is known from the band search
+                                count_mid <= other_count;
+                                stage     <= KAPPA_FIRST;
+                                if (level == (other_count < target_long ? LO : HI)) begin
+                                    timer <= BAND_WAIT;
                                 end else begin
-                                    slope_fixed <= 21'(edge_slope) << 6;
-                                    divide_go   <= 1'b1;
-                                    state       <= SCALE;
+                                    level <= other_count < target_long ? LO : HI;
+                                    timer <= level_wait;
                                 end
-                            end else if (square <= 0) begin
-                                reach_fail  <= 1'b1;
+                            end else begin
+                                level <= MID;
+                                timer <= level_wait;
+                                stage <= MIDDLE;
+                            end
+                        end else if (miss_up || miss_down) begin
+                            logic signed [31:0] edge_slope;
+                            edge_slope = miss_up ? slope_up : slope_down;
+                            reach_fail <= 1'b1;
+                            if (edge_slope <= 0) begin
                                 kappa       <= 16'(KAPPA_RESET);
                                 kappa_ready <= 1'b1;
-                                state       <= LAST;
+                                    state       <= IDLE;
                             end else begin
-                                logic [1:0] near_level;
-                                near_level = eight_target > upper_edge ? HI : eight_target < lower_edge ? LO : MID;
-                                hold    <= level != near_level ? 8'(PRESET_SETTLE) : 8'd0;
-                                level   <= near_level;
-                                sqrt_go <= 1'b1;
-                                state   <= ROOT;
+                                slope_fixed <= 21'(edge_slope) << 6;
+                                divide_go   <= 1'b1;
+                                state       <= SCALE;
                             end
+                        end else if (square <= 0) begin
+                            reach_fail  <= 1'b1;
+                            kappa       <= 16'(KAPPA_RESET);
+                            kappa_ready <= 1'b1;
+                            state       <= IDLE;
+                        end else begin
+                            sqrt_go <= 1'b1;
+                            state   <= ROOT;
                         end
 
                     ROOT:
@@ -329,13 +333,7 @@ module band_search
                         if (divide_done) begin
                             kappa       <= divide_overflow ? 16'hffff : divide_quotient;
                             kappa_ready <= 1'b1;
-                            state       <= LAST;
-                        end
-
-                    LAST:
-                        if (hold == '0) begin
-                            done  <= 1'b1;
-                            state <= IDLE;
+                            state       <= IDLE;
                         end
 
                     default: state <= IDLE;
@@ -344,6 +342,7 @@ module band_search
         end
     end
 
-    assign phase = stage == SAR || stage == FIFTH ? 2'd0 : state == FIT || state == ROOT || state == SCALE || state == LAST ? 2'd2 : 2'd1;
+    assign phase = stage == SAR || stage == PAIR_FIRST || stage == PAIR_SECOND ? 2'd0
+                 : state == FIT || state == ROOT || state == SCALE || state == IDLE ? 2'd2 : 2'd1;
 
 endmodule

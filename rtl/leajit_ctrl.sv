@@ -2,10 +2,10 @@
 // leajit_ctrl.sv        Leajit control logic, top level
 // =============================================================================
 module leajit_ctrl #(
-    parameter int PRESET_SETTLE = 24,
-    parameter int C0            = 0
+    parameter int BIAS_WAIT = 100,
+    parameter int C0        = 0
 ) (
-    input  logic        \ref ,
+    input  logic        ref_clk,
     input  logic        rst_n,
     input  logic        div,
     input  logic        bup,
@@ -34,7 +34,7 @@ module leajit_ctrl #(
     logic [1:0] reset_sync;
     logic       rst_core_n;
 
-    always_ff @(posedge \ref  or negedge rst_n) begin
+    always_ff @(posedge ref_clk or negedge rst_n) begin
         if (!rst_n)
             reset_sync <= '0;
         else
@@ -46,7 +46,7 @@ module leajit_ctrl #(
     // ---- decision captured on the falling REF edge
     logic decision;
 
-    always_ff @(negedge \ref  or negedge rst_core_n) begin
+    always_ff @(negedge ref_clk or negedge rst_core_n) begin
         if (!rst_core_n)
             decision <= 1'b0;
         else
@@ -57,6 +57,7 @@ module leajit_ctrl #(
     logic [15:0] ck_total;
     logic        ck_valid, div_quiet;
     logic [4:0]  n_value, dt_start;
+    logic [9:0]  preset_settle;
     logic        override_en, dt_hold, cal_hold, icp_override_en;
     logic [3:0]  override_band;
     logic [8:0]  icp_override, icp_acq, icp_track;
@@ -71,7 +72,7 @@ module leajit_ctrl #(
     logic        waiting, handover, acq_fail, loss;
 
     div_count #(.C0(C0)) counter (
-        .clk      (\ref ),
+        .clk      (ref_clk),
         .rst_n    (rst_core_n),
         .div      (div),
         .pos      (pos),
@@ -82,8 +83,8 @@ module leajit_ctrl #(
         .quiet    (div_quiet)
     );
 
-    seq sequencer (
-        .clk           (\ref ),
+    seq #(.BIAS_WAIT(BIAS_WAIT)) sequencer (
+        .clk           (ref_clk),
         .rst_n         (rst_core_n),
         .level         (level),
         .search_phase  (search_phase),
@@ -114,12 +115,13 @@ module leajit_ctrl #(
         .psel          (psel)
     );
 
-    band_search #(.PRESET_SETTLE(PRESET_SETTLE)) search (
-        .clk           (\ref ),
+    band_search search (
+        .clk           (ref_clk),
         .rst_n         (rst_core_n),
         .start         (search_start),
         .stop          (search_stop),
         .from_release  (from_release),
+        .preset_settle (preset_settle),
         .ndiv          (ndiv),
         .override_en   (override_en),
         .override_band (override_band),
@@ -136,7 +138,7 @@ module leajit_ctrl #(
     );
 
     lock_det lock_detector (
-        .clk       (\ref ),
+        .clk       (ref_clk),
         .rst_n     (rst_core_n),
         .acquiring (acquiring),
         .tracking  (tracking),
@@ -152,7 +154,7 @@ module leajit_ctrl #(
     );
 
     gain_cal calibration (
-        .clk         (\ref ),
+        .clk         (ref_clk),
         .rst_n       (rst_core_n),
         .decision    (decision),
         .tracking    (tracking),
@@ -173,7 +175,7 @@ module leajit_ctrl #(
     );
 
     regs registers (
-        .clk             (\ref ),
+        .clk             (ref_clk),
         .rst_n           (rst_core_n),
         .addr            (reg_addr),
         .wdata           (reg_wdata),
@@ -185,6 +187,7 @@ module leajit_ctrl #(
         .dt_start        (dt_start),
         .dt_hold         (dt_hold),
         .cal_hold        (cal_hold),
+        .preset_settle   (preset_settle),
         .icp_override    (icp_override),
         .icp_override_en (icp_override_en),
         .control_write   (control_write),
@@ -204,7 +207,7 @@ module leajit_ctrl #(
     );
 
     // ---- pump code: acquisition code until hand-over, then the calibrated or override code
-    always_ff @(posedge \ref  or negedge rst_core_n) begin
+    always_ff @(posedge ref_clk or negedge rst_core_n) begin
         if (!rst_core_n)
             icp <= 9'(leajit_pkg::ACQ_RESET_CODE);
         else if (tracking_next)

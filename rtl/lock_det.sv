@@ -115,9 +115,11 @@ module lock_det (
                     end
                 end
             end else begin
-                // lock flag and loss of lock
+                // lock flag; before the first LOCK a slip or 512 cycles fail the hand-over
                 window   <= window + 1'b1;
                 previous <= decision;
+                if (!lock && timer != 9'd511)
+                    timer <= timer + 1'b1;
                 if (decision == previous) begin
                     if (run != 7'd127)
                         run <= run + 1'b1;
@@ -133,11 +135,15 @@ module lock_det (
                     if (decision != previous)
                         changed <= 1'b1;
                 end
-                if (lock_count == 7'd64 && changed)
+                if (lock) begin
+                    if (slip || (run >= 7'd63 && decision == previous)) begin
+                        loss <= 1'b1;
+                        lock <= 1'b0;
+                    end
+                end else if (slip || timer == 9'd511) begin
+                    acq_fail <= 1'b1;
+                end else if (lock_count == 7'd64 && changed) begin
                     lock <= 1'b1;
-                if (slip || (run >= 7'd63 && decision == previous)) begin
-                    loss <= 1'b1;
-                    lock <= 1'b0;
                 end
             end
         end

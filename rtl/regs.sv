@@ -14,6 +14,7 @@ module regs (
     output logic [4:0]  dt_start,
     output logic        dt_hold,
     output logic        cal_hold,
+    output logic [9:0]  preset_settle,
     output logic [8:0]  icp_override,
     output logic        icp_override_en,
     output logic        control_write,
@@ -43,14 +44,11 @@ module regs (
     localparam logic [3:0] ERRORS  = 4'h7;
 
     logic [9:0] control;
-    logic [6:0] dtctl;
+    logic [15:0] dtctl;
     logic [9:0] icpctl;
     logic       bad_write;
     logic [7:0] bad_reads;
     logic [7:0] acq_fails;
-
-    logic unused_wdata;
-    assign unused_wdata = ^wdata[15:10];
 
     // ---- write checks
     logic n_ok, mantissa_ok, refused;
@@ -61,7 +59,7 @@ module regs (
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             control       <= 10'd16;
-            dtctl         <= 7'd15;
+            dtctl         <= 16'h100f;
             icpctl        <= 10'd32;
             bad_write     <= 1'b0;
             bad_reads     <= '0;
@@ -84,7 +82,7 @@ module regs (
                         control_write <= wdata[9:0] != control;
                     end
                     DTCTL: begin
-                        dtctl     <= wdata[6:0];
+                        dtctl     <= {wdata[15:8], 1'b0, wdata[6:0]};
                         cal_write <= 1'b1;
                     end
                     ICPCTL:  icpctl <= wdata[9:0];
@@ -105,6 +103,7 @@ module regs (
     assign dt_start        = dtctl[4:0];
     assign dt_hold         = dtctl[5];
     assign cal_hold        = dtctl[6];
+    assign preset_settle   = {dtctl[15:8], 2'b00};
     assign icp_override    = icpctl[8:0];
     assign icp_override_en = icpctl[9];
 
@@ -112,7 +111,7 @@ module regs (
     always_comb begin
         case (addr)
             CONTROL: rdata = {6'd0, control};
-            DTCTL:   rdata = {9'd0, dtctl};
+            DTCTL:   rdata = dtctl;
             ICPCTL:  rdata = {6'd0, icpctl};
             STATUS:  rdata = {3'd0, band, bad_write, reach_fail, cal_done, cal_fail, lock, state};
             SIGMA:   rdata = sigma;

@@ -2,7 +2,7 @@
 // seq.sv                start-up sequence and loop modes
 // =============================================================================
 module seq #(
-    parameter int BIAS_CYCLES    = 150,
+    parameter int BIAS_WAIT      = 100,
     parameter int RING_CYCLES    = 8,
     parameter int RELEASE_CYCLES = 4
 ) (
@@ -62,7 +62,7 @@ module seq #(
         case (state)
             RESET: begin
                 state_next = BIAS;
-                timer_next = 8'(BIAS_CYCLES - 1);
+                timer_next = 8'(BIAS_WAIT - 1);
             end
             BIAS:
                 if (timer == '0) begin
@@ -85,25 +85,25 @@ module seq #(
                     state_next = ACQUIRE;
                     fails_next = '0;
                 end
-            ACQUIRE:
-                if (handover) begin
+            ACQUIRE, TRACK:
+                if (state == ACQUIRE && handover) begin
                     state_next = TRACK;
+                end else if (state == TRACK && loss) begin
+                    state_next = ACQUIRE;
+                    fails_next = '0;
                 end else if (acq_fail) begin
+                    // a failed acquisition, or a hand-over that slipped or found no LOCK
                     if (fails == 2'd2) begin
-                        // three failed acquisitions: search again from a preset VMID
+                        // the third: search again from a preset VMID
                         state_next    = SEARCH;
                         start_next    = 1'b1;
                         release_next  = 1'b1;
                         searched_next = 1'b0;
                         fails_next    = '0;
                     end else begin
+                        state_next = ACQUIRE;
                         fails_next = fails + 2'd1;
                     end
-                end
-            TRACK:
-                if (loss) begin
-                    state_next = ACQUIRE;
-                    fails_next = '0;
                 end
             HOLD:
                 // RSTB low until the DIV count has stood still, as read through its synchroniser
