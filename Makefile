@@ -9,7 +9,7 @@ PYTHON := $(VENV)/bin/python3
 # signoff's command benches call python3, so the environment's comes first
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: all loop timing test signoff bench crossings loop-corners lf-return setup clean
+.PHONY: all loop timing test signoff bench crossings loop-corners lf-return setup clean lint synth logic tables
 
 # ---- main job: the short closed loop at tt on transistors, 150 ps from lock
 all: loop
@@ -59,6 +59,26 @@ lf-return: setup
 	mkdir -p build/lf-return
 	$(PYTHON) benches/lf_return.py $(LF_RETURN_POINTS:%=--point %) --jobs $(LF_RETURN_JOBS) \
 	> build/lf-return/summary.txt 2>&1; status=$$?; cat build/lf-return/summary.txt; exit $$status
+
+# ---- control logic
+RTL := $(addprefix rtl/,leajit_pkg.sv seq_divide.sv seq_sqrt.sv div_count.sv band_search.sv \
+       lock_det.sv gain_cal.sv regs.sv seq.sv leajit_ctrl.sv)
+
+lint:
+	verilator --lint-only -Wall --top-module leajit_ctrl $(RTL)
+
+# yosys keeps its scratch files in TMPDIR, and the cell count is the last line printed
+synth:
+	mkdir -p build/synth
+	TMPDIR=/tmp yosys -q -l build/synth/yosys.log \
+	  -p "read_slang $(RTL); synth -top leajit_ctrl; tee -q -o build/synth/stat.txt stat"
+	@grep -E '^ +[0-9]+ +cells$$|Number of cells' build/synth/stat.txt | tail -n 1 | sed 's/^ */synth: leajit_ctrl /'
+
+logic: setup
+	python3 tb/run.py
+
+tables: setup
+	$(PYTHON) -m tools.leajit.tables rtl/leajit_pkg.sv
 
 # ---- Python environment, made once and kept until requirements.txt changes
 setup: $(VENV)/ready
