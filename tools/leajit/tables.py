@@ -196,6 +196,54 @@ def fixed_first(acq_current):
     return (acq_current * constants()["FIRST_RATIO"]) >> 16
 
 
+# ---- fixed-point error against gain.py
+def fixed_point_errors():
+    """Worst relative errors of the logic's kappa, sigma, pump target and acquisition current
+    against gain.py on the same counts and the same x, and the share of currents whose nearest
+    code differs from gain.py's."""
+    from . import gain
+
+    window = WINDOW_CYCLES * design.T_REF
+    worst = {"kappa": 0.0, "sigma": 0.0, "target": 0.0, "acquisition": 0.0}
+    for n in range(8, 17):
+        target = WINDOW_CYCLES * n
+        for kappa in (0.3, 0.4, 0.5, 0.62):
+            for bend in (-0.6, -0.3, 0.0, 0.3, 0.6):
+                for where in (-0.18, -0.1, 0.0, 0.1, 0.18):
+                    middle = target / (1 + kappa * where + bend * where * where)
+                    counts = [round(middle * (1 + kappa * volts + bend * volts * volts)) for volts in (-0.2, 0.0, 0.2)]
+                    try:
+                        fixed = fixed_kappa(*counts, n)
+                    except TableError:
+                        continue
+                    if fixed is None:
+                        continue
+                    floating = gain.kappa_fit(*(count / window for count in counts), target / window)
+                    worst["kappa"] = max(worst["kappa"], abs(fixed / 2 ** KAPPA_FRAC / floating - 1))
+    for dt_code in design.DT_CODES:
+        for hits in range(744, 942):
+            x = fixed_x(hits, PAIRS_FULL)
+            sigma_ps = design.U_TABLE_PS * (dt_code + 1) / (x / 2 ** X_FRAC)
+            sigma_fixed = fixed_sigma(dt_code, x) / 2 ** SIGMA_FRAC / 100
+            worst["sigma"] = max(worst["sigma"], abs(sigma_fixed / sigma_ps - 1))
+            for kappa in range(1229, 2541, 37):
+                floating = gain.pump_target(sigma_ps * 1e-12, x / 2 ** X_FRAC, kappa / 2 ** KAPPA_FRAC) / (design.I_UNIT_NA * 1e-9)
+                if 32 <= floating <= 63 * 128:
+                    fixed = fixed_target(dt_code, x, kappa) / 2 ** CURRENT_FRAC
+                    worst["target"] = max(worst["target"], abs(fixed / floating - 1))
+    for kappa in range(1229, 2541):
+        current, _ = fixed_acquisition(kappa)
+        floating = ACQ_UA * 1e3 / design.I_UNIT_NA * ACQ_KAPPA / (kappa / 2 ** KAPPA_FRAC)
+        worst["acquisition"] = max(worst["acquisition"], abs(current / 2 ** CURRENT_FRAC / floating - 1))
+    differing = total = 0
+    for current in range(constants()["I_LOW"], constants()["I_HIGH"] + 1, 97):
+        total += 1
+        if fixed_code(current) != gain.nearest_code(current / 2 ** CURRENT_FRAC * design.I_UNIT_NA * 1e-9):
+            differing += 1
+    worst["codes_differing"] = differing / total
+    return worst
+
+
 # ---- SystemVerilog package
 def _case(name, width, index_width, rows, first, comment):
     lines = [f"    // {comment}",
@@ -232,9 +280,16 @@ def package_text():
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="write the control logic's table package")
-    parser.add_argument("output", type=Path, help="SystemVerilog package to write")
+    parser.add_argument("output", type=Path, nargs="?", help="SystemVerilog package to write")
     parser.add_argument("--check", action="store_true", help="fail if the file differs instead of writing")
+    parser.add_argument("--errors", action="store_true", help="print the fixed-point errors against gain.py")
     args = parser.parse_args(argv)
+    if args.errors:
+        for name, value in fixed_point_errors().items():
+            print(f"{name:<16s} {100 * value:.4f} %")
+        return 0
+    if args.output is None:
+        parser.error("an output file is needed")
     text = package_text()
     if args.check:
         try:
