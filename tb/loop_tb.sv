@@ -73,7 +73,7 @@ module loop_tb;
     wire         acq, pfden, preset, psel, oscen, rstb, en, lock, cal_fail;
 
     leajit_ctrl dut (
-        .\ref      (ref_clk),
+        .ref_clk   (ref_clk),
         .rst_n     (rst_n),
         .div       (div),
         .bup       (bup),
@@ -1014,11 +1014,12 @@ module loop_tb;
             reg_read(ICPCTL, icp_word);
             judge("registers_unchanged", word === control && dt_word === dtctl && icp_word === icpctl && ndiv === n_now, note);
         end
-        reg_write(DTCTL, dtctl);
+        // CONTROL rewritten unchanged, which restarts nothing
+        reg_write(CONTROL, control);
         @(negedge ref_clk);
         #2;
         reg_read(STATUS, status_now);
-        $sformat(note, "BAD_WRITE %b after a valid write of DTCTL", status_now[8]);
+        $sformat(note, "BAD_WRITE %b after a valid write of CONTROL", status_now[8]);
         judge("accept_valid", status_now[8] === 1'b0, note);
     endtask
 

@@ -27,7 +27,7 @@ module reset_tb;
     wire         acq, pfden, preset, psel, oscen, rstb, en, lock, cal_fail;
 
     leajit_ctrl dut (
-        .\ref      (ref_clk),
+        .ref_clk   (ref_clk),
         .rst_n     (rst_n),
         .div       (div),
         .bup       (bup),
