@@ -87,6 +87,17 @@ module band_search
     assign miss_down   = target_long < count_lo;
     assign neighbour   = miss_up ? band != 4'd15 : band != 4'd0;
 
+    // ---- decisions of the sequence
+    logic [3:0]         kept, next_band;
+    logic               take_first;
+    logic signed [31:0] edge_slope;
+
+    assign kept       = result <= target_short ? band : band & ~(4'd1 << trial);
+    assign take_first = distance(other_count, target_long) < distance(result, target_long) ||
+                        (distance(other_count, target_long) == distance(result, target_long) && other_band < band);
+    assign next_band  = miss_up ? band + 4'd1 : band - 4'd1;
+    assign edge_slope = miss_up ? slope_up : slope_down;
+
     // ---- arithmetic units
     logic        sqrt_done;
     logic [20:0] root;
@@ -199,8 +210,6 @@ module band_search
                         case (stage)
                             // binary search in 16-cycle windows, B3 first
                             SAR: begin
-                                logic [3:0] kept;
-                                kept = result <= target_short ? band : band & ~(4'd1 << trial);
                                 if (trial != 2'd0) begin
                                     band  <= kept | (4'd1 << (trial - 2'd1));
                                     trial <= trial - 2'd1;
@@ -225,10 +234,6 @@ module band_search
                             end
 
                             PAIR_SECOND: begin
-                                logic take_first;
-                                take_first = distance(other_count, target_long) < distance(result, target_long) ||
-                                             (distance(other_count, target_long) == distance(result, target_long) &&
-                                              other_band < band);
                                 if (take_first) begin
                                     count_mid   <= other_count;
                                     other_count <= result;
@@ -279,8 +284,6 @@ module band_search
                             kappa_ready <= 1'b1;
                             state       <= IDLE;
                         end else if ((miss_up || miss_down) && neighbour && !retried && !override_en) begin
-                            logic [3:0] next_band;
-                            next_band = miss_up ? band + 4'd1 : band - 4'd1;
                             band    <= next_band;
                             retried <= 1'b1;
                             state   <= SETTLE;
@@ -300,8 +303,6 @@ module band_search
                                 stage <= MIDDLE;
                             end
                         end else if (miss_up || miss_down) begin
-                            logic signed [31:0] edge_slope;
-                            edge_slope = miss_up ? slope_up : slope_down;
                             reach_fail <= 1'b1;
                             if (edge_slope <= 0) begin
                                 kappa       <= 16'(KAPPA_RESET);

@@ -150,6 +150,30 @@ module gain_cal
     logic [15:0] unused_target_bits;
     assign unused_target_bits = target_full[15:0];
 
+    // ---- combinational terms of the estimate steps
+    logic [13:0] x_value;
+    logic        low, high, move;
+    logic [4:0]  step_code;
+    logic [23:0] difference;
+    logic [23:0] acq_current;
+    logic [39:0] first_product;
+    logic [23:0] first_current;
+
+    assign x_value       = phi_inverse(not_positive ? 11'd513 : share_index);
+    assign low           = not_positive || x_value <= 14'(X_LOW);
+    assign high          = !not_positive && x_value >= 14'(X_HIGH);
+    assign move          = (low || high) && !dt_hold && !frozen;
+    assign step_code     = divide_overflow || divide_quotient > 24'd32 ? 5'd31
+                         : divide_quotient == 24'd0 ? 5'd0 : 5'(divide_quotient - 24'd1);
+    assign difference    = divide_quotient >= current_now ? divide_quotient - current_now
+                                                          : current_now - divide_quotient;
+    assign acq_current   = divide_overflow ? 24'hffffff : divide_quotient;
+    assign first_product = 40'(current_acq) * 40'(FIRST_RATIO);
+    assign first_current = first_product[39:16];
+
+    logic [15:0] unused_first_bits;
+    assign unused_first_bits = first_product[15:0];
+
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             dsign           <= 1'b0;
@@ -252,12 +276,6 @@ module gain_cal
                         pstate <= P_X;
 
                 P_X: begin
-                    logic [13:0] x_value;
-                    logic        low, high, move;
-                    x_value = phi_inverse(not_positive ? 11'd513 : share_index);
-                    low     = not_positive || x_value <= 14'(X_LOW);
-                    high    = !not_positive && x_value >= 14'(X_HIGH);
-                    move    = (low || high) && !dt_hold && !frozen;
                     x_read  <= x_value;
                     x_used  <= x_value;
                     dt_new  <= dt;
@@ -287,13 +305,6 @@ module gain_cal
 
                 P_STEP_WAIT:
                     if (divide_done) begin
-                        logic [4:0] step_code;
-                        if (divide_overflow || divide_quotient > 24'd32)
-                            step_code = 5'd31;
-                        else if (divide_quotient == 24'd0)
-                            step_code = 5'd0;
-                        else
-                            step_code = 5'(divide_quotient - 24'd1);
                         dt_new <= step_code;
                         if (estimate_coarse && repeats != 3'd5) begin
                             // coarse estimate outside the window: new DT, coarse again
@@ -362,10 +373,7 @@ module gain_cal
                             settled      <= 1'b0;
                             pstate       <= P_APPLY;
                         end else begin
-                            logic [23:0] difference;
                             target_up      <= divide_quotient >= current_now;
-                            difference      = divide_quotient >= current_now ? divide_quotient - current_now
-                                                                             : current_now - divide_quotient;
                             divide_numerator   <= (40'(difference) << 2) + 40'd3;
                             divide_denominator <= 16'd6;
                             divide_go          <= 1'b1;
@@ -399,16 +407,12 @@ module gain_cal
 
                 P_ACQ:
                     if (divide_done) begin
-                        logic [23:0] acq_current;
-                        acq_current  = divide_overflow ? 24'hffffff : divide_quotient;
                         current_acq <= acq_current;
                         icp_acq     <= nearest_code(acq_current);
                         pstate      <= P_FIRST;
                     end
 
                 P_FIRST: begin
-                    logic [23:0] first_current;
-                    first_current = 24'((40'(current_acq) * 40'(FIRST_RATIO)) >> 16);
                     if (!frozen) begin
                         current_now <= first_current;
                         icp_track   <= nearest_code(first_current);

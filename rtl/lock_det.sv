@@ -97,10 +97,8 @@ module lock_det (
                     wait_count <= '0;
                 end else if (waiting) begin
                     wait_count <= wait_count + 1'b1;
-                    if (wait_count == 7'd63) begin
+                    if (wait_count == 7'd63)
                         handover <= 1'b1;
-                        waiting  <= 1'b0;
-                    end
                 end else if (armed) begin
                     clean <= clean + 1'b1;
                     if (clean == 6'd31) begin
