@@ -115,26 +115,31 @@ def _ratio_check(case, name, actual, expected, tolerance, what):
 
 
 def judge_settled(case, fields):
-    """ICP and SIGMA after calibration against the code and sigma_table that gain.py gives for the
-    case's sigma, DTC step and kappa at the operating point."""
+    """ICP and SIGMA after calibration against gain.py for the case's sigma, DTC step and kappa at the
+    operating point. The logic keeps any DT whose x lies in its window, so the code is worked at the DT
+    that it settled on."""
     sigma = _number(fields, "sigma_ps") * 1e-12
     step = _number(fields, "u_ps") * 1e-12
     kappa = _number(fields, "kappa")
     word = _number(fields, "icp", int)
     sigma_reg = _number(fields, "sigma_reg", int)
+    dt_code = _number(fields, "dt", int)
+    if sigma <= 0 or step <= 0 or kappa <= 0:
+        raise BenchError(f"case {case}: sigma, step and kappa must be positive")
     try:
-        dt_code, x, sigma_table = gain.choose_dt([step * (code + 1) for code in range(32)], sigma)
-        expected = gain.nearest_code(gain.pump_target(sigma_table, x, kappa))
+        x = step * (dt_code + 1) / sigma
+        sigma_table = gain.table_dt(dt_code) / x
     except GainError as error:
-        return [(case, "icp_settled", False, f"no expected code: {error}"),
-                (case, "sigma_estimate", False, f"no expected sigma: {error}")]
+        raise BenchError(f"case {case}: {error}") from None
+
     results = []
     try:
+        expected = gain.nearest_code(gain.pump_target(sigma_table, x, kappa))
         actual = _code_amps(word)
         results.append(_ratio_check(case, "icp_settled", actual, gain.code_current(expected), ICP_TOLERANCE,
-                                    f"ICP {word >> 6}.{word & 63} against {expected[0]}.{expected[1]} (DT {dt_code})"))
-    except BenchError as error:
-        results.append((case, "icp_settled", False, str(error)))
+                                    f"ICP {word >> 6}.{word & 63} against {expected[0]}.{expected[1]} at DT {dt_code} (x {x:.3f})"))
+    except (BenchError, GainError) as error:
+        results.append((case, "icp_settled", False, f"ICP {word >> 6}.{word & 63} at DT {dt_code} (x {x:.3f}): {error}"))
     sigma_read = sigma_reg * SIGMA_LSB_PS * 1e-12
     if sigma_read <= 0:
         results.append((case, "sigma_estimate", False, f"SIGMA reads {sigma_reg}"))

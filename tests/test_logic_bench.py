@@ -71,6 +71,19 @@ def test_sigma_in_table_units_at_the_ff_step():
     assert "15.25 ps" in results["sigma_estimate"][1]
 
 
+def test_settled_code_at_the_logic_dt():
+    # ff step 3.26 ps, sigma 25 ps, kept at DT 9: x = 1.304, sigma_table = 19.88/1.304 = 15.245 ps,
+    # I_P = 1.2e-4 * 1.5245 * exp(0.8502) / (0.45 * 0.02 * 10e3 * 0.95) = 5.007 uA, code 3.63 (5.04 uA);
+    # at DT 7 (x = 1.0432) the same sigma gives 3.687 uA, code 3.46, which fails at DT 9
+    fields = dict(sigma_ps="25", u_ps="3.26", kappa="0.45", icp=str(word(3, 63)), sigma_reg="1525", dt="9")
+    results = {name: (passed, detail) for _, name, passed, detail in run.judge_settled("case", fields)}
+    assert results["icp_settled"][0] and "against 3.63" in results["icp_settled"][1]
+    fields["icp"] = str(word(3, 46))
+    assert not {name: passed for _, name, passed, _ in run.judge_settled("case", fields)}["icp_settled"]
+    fields["dt"] = "7"
+    assert {name: passed for _, name, passed, _ in run.judge_settled("case", fields)}["icp_settled"]
+
+
 def test_acquisition_and_first_codes():
     # kappa 0.45 (1843/4096): I_acq = 2.7 uA / 0.45 = 6.0 uA, code 4.38 (6.08 uA)
     results = run.judge_code("case", "acquisition", dict(icp=str(word(4, 38)), kappa_reg="1843"))
@@ -143,3 +156,7 @@ def test_codes_out_of_range_are_failures_not_crashes():
     results = {name: passed for _, name, passed, _ in
                run.judge_settled("case", dict(sigma_ps="0.5", u_ps="3.26", kappa="0.45", icp="186", sigma_reg="100", dt="0"))}
     assert results == {"icp_settled": False, "sigma_estimate": False}
+    with pytest.raises(BenchError):
+        run.judge_settled("case", dict(sigma_ps="10", u_ps="2.0", kappa="0.5", icp="186", sigma_reg="994", dt="32"))
+    with pytest.raises(BenchError):
+        run.judge_settled("case", dict(sigma_ps="-10", u_ps="2.0", kappa="0.5", icp="186", sigma_reg="994", dt="4"))
