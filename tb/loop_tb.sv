@@ -548,7 +548,8 @@ module loop_tb;
 
     // ---- sequence events, the first after each release
     real t_relock, t_rearm;
-    integer lock_drops, kappa_runs, handovers;
+    integer lock_drops, level_entries, retries, handovers;
+    logic [3:0] last_band;
     bit dither_early, dither_stuck;
     logic [8:0] handover_icp, acq_icp, fail_icp;
     logic [4:0] handover_dt, fail_dt, jump_dt, unlock_dt, second_dt;
@@ -576,11 +577,15 @@ module loop_tb;
         t_fail   = $realtime - 1.0;
     end
 
-    // kappa runs: VCTRL preset to VLO
-    bit at_vlo = 1'b0;
-    always @(preset or psel) begin
-        if (watching && preset === 1'b0 && psel === 1'b1 && !at_vlo) kappa_runs = kappa_runs + 1;
-        at_vlo = (preset === 1'b0 && psel === 1'b1);
+    // ---- kappa windows: entries into VLO or VHI, and band changes made there (a retry)
+    bit at_end = 1'b0;
+    logic [1:0] level = 2'b00;
+    always @(preset or psel or band) begin
+        if (watching && at_end && {preset, psel} === level && band !== last_band) retries = retries + 1;
+        if (watching && psel === 1'b1 && {preset, psel} !== level) level_entries = level_entries + 1;
+        at_end    = (psel === 1'b1);
+        level     = {preset, psel};
+        last_band = band;
     end
 
     // ---- DSIGN held at 0 before the first hand-over and toggling on every REF edge after it
@@ -640,7 +645,7 @@ module loop_tb;
     // =========================================================================
     // One case
     // =========================================================================
-    logic [15:0] status_word, kappa_word, sigma_word, codes_word, errors_word;
+    logic [15:0] status_word, kappa_word, sigma_word, codes_word, errors_word, acq_kappa;
     bit          cal_done;
 
     function string fmt_time(input real time_ns);
@@ -709,7 +714,8 @@ module loop_tb;
         t_relock    = -1.0;
         t_rearm     = -1.0;
         lock_drops  = 0;
-        kappa_runs  = 0;
+        level_entries = 0;
+        retries     = 0;
         handovers   = 0;
         dither_early  = 1'b0;
         dither_stuck  = 1'b0;
@@ -730,7 +736,7 @@ module loop_tb;
         if (acq === 1'b1 && t_acq < 0.0) begin
             t_acq   = $realtime;
             acq_icp = icp;
-            reg_read(KAPPA, kappa_word);
+            reg_read(KAPPA, acq_kappa);
         end
     endtask
 
@@ -854,8 +860,8 @@ module loop_tb;
                  100.0 * (kappa_read / kappa_model - 1.0));
         judge("kappa", kappa_read >= kappa_model * (1.0 - KAPPA_TOL) && kappa_read <= kappa_model * (1.0 + KAPPA_TOL), note);
         if (expect_retry) begin
-            $sformat(note, "%0d kappa runs before lock", kappa_runs);
-            judge("band_retry", kappa_runs >= 2, note);
+            $sformat(note, "%0d band changes at VLO or VHI", retries);
+            judge("band_retry", retries >= 1, note);
         end
         $sformat(note, "REACH_FAIL %b", status_word[7]);
         judge("no_reach_fail", status_word[7] === 1'b0, note);
@@ -895,14 +901,15 @@ module loop_tb;
         end
 
         // codes judged by run.py against gain.py
-        if (t_acq < 0.0 || unknown({acq_icp, kappa_word}))
+        // both at the first acquisition's KAPPA
+        if (t_acq < 0.0 || unknown({acq_icp, acq_kappa}))
             judge("icp_acquisition", 1'b0, "no acquisition code read");
         else
-            $display("judge %s acquisition icp=%0d kappa_reg=%0d", case_name, acq_icp, kappa_word);
-        if (t_handover < 0.0 || unknown({handover_icp, kappa_word}))
+            $display("judge %s acquisition icp=%0d kappa_reg=%0d", case_name, acq_icp, acq_kappa);
+        if (t_handover < 0.0 || unknown({handover_icp, acq_kappa}))
             judge("icp_handover", 1'b0, "no hand-over");
         else
-            $display("judge %s handover icp=%0d kappa_reg=%0d", case_name, handover_icp, kappa_word);
+            $display("judge %s handover icp=%0d kappa_reg=%0d", case_name, handover_icp, acq_kappa);
         judge("dither_sign", !dither_early && !dither_stuck && dither_cycles > 0,
               dither_early ? "DSIGN moved before hand-over" : dither_stuck ? "DSIGN missed a toggle in tracking" :
               (dither_cycles > 0) ? "held at 0, then toggling" : "never toggled");
@@ -931,12 +938,12 @@ module loop_tb;
             $sformat(note, "LOCK again %s after the %s", fmt_time(t_relock - t_rearm), what);
             judge("relock_time", t_relock > t_unlock && t_unlock > t_rearm && t_relock - t_rearm <= LOCK_LIMIT, note);
             if (new_modulus != 0) begin
-                $sformat(note, "%0d kappa runs, N %0d", kappa_runs, ndiv);
-                judge("band_search_again", kappa_runs >= 2 && ndiv === 5'(new_modulus), note);
+                $sformat(note, "%0d entries into VLO or VHI, N %0d", level_entries, ndiv);
+                judge("band_search_again", level_entries >= 4 && ndiv === 5'(new_modulus), note);
             end else begin
-                $sformat(note, "%0d hand-overs, %0d kappa runs, DT %0d at the loss of lock and %0d at the next hand-over",
-                         handovers, kappa_runs, unlock_dt, second_dt);
-                judge("reacquired", handovers >= 2 && kappa_runs == 1 && second_dt === unlock_dt, note);
+                $sformat(note, "%0d hand-overs, %0d entries into VLO or VHI, DT %0d at the loss of lock and %0d at the next hand-over",
+                         handovers, level_entries, unlock_dt, second_dt);
+                judge("reacquired", handovers >= 2 && level_entries == 2 && second_dt === unlock_dt, note);
             end
         end
         $display("note %s ideal correlator at DT %0d: %0d pairs, sigma %0.2f ps at the corner, %0.2f ps in table units (detector's own %0.2f ps)",
