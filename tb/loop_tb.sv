@@ -552,7 +552,7 @@ module loop_tb;
     logic [3:0] last_band;
     bit dither_early, dither_stuck;
     logic [8:0] handover_icp, acq_icp, fail_icp;
-    logic [4:0] handover_dt, fail_dt, jump_dt, unlock_dt, second_dt;
+    logic [4:0] handover_dt, fail_dt, unlock_dt, second_dt;
     bit         second_seen;
     bit codes_moved_after_fail;
 
@@ -645,7 +645,7 @@ module loop_tb;
     // =========================================================================
     // One case
     // =========================================================================
-    logic [15:0] status_word, kappa_word, sigma_word, codes_word, errors_word, acq_kappa;
+    logic [15:0] status_word, kappa_word, sigma_word, errors_word, acq_kappa;
     bit          cal_done;
 
     function string fmt_time(input real time_ns);
@@ -806,8 +806,8 @@ module loop_tb;
                 (jump_factor != 1.0 || new_modulus != 0 || bad_writes)) begin
                 acted = 1'b1;
                 t_action = $realtime;
+                if (jump_factor != 1.0 || new_modulus != 0) t_end = t_action + 110000.0;
                 if (jump_factor != 1.0) begin
-                    jump_dt = dt;
                     filter_update($realtime);
                     freq_scale = jump_factor;
                     t_rearm = $realtime;
@@ -829,7 +829,6 @@ module loop_tb;
 
         reg_read(KAPPA, kappa_word);
         reg_read(SIGMA, sigma_word);
-        reg_read(CODES, codes_word);
         reg_read(ERRORS, errors_word);
         reg_read(STATUS, status_word);
         final_band  = band;
