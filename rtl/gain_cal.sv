@@ -21,6 +21,7 @@ module gain_cal
     output logic [8:0]  icp_track,
     output logic        cal_fail,
     output logic        cal_done,
+    output logic        discard,
     output logic [15:0] sigma
 );
 
@@ -71,7 +72,9 @@ module gain_cal
     logic [1:0]  skip;
     logic [10:0] pairs;
     logic [10:0] hits;
+    logic [10:0] ups;
     logic [10:0] estimate_hits;
+    logic [10:0] estimate_ups;
     logic        estimate_coarse;
     logic        estimate_ready;
     logic        correlate_start;
@@ -139,6 +142,13 @@ module gain_cal
     logic        no_share;
 
     assign share_index  = estimate_coarse ? estimate_hits << 3 : estimate_hits;
+
+    // An estimate whose decisions lean more than 3:1 one way was taken while the loop slewed,
+    // so it says nothing about sigma and is discarded.
+    logic [10:0] ups_scaled;
+    logic        unbalanced;
+    assign ups_scaled = estimate_coarse ? estimate_ups << 3 : estimate_ups;
+    assign unbalanced = ups_scaled > 11'd768 || ups_scaled < 11'd256;
     assign not_positive = share_index <= 11'd512;
     assign frozen       = cal_hold;
 
@@ -183,7 +193,10 @@ module gain_cal
             skip            <= '0;
             pairs           <= '0;
             hits            <= '0;
+            ups             <= '0;
             estimate_hits   <= '0;
+            estimate_ups    <= '0;
+            discard         <= 1'b0;
             estimate_coarse <= 1'b1;
             estimate_ready  <= 1'b0;
             correlate_start <= 1'b0;
@@ -215,6 +228,7 @@ module gain_cal
             divide_go       <= 1'b0;
             estimate_ready  <= 1'b0;
             correlate_start <= 1'b0;
+            discard         <= 1'b0;
 
             // ---- dither
             dsign        <= tracking ? ~dsign : 1'b0;
@@ -226,19 +240,23 @@ module gain_cal
                 skip     <= 2'd2;
                 pairs    <= '0;
                 hits     <= '0;
+                ups      <= '0;
             end else if (counting) begin
                 if (skip != 2'd0) begin
                     skip <= skip - 2'd1;
                 end else if (pairs == last_pair) begin
                     estimate_hits   <= hits + 11'(agree);
+                    estimate_ups    <= ups + 11'(decision);
                     estimate_coarse <= coarse;
                     estimate_ready  <= 1'b1;
                     pairs           <= '0;
                     hits            <= '0;
+                    ups             <= '0;
                     counting        <= !coarse;
                 end else begin
                     pairs <= pairs + 11'd1;
                     hits  <= hits + 11'(agree);
+                    ups   <= ups + 11'(decision);
                 end
             end
 
@@ -272,8 +290,15 @@ module gain_cal
 
             case (pstate)
                 P_IDLE:
-                    if (estimate_ready && enabled)
-                        pstate <= P_X;
+                    if (estimate_ready && enabled) begin
+                        if (unbalanced) begin
+                            // repeated at the same DT, and not counted as a coarse try
+                            discard         <= 1'b1;
+                            correlate_start <= estimate_coarse;
+                        end else begin
+                            pstate <= P_X;
+                        end
+                    end
 
                 P_X: begin
                     x_read  <= x_value;

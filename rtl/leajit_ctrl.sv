@@ -67,7 +67,7 @@ module leajit_ctrl #(
     logic        search_start, search_stop, from_release, search_done;
     logic        kappa_ready, reach_fail, bad_read;
     logic [15:0] kappa, sigma;
-    logic        cal_ready, cal_restart, cal_done;
+    logic        cal_ready, cal_restart, cal_done, discard;
     logic        acquiring, tracking, tracking_next;
     logic        waiting, handover, acq_fail, loss;
 
@@ -171,6 +171,7 @@ module leajit_ctrl #(
         .icp_track   (icp_track),
         .cal_fail    (cal_fail),
         .cal_done    (cal_done),
+        .discard     (discard),
         .sigma       (sigma)
     );
 
@@ -203,7 +204,8 @@ module leajit_ctrl #(
         .icp             (icp),
         .dt              (dt),
         .bad_read        (bad_read),
-        .acq_fail        (acq_fail)
+        .acq_fail        (acq_fail),
+        .discard         (discard)
     );
 
     // ---- pump code: acquisition code until hand-over, then the calibrated or override code

@@ -30,7 +30,8 @@ module regs (
     input  logic [8:0]  icp,
     input  logic [4:0]  dt,
     input  logic        bad_read,
-    input  logic        acq_fail
+    input  logic        acq_fail,
+    input  logic        discard
 );
 
     // ---- addresses
@@ -42,6 +43,7 @@ module regs (
     localparam logic [3:0] KAPPA   = 4'h5;
     localparam logic [3:0] CODES   = 4'h6;
     localparam logic [3:0] ERRORS  = 4'h7;
+    localparam logic [3:0] DISCARD = 4'h8;
 
     logic [9:0] control;
     logic [15:0] dtctl;
@@ -49,6 +51,7 @@ module regs (
     logic       bad_write;
     logic [7:0] bad_reads;
     logic [7:0] acq_fails;
+    logic [7:0] discards;
 
     // ---- write checks
     logic n_ok, mantissa_ok, refused;
@@ -64,6 +67,7 @@ module regs (
             bad_write     <= 1'b0;
             bad_reads     <= '0;
             acq_fails     <= '0;
+            discards      <= '0;
             control_write <= 1'b0;
             cal_write     <= 1'b0;
         end else begin
@@ -94,6 +98,8 @@ module regs (
                 bad_reads <= bad_reads + 8'd1;
             if (acq_fail && acq_fails != 8'hff)
                 acq_fails <= acq_fails + 8'd1;
+            if (discard && discards != 8'hff)
+                discards <= discards + 8'd1;
         end
     end
 
@@ -118,6 +124,7 @@ module regs (
             KAPPA:   rdata = kappa;
             CODES:   rdata = {2'd0, dt, icp};
             ERRORS:  rdata = {acq_fails, bad_reads};
+            DISCARD: rdata = {8'd0, discards};
             default: rdata = 16'd0;
         endcase
     end
