@@ -40,6 +40,11 @@ module lock_det (
     logic       changed;
     logic       previous;
     logic       active, active_d;
+    logic signed [15:0] settle_start;
+    logic signed [15:0] settle_move;
+    logic       settle_ok;
+
+    assign settle_move = error - settle_start;
 
     assign active = acquiring || tracking;
     assign rearm  = !active_d || slip || (tracking && window == 8'd255);
@@ -54,6 +59,8 @@ module lock_det (
             clean      <= '0;
             wait_count <= '0;
             waiting    <= 1'b0;
+            settle_start <= '0;
+            settle_ok    <= 1'b0;
             window     <= '0;
             run        <= '0;
             lock_count <= '0;
@@ -90,26 +97,36 @@ module lock_det (
                 previous   <= decision;
                 lock       <= 1'b0;
             end else if (acquiring) begin
-                // hand-over after 32 cycles without a slip and a 64-cycle wait
-                if (slip) begin
-                    clean      <= '0;
-                    waiting    <= 1'b0;
-                    wait_count <= '0;
-                end else if (waiting) begin
-                    wait_count <= wait_count + 1'b1;
-                    if (wait_count == 7'd63)
-                        handover <= 1'b1;
-                end else if (armed) begin
-                    clean <= clean + 1'b1;
-                    if (clean == 6'd31) begin
-                        waiting    <= 1'b1;
-                        wait_count <= '0;
+                // 32 slip-free cycles, then 64-cycle windows until one in which the phase error
+                // moved by one CK cycle at most without a slip
+                timer <= timer + 1'b1;
+                if (timer == 9'd511) begin
+                    acq_fail <= 1'b1;
+                end else if (!waiting) begin
+                    if (slip) begin
+                        clean <= '0;
+                    end else if (armed) begin
+                        clean <= clean + 1'b1;
+                        if (clean == 6'd31) begin
+                            waiting      <= 1'b1;
+                            wait_count   <= '0;
+                            settle_start <= error;
+                            settle_ok    <= ck_valid;
+                        end
                     end
-                end
-                if (!waiting) begin
-                    timer <= timer + 1'b1;
-                    if (timer == 9'd255 && !(armed && !slip && clean == 6'd31)) begin
-                        acq_fail <= 1'b1;
+                end else begin
+                    wait_count <= wait_count + 1'b1;
+                    if (slip || !ck_valid)
+                        settle_ok <= 1'b0;
+                    if (wait_count == 7'd63) begin
+                        if (settle_ok && !slip && ck_valid && settle_move <= 16'sd1 && settle_move >= -16'sd1) begin
+                            handover <= 1'b1;
+                        end else begin
+                            // the next window starts at once, from the reference a slip re-arms
+                            wait_count   <= '0;
+                            settle_start <= slip ? 16'sd0 : error;
+                            settle_ok    <= ck_valid;
+                        end
                     end
                 end
             end else begin
