@@ -6,15 +6,15 @@ package leajit_pkg;
     // ---- datapath constants
     localparam int SIGMA_STEP       = 12723;
     localparam int PUMP_SCALE       = 16556;
-    localparam int ACQ_NUMER        = 283115520;
-    localparam int FIRST_RATIO      = 25275;
+    localparam int ACQ_NUMER        = 566231040;
+    localparam int FIRST_RATIO      = 12637;
     localparam int KAPPA_GAIN       = 160;
     localparam int KAPPA_RESET      = 1843;
     localparam int X_LOW            = 2457;
     localparam int X_HIGH           = 5735;
     localparam int I_LOW            = 8064;
     localparam int I_HIGH           = 2080768;
-    localparam int ACQ_RESET_CODE   = 294;
+    localparam int ACQ_RESET_CODE   = 358;
     localparam int FIRST_RESET_CODE = 186;
 
     // x = Phi^-1(h/1024), Q12, h = 513 .. 1024

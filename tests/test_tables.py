@@ -147,11 +147,18 @@ def test_code_range_limits():
 
 
 def test_acquisition_code():
-    # 6 uA * 0.45 / 0.45 = 600 units: 37 * 16 = 592 and 38 * 16 = 608, 608 nearer in ratio
+    # 12 uA * 0.45 / 0.45 = 1200 units: 37 * 32 = 1184 and 38 * 32 = 1216, 1216 nearer in ratio
     current, code = tables.fixed_acquisition(1843)
-    assert current / 256 == pytest.approx(600 * 1843.2 / 1843, rel=1e-4)
-    assert code == (4, 38)
-    assert tables.reset_codes()["ACQ_RESET_CODE"] == 4 << 6 | 38
+    assert current / 256 == pytest.approx(1200 * 1843.2 / 1843, rel=1e-4)
+    assert code == (5, 38)
+    assert tables.reset_codes()["ACQ_RESET_CODE"] == 5 << 6 | 38
+
+
+def test_first_code():
+    # sigma = 10 ps at x = 1 and kappa = 0.45 /V: 6.3158 * 10 * 1.64872 / 0.45 = 231.4 units, (2, 58)
+    current, _ = tables.fixed_acquisition(1843)
+    assert tables.fixed_first(current) / 256 == pytest.approx(231.4 * 1843.2 / 1843, rel=2e-4)
+    assert tables.reset_codes()["FIRST_RESET_CODE"] == 2 << 6 | 58
 
 
 # ---- estimate read-out

@@ -22,7 +22,7 @@ SIGMA_FRAC    = 6           # sigma in 0.01 ps units with 6 fraction bits
 SIGMA_STEP    = round(design.U_TABLE_PS * 100 * 2 ** SIGMA_FRAC)
 ROOT_FRAC     = 6           # square root of the fit with 6 fraction bits
 WINDOW_CYCLES = 64
-ACQ_UA        = 6.0         # acquisition current at kappa = 0.45 /V
+ACQ_UA        = 12.0        # acquisition current at kappa = 0.45 /V
 ACQ_KAPPA     = 0.45
 FIRST_SIGMA   = 10e-12      # first tracking code before the coarse estimate, at x = 1
 
