@@ -24,7 +24,7 @@ ICP_TOLERANCE = 0.10
 SIGMA_TOLERANCE = 0.20
 # acquisition and first tracking codes: the nearest code or its neighbour, one step of 1/32
 CODE_TOLERANCE = 1 / 32 + 1e-9
-I_ACQ_KAPPA = 6e-6 * 0.45
+I_ACQ_KAPPA = 12e-6 * 0.45
 SIGMA_FIRST = 10e-12
 KAPPA_LSB = 1 / 4096
 SIGMA_LSB_PS = 0.01
@@ -157,7 +157,7 @@ def _kappa_read(fields):
 
 
 def judge_code(case, kind, fields):
-    """The acquisition code (6 uA * 0.45 / kappa) or the first tracking code (sigma 10 ps, x = 1)
+    """The acquisition code (12 uA * 0.45 / kappa) or the first tracking code (sigma 10 ps, x = 1)
     against the nearest code for the KAPPA register."""
     name = f"icp_{kind}"
     try:

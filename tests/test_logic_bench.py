@@ -85,10 +85,11 @@ def test_settled_code_at_the_logic_dt():
 
 
 def test_acquisition_and_first_codes():
-    # kappa 0.45 (1843/4096): I_acq = 2.7 uA / 0.45 = 6.0 uA, code 4.38 (6.08 uA)
-    results = run.judge_code("case", "acquisition", dict(icp=str(word(4, 38)), kappa_reg="1843"))
+    # kappa 0.45 (1843/4096): I_acq = 5.4 uA / 0.45 = 12.0 uA, code 5.38 (12.16 uA)
+    results = run.judge_code("case", "acquisition", dict(icp=str(word(5, 38)), kappa_reg="1843"))
     assert results[0][2], results
-    assert not run.judge_code("case", "acquisition", dict(icp=str(word(4, 40)), kappa_reg="1843"))[0][2]
+    assert not run.judge_code("case", "acquisition", dict(icp=str(word(5, 40)), kappa_reg="1843"))[0][2]
+    assert not run.judge_code("case", "acquisition", dict(icp=str(word(4, 38)), kappa_reg="1843"))[0][2]
     # first tracking code: 6.316 * 10 * exp(0.5) / 0.45 = 231.4 units, code 2.58 (2.32 uA)
     expected = gain.nearest_code(gain.pump_target(10e-12, 1.0, 1843 / 4096))
     assert expected == (2, 58)
@@ -149,7 +150,7 @@ def test_garbled_lines_fail():
 
 
 def test_codes_out_of_range_are_failures_not_crashes():
-    results = run.judge_code("case", "acquisition", dict(icp=str(word(4, 20)), kappa_reg="1843"))
+    results = run.judge_code("case", "acquisition", dict(icp=str(word(5, 20)), kappa_reg="1843"))
     assert not results[0][2]
     results = run.judge_code("case", "handover", dict(icp="186", kappa_reg="0"))
     assert not results[0][2]
