@@ -2,7 +2,7 @@
 // div_count.sv          DIV edge counter and CK count in the REF domain
 // =============================================================================
 module div_count #(
-    parameter int C0 = 0
+    parameter int C1 = 7
 ) (
     input  logic        clk,
     input  logic        rst_n,
@@ -15,7 +15,7 @@ module div_count #(
     output logic        quiet
 );
 
-    localparam logic [4:0] C0_MOD = 5'(C0 % 24);
+    localparam logic [4:0] C1_MOD = 5'(C1 % 24);
 
     // ---- DIV domain: binary count with a registered Gray copy
     logic [7:0] count_div;
@@ -118,11 +118,13 @@ module div_count #(
     assign {johnson_valid, johnson} = johnson_state(pos_held);
 
     // ---- phase within the DIV cycle, mapped into -4 .. 19
+    // The first DIV edge after release falls on CK count C1 and each later one N further, so the
+    // k-th falls on N*k + C0 with C0 = C1 - N, which is added here as N - C1.
     logic [6:0] phase_sum;
     logic [4:0] phase_mod;
     logic [15:0] phase;
 
-    assign phase_sum = 7'(johnson) + 7'd48 - 7'(base_mod) - 7'(C0_MOD);
+    assign phase_sum = 7'(johnson) + 7'(ndiv) + 7'd48 - 7'(base_mod) - 7'(C1_MOD);
     assign phase_mod = 5'(phase_sum % 7'd24);
     assign phase     = phase_mod >= 5'd20 ? 16'(phase_mod) - 16'd24 : 16'(phase_mod);
 

@@ -3,7 +3,7 @@
 // =============================================================================
 module leajit_ctrl #(
     parameter int BIAS_WAIT = 100,
-    parameter int C0        = 0
+    parameter int C1        = 7
 ) (
     input  logic        ref_clk,
     input  logic        rst_n,
@@ -71,7 +71,7 @@ module leajit_ctrl #(
     logic        acquiring, tracking, tracking_next;
     logic        waiting, handover, acq_fail, loss;
 
-    div_count #(.C0(C0)) counter (
+    div_count #(.C1(C1)) counter (
         .clk      (ref_clk),
         .rst_n    (rst_core_n),
         .div      (div),
