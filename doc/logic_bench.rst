@@ -208,20 +208,21 @@ detector's noise (the ideal correlator of section 2).
 ----------
 
 The figures below come from one run of ``signoff sim -j 1 signoff/leajit.toml logic --corner tt`` on
-the logic at commit 8d111a6 and the benches at commit 47e4182 (behavioural loop, Icarus 13.0). The run
-took 43 s of wall time on one core, under one simulation minute.
+the logic at commit e527cbc and the benches of the commit that follows it (divider's first DIV edge at
+CK count 7, position code 0.4 ns behind CK), behavioural loop, Icarus 13.0. The run took 41 s of wall
+time on one core, under one simulation minute.
 
 ==============  ======  =====  =======
 figure          value   limit  row
 ==============  ======  =====  =======
 reset_unknowns  0       0      met
 checks          546     200    met
-failures        26      0      missed
+failures        17      0      missed
 ==============  ======  =====  =======
 
 Each case's final state is given below. Times are counted from the release of rst_n, and "never"
 means not within the case's run (110 µs, or 110 µs after a write or jump). ICP is given as range and
-mantissa.
+mantissa. In new_n LOCK came again 19.03 µs after the write, and in lock_loss 1.05 µs after the jump.
 
 .. list-table::
    :header-rows: 1
@@ -236,243 +237,243 @@ mantissa.
      - CAL_DONE (µs)
    * - tt_sigma3
      - 13
-     - 1.44
+     - 1.46
      - 1
-     - 3.43
-     - 0.4807 (0.4787)
+     - 3.27
+     - 0.4771 (0.4787)
      - 18.09
-     - 52.31
+     - 92.85
    * - tt_sigma3p5
      - 13
      - 1.44
      - 1
-     - 3.70
-     - 0.4807 (0.4787)
+     - 4.25
+     - 0.4771 (0.4787)
      - 18.09
-     - never
+     - 52.31
    * - tt_sigma7
      - 13
-     - 2.46
-     - 3
-     - 7.20
-     - 0.4807 (0.4787)
+     - 2.59
+     - 4
+     - 7.51
+     - 0.4771 (0.4787)
      - 18.09
-     - never
+     - 49.13
    * - tt_sigma15
      - 13
-     - 3.50
-     - 8
-     - 15.24
-     - 0.4807 (0.4787)
+     - 3.59
+     - 9
+     - 15.08
+     - 0.4771 (0.4787)
      - 18.09
-     - 106.97
+     - 45.95
    * - tt_sigma30
      - 13
      - 4.44
      - 15
-     - 31.49
-     - 0.4807 (0.4787)
+     - 28.93
+     - 0.4771 (0.4787)
      - 18.09
-     - 63.25
+     - 42.77
    * - ss_sigma3
      - 13
-     - 2.41
+     - 2.33
      - 2
-     - 5.42
-     - 0.4734 (0.4787)
-     - 20.45
-     - never
+     - 5.06
+     - 0.4768 (0.4787)
+     - 19.37
+     - 50.41
    * - ss_sigma7
      - 13
-     - 3.41
-     - 6
-     - 11.27
-     - 0.4724 (0.4787)
-     - 20.65
-     - 109.61
+     - 3.33
+     - 5
+     - 11.39
+     - 0.4734 (0.4787)
+     - 19.37
+     - 50.41
    * - ss_sigma15
      - 13
-     - 4.48
+     - 4.47
      - 15
-     - 24.78
-     - 0.4724 (0.4787)
-     - 20.33
-     - 86.37
+     - 24.35
+     - 0.4734 (0.4787)
+     - 19.37
+     - 44.05
    * - ss_sigma30
      - 13
-     - 5.46
-     - 30
-     - 48.84
-     - 0.4734 (0.4787)
-     - 20.53
-     - 48.59
+     - 4.50
+     - 15
+     - 49.86
+     - 0.4768 (0.4787)
+     - 19.37
+     - 44.05
    * - ff_sigma3
      - 13
-     - 1.53
+     - 1.48
      - 0
-     - 2.97
-     - 0.4807 (0.4787)
+     - 2.51
+     - 0.4771 (0.4787)
      - 18.09
      - never
    * - ff_sigma7
      - 13
      - 2.37
      - 2
-     - 4.77
-     - 0.4807 (0.4787)
+     - 4.87
+     - 0.4771 (0.4787)
      - 18.09
      - never
    * - ff_sigma15
      - 13
-     - 2.59
+     - 2.56
      - 4
-     - 8.97
-     - 0.4771 (0.4787)
+     - 8.89
+     - 0.4814 (0.4787)
      - 18.09
      - never
    * - ff_sigma25
      - 13
-     - 3.44
-     - 7
-     - 16.00
-     - 0.4807 (0.4787)
+     - 3.51
+     - 8
+     - 14.61
+     - 0.4771 (0.4787)
      - 18.09
      - 106.97
    * - ff_sigma30
      - 13
-     - 3.56
+     - 3.55
      - 9
-     - 17.21
-     - 0.4771 (0.4787)
+     - 18.08
+     - 0.4814 (0.4787)
      - 18.09
      - 86.49
    * - ff_sigma1_fail
      - 13
-     - 1.53
+     - 1.47
      - 0
-     - 2.74
-     - 0.4771 (0.4787)
+     - 2.05
+     - 0.4814 (0.4787)
      - 18.09
-     - no CAL_FAIL
+     - no CAL FAIL
    * - ss_sigma80_fail
      - 13
-     - 5.50
+     - 5.52
      - 31
-     - 97.85
-     - 0.4734 (0.4787)
-     - 20.19
-     - CAL_FAIL at 46.95
+     - 105.58
+     - 0.4768 (0.4787)
+     - 19.37
+     - CAL FAIL at 45.59
    * - latency_fail
      - 13
-     - 2.54
+     - 2.55
      - 31
      - 0
-     - 0.4807 (0.4787)
+     - 0.4771 (0.4787)
      - 18.09
-     - CAL_FAIL at 56.45
+     - CAL FAIL at 56.45
    * - dt_start0
      - 13
-     - 2.54
-     - 4
-     - 10.33
-     - 0.4807 (0.4787)
+     - 3.33
+     - 5
+     - 10.07
+     - 0.4771 (0.4787)
      - 18.09
-     - 66.43
+     - 45.95
    * - dt_start31
      - 13
-     - 3.42
-     - 6
-     - 10.70
-     - 0.4771 (0.4787)
+     - 3.34
+     - 5
+     - 9.99
+     - 0.4814 (0.4787)
      - 18.09
      - 52.31
    * - kappa0p30
      - 8
      - 3.39
      - 4
-     - 9.88
-     - 0.3337 (0.3365)
+     - 10.12
+     - 0.3396 (0.3365)
      - 18.09
      - 49.13
    * - kappa0p62
      - 8
-     - 2.46
+     - 2.51
      - 4
-     - 10.37
-     - 0.5620 (0.5631)
-     - 19.85
-     - 51.77
+     - 10.12
+     - 0.5591 (0.5631)
+     - 19.61
+     - never
    * - band_below
      - 7
      - 3.48
      - 4
-     - 10.04
+     - 10.58
      - 0.2708 (0.2710)
      - 18.09
      - 49.13
    * - band_retry_vhi
      - 7
-     - 3.38
-     - 6
-     - 10.93
-     - 0.5339 (0.5329)
-     - 33.15
-     - never
+     - 2.60
+     - 5
+     - 10.67
+     - 0.5273 (0.5329)
+     - 25.39
+     - 57.21
    * - walk_offset_plus15
      - 13
-     - 3.48
-     - 7
-     - 11.85
-     - 0.4807 (0.4787)
+     - 3.53
+     - 8
+     - 13.82
+     - 0.4771 (0.4787)
      - 18.09
-     - 86.49
+     - 45.95
    * - walk_offset_minus15
      - 13
      - 3.33
      - 5
-     - 12.65
-     - 0.4807 (0.4787)
+     - 12.10
+     - 0.4771 (0.4787)
      - 18.09
      - 49.13
    * - new_n
      - 5
-     - 2.58
-     - 4
-     - 10.29
-     - 0.4458 (0.4431)
+     - 3.36
+     - 5
+     - 10.37
+     - 0.4453 (0.4431)
      - 18.09
-     - 74.15 after the write
+     - 71.70 after the write
    * - lock_loss
      - 13
      - 3.33
      - 5
-     - 10.46
-     - 0.4771 (0.4787)
+     - 9.82
+     - 0.4814 (0.4787)
      - 18.09
-     - 53.73 after the jump
+     - 43.28 after the jump
    * - bad_writes
      - 13
-     - 3.33
-     - 5
-     - 10.46
-     - 0.4771 (0.4787)
+     - 2.54
+     - 4
+     - 10.89
+     - 0.4814 (0.4787)
      - 18.09
      - 49.13
 
-The 26 misses of that run are listed below by check.
+The 17 misses of that run are listed below by check.
 
 =================  =====  =======================================================================
 check              count  cases and figure
 =================  =====  =======================================================================
-cal_time           13     CAL_DONE never within the run in tt_sigma3p5, tt_sigma7, ss_sigma3,
-                          ff_sigma3, ff_sigma7, ff_sigma15 and band_retry_vhi; late in tt_sigma15
-                          (106.97 µs), ss_sigma7 (109.61 µs), ss_sigma15 (86.37 µs), ff_sigma25
-                          (106.97 µs), ff_sigma30 (86.49 µs) and walk_offset_plus15 (86.49 µs)
-lock_time          6      ss_sigma3, ss_sigma7, ss_sigma15, ss_sigma30 and ss_sigma80_fail (20.19 to
-                          20.65 µs), band_retry_vhi (33.15 µs)
-icp_settled        3      ss_sigma3 (+17.1%), ff_sigma3 (+140.9%), walk_offset_plus15 (−18.6%)
-sigma_estimate     2      ff_sigma3 (+62.3%), walk_offset_minus15 (+27.3%)
-cal_fail_set       1      ff_sigma1_fail: no CAL_FAIL; SIGMA 2.74 ps in table units at DT 0 (x 0.73)
+cal_time           7      CAL_DONE never within the run in ff_sigma3, ff_sigma7, ff_sigma15 and
+                          kappa0p62; late in tt_sigma3 (92.85 µs), ff_sigma25 (106.97 µs) and
+                          ff_sigma30 (86.49 µs)
+sigma_estimate     4      tt_sigma3p5 (+22.2%), ff_sigma3 (+37.2%), walk_offset_plus15 (+39.0%),
+                          walk_offset_minus15 (+21.7%)
+icp_settled        3      ff_sigma3 (+118.2%), kappa0p62 (+10.9%), walk_offset_plus15 (−35.4%,
+                          kept at DT 8, x 1.8 for the detector's own σ)
+lock_time          1      band_retry_vhi (25.39 µs)
+cal_fail_set       1      ff_sigma1_fail: no CAL_FAIL; SIGMA 2.05 ps in table units at DT 0 (x 0.97)
 codes_held         1      ff_sigma1_fail, judged with cal_fail_set
 =================  =====  =======================================================================
 
@@ -480,17 +481,17 @@ Calibration settles slowly because an estimate counts as settled only when it mo
 4%, while one 1024-pair estimate scatters by 4% to 7% at 1σ, so several estimates are often needed.
 The neighbouring-band retry adds two κ windows, each with PRESET_SETTLE = 64 cycles, and the logic's
 own cycle count puts LOCK at 20.7 µs or later whatever the acquisition does, so band_retry_vhi cannot
-meet 20 µs with that setting. The ss-step cases lock 0.2 to 0.7 µs late, with the pump and acquisition
-currents at 0.644 of tt. At DT 0 with the ff step the logic reads σ well above the bench's ideal
-correlator (ff_sigma1_fail 2.74 ps against 1.26 ps in table units, ff_sigma3 2.97 ps against 2.15 ps),
-so ff_sigma1_fail sets no CAL_FAIL and ff_sigma3 sets ICP high. The cause is not traced. Part of it is
-the loop's own wander, which lifts the ideal correlator's σ above the detector's own 1 ps as well.
+meet 20 µs with that setting. At DT 0 with the ff step the logic reads σ above the bench's ideal
+correlator (ff_sigma1_fail 2.05 ps against 1.02 ps in table units, ff_sigma3 2.51 ps against 1.98 ps),
+so ff_sigma1_fail sets no CAL_FAIL and ff_sigma3 sets ICP high. The cause is not traced. With a ring
+walk of 1 ps a CK cycle and a 15 ps offset the σ read includes the wander and the offset's share, so
+SIGMA reads 22% to 39% above the detector's own 10 ps.
 
 6. Planted fault
 ----------------
 
 tests/faults/logic-pairing.patch makes the correlator pair each decision with DSIGN(n+1) in place of
-DSIGN(n). Applied by hand (patch -p1) to a copy of commit 47e4182, the bench gave checks = 546 and
-failures = 136 against 26 on the clean tree, with no_cal_fail missed in all 25 cases that must not set
-CAL_FAIL. The fault is caught as far as the figure goes, but logic_bench must pass on the clean tree
-before sign-off's fault check can count it as a catch.
+DSIGN(n). Applied by hand (patch -p1) to a copy of commit 47e4182 (logic at 8d111a6), the bench gave
+checks = 546 and failures = 136 against 26 on the clean copy of the same commit, with no_cal_fail
+missed in all 25 cases that must not set CAL_FAIL. The fault moves the figure, but logic_bench must
+pass on the clean tree before sign-off's fault check can count it as a catch.

@@ -27,7 +27,8 @@ module loop_tb;
     // ---- behavioural blocks
     localparam real DTC_DELAY  = 1.0;                   // ns
     localparam real RESOLVE    = 1.0;                   // ns
-    localparam real POS_DELAY  = 0.03;                  // ns
+    localparam real POS_DELAY  = 0.4;                   // ns, the P lines lag CK 0.3 to 0.56 ns
+    localparam int  FIRST_DIV  = 7;                     // CK count of the first DIV edge after release
     localparam real REF_JITTER = 0.5;                   // ps
 
     // ---- limits
@@ -389,7 +390,7 @@ module loop_tb;
             #(2.0 * POS_DELAY) pos = 12'd0;
         end else begin
             div_modulus = ndiv;
-            div_next    = div_modulus;
+            div_next    = FIRST_DIV;
             div_fall    = -1;
         end
     end
