@@ -48,9 +48,10 @@ The ring's frequency is
 with f_mid(B) = f_8 · r^(B−8), κ_P = κ/50 and VMID = 0.85 V. The parabola is continued as a straight
 line where its slope would fall below 5% of κ, so f rises monotonically. Each CK edge is an event, and
 its period carries a seeded random walk. The divider counts CK edges from the edge after RSTB rises,
-raises DIV on counts N, 2N, and so on (C0 = 0), takes N at each DIV edge, and drives the Johnson
-position code of the CK count modulo 24. The code changes 30 ps after its CK edge while DIV changes on
-the edge, so a REF edge between them reads the new DIV count with the old position. RSTB low clears
+raises DIV first at count 7 and then every N counts, as the divider's bench finds it, takes N at each
+DIV edge, and drives the Johnson position code of the CK count modulo 24. The code changes 0.4 ns after
+its CK edge (the divider's P lines lag CK by 0.3 to 0.56 ns) while DIV changes on the edge, so a REF edge
+between them reads the new DIV count with the old position. RSTB low clears
 the count, DIV and the position code.
 
 The detector decides at each DIV edge against the nearest REFD edge, adds its own Gaussian noise and
@@ -491,7 +492,7 @@ SIGMA reads 22% to 39% above the detector's own 10 ps.
 ----------------
 
 tests/faults/logic-pairing.patch makes the correlator pair each decision with DSIGN(n+1) in place of
-DSIGN(n). Applied by hand (patch -p1) to a copy of commit 47e4182 (logic at 8d111a6), the bench gave
-checks = 546 and failures = 136 against 26 on the clean copy of the same commit, with no_cal_fail
-missed in all 25 cases that must not set CAL_FAIL. The fault moves the figure, but logic_bench must
-pass on the clean tree before sign-off's fault check can count it as a catch.
+DSIGN(n). Applied by hand (patch -p1) to a copy of the commit whose figures section 5 gives, the bench
+gave checks = 546 and failures = 103 against 17 on the clean tree, with no_cal_fail missed in all 25
+cases that must not set CAL_FAIL. The fault moves the figure, but logic_bench must pass on the clean
+tree before sign-off's fault check can count it as a catch.
