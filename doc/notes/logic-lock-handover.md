@@ -19,3 +19,10 @@ after 100 cycles of bias (its filtered lines need 2 µs, while ISC is needed onl
 search reads the position code in every window, so its last two 64-cycle windows also give f(VMID), and
 the κ measurement takes VLO and VHI only, far side first, so that VCTRL ends at the level nearest the
 operating point.
+
+That alone left the hand-over early, since a slip needs the phase error to move N CK cycles in the
+window, so a 32-cycle test cannot see a frequency error below about 3%. The hand-over now comes at the
+end of the first 64-cycle window, after the 32 slip-free cycles, in which the phase error moved by at
+most one CK cycle (about 0.1% at N = 16), and the acquisition current was doubled to 12 µA at 0.45 /V,
+which lifts the acquisition loop's crossover away from its 0.2 MHz zero. In the bench's run after both
+changes every case but the band retry locked within 20 µs (18.09 to 19.61 µs).
