@@ -20,6 +20,8 @@ modes.
                                        └────────────────── DIV ◄── div (2/3 × 4) ◄──────────────────────────────────────┘
  bias: β-multiplier (IREF for ring, dtc, bbpd), switched-capacitor reference clocked by REF (ISC for cp),
        divider levels VLO and VHI, VMID (preset level and the return of R_P, a follower into 102 pF)
+ logic (rtl/leajit_ctrl, REF domain, one DIV-domain counter): reads DIV, P0..P11 and BUP; sets B0..B3,
+       N0..N4, DT0..DT4, DSIGN, C0..C8, ACQ, PFDEN, PRESET, PSEL, OSCEN, RSTB and EN (Control logic chapter)
 ```
 
 The loop gain is built as a ratio. The pump's unit current comes from a switched capacitor clocked by
@@ -67,7 +69,8 @@ The figures against the specification's rows are listed in the table below.
 | lock_transistor_sign | 0 | 0 at every corner | met | loop at every corner |
 | power | ≤ 14 mW | 2.64 mW in lock, 50 fF on CLKOUT | met | loop at tt |
 | bandwidth, peaking, jitter, lock_time, cal_time, model_agreement | | not measured | model not built | |
-| logic and flow rows | | not measured | logic not written | |
+| logic rows | | `make logic` on the RTL of e527cbc with the benches of c665519 (behavioural loop): reset_unknowns 0, 17 of 546 checks missed (cal_time 7, sigma_estimate 4, icp_settled 3, lock_time 1 with the neighbouring-band retry, cal_fail_set 1, codes_held 1); RTL lint-clean (`make lint`) | missed | logic |
+| flow rows | | not measured | | |
 
 The project's own rows hold the blocks to the figures that each bench exists for. They are listed in
 the table below, with the worst case over the corners and both temperatures.
