@@ -55,7 +55,7 @@ The serious faults are listed in the table below.
      - Keep x within 0.7 to 1.2 with a 2.25 ps step (2.25 to 36 ps), budget the dither's jitter,
        and use a range and mantissa pump code.
      - model at tt with dt forced to each step; logic bench case started at dt = 24 ps
-     - no
+     - logic bench yes (cases dt_start0 and dt_start31 start at each end of DT); model no
    * - 4
      - The latency between a decision and its dither sign was undefined, so a one-cycle slip gives
        -m and a varying latency dilutes m.
@@ -64,7 +64,7 @@ The serious faults are listed in the table below.
        paired with DSIGN(n). m <= 0 sets CAL_FAIL.
      - capture bench (dtc, bbpd and a kit flip-flop, 20 cycles at the largest dt); logic bench
        case with one extra cycle of latency
-     - capture bench yes, logic case no
+     - capture bench yes; logic bench yes (case latency_fail, one extra cycle of latency, sets CAL_FAIL)
    * - 5
      - The DTC's nominal ends sat exactly on the dtc_small and dtc_large limits.
      - serious
@@ -78,7 +78,9 @@ The serious faults are listed in the table below.
      - Hand over after 32 slip-free cycles and a 64-cycle wait. Sign changes count only for the
        lock flag. The model's ring noise is a random walk on the phase node.
      - model lock runs at ss and ff with accumulated jitter and a +-15 ps offset
-     - no
+     - logic bench yes (random walk on the ring's phase with +15 and -15 ps detector offsets, lock
+       within 20 us; the hand-over now waits for a 64-cycle window whose phase error moved one CK
+       cycle at most, doc/notes/logic-lock-handover.md); model no
    * - 7
      - A one-sided binary band search at ss-cold leaves the target 8 to 10% below f(VMID), so
        VCTRL pins and acquisition fails on the same band three times.
@@ -87,7 +89,8 @@ The serious faults are listed in the table below.
        steps one band.
      - model lock with the target one band step below f(VMID); row band_overlap at both
        temperatures
-     - band_overlap yes, model no
+     - band_overlap yes; logic bench yes (target one band step below f(VMID), and the
+       neighbouring-band retry, which locks at 25.4 us, a listed miss); model no
    * - 8
      - An extracted ring runs at 0.45 to 0.8 of its bare schematic, so a 1.1 GHz schematic top can
        miss range_high.
@@ -200,7 +203,7 @@ The minor faults are listed in the table below.
      - minor
      - The logic drives RSTB and goes to band search on a new N.
      - logic bench
-     - no
+     - yes (a new N written while locked; RSTB never rises while DIV toggles)
    * - 13
      - dt must be half the difference of the two delays, the same in bench and ICP table.
      - minor
@@ -267,7 +270,8 @@ model exists. The faults are listed in the table below.
        above the window at DT = 0 or below it at the top step.
      - logic-bench cases at sigma = 3.5 ps and over 3 to 30 ps at each corner's step; window
        arithmetic on the dtc bench's steps (section 5)
-     - section 5 yes, logic bench no
+     - section 5 yes; logic bench yes (sigma = 3.5 ps and 3 to 30 ps at the tt, ss and ff steps;
+       SIGMA and ICP misses in some cases are listed in doc/logic_bench.rst)
    * - 15
      - The 4-bit DTC's step spreads 2.53 times over the corners, more than the ratio of 2 that
        dtc_small and dtc_large allow together (23.2 ps at ff, -40 C).
@@ -299,7 +303,8 @@ model exists. The faults are listed in the table below.
      - The kappa measurement reads the divider's Gray-coded position at the window's ends and
        resolves a fraction of a DIV cycle, 2% in 64-cycle windows.
      - logic-bench case with kappa = 0.3 and 0.62 against the model's known kappa
-     - no
+     - logic bench yes (KAPPA within 2% at 0.3 and 0.62 /V with curved tuning, the divider's
+       Johnson position code read at the window ends); div_position_read (div bench)
    * - 19
      - sigma held in tt table units reads 39 ps at ff for 25 ps and trips a CAL_FAIL judged on 3
        to 30 ps. The codes must span 117, and a 2-bit range with a 5-bit mantissa reaches 5.8.
@@ -308,7 +313,8 @@ model exists. The faults are listed in the table below.
        range (x2 a step) and a 6-bit mantissa used from 32 to 63 (span 252, steps of 3.2% at most).
      - logic-bench cases at sigma = 25 ps with the ff step and 3 ps with the ss step, and one with
        sigma beyond the codes' reach
-     - no
+     - logic bench yes (sigma = 80 ps at the ss step sets CAL_FAIL; 1 ps at the ff step does not, a
+       listed miss, doc/notes/logic-dt0-sigma.md)
    * - 20
      - Measuring kappa again for the neighbouring band took lock to 20.5 us and calibration to
        80.9 us. A fixed starting DT leaves the first estimate at x = 10 or 0.085 for some sigma and
@@ -319,7 +325,8 @@ model exists. The faults are listed in the table below.
        less than 4% (58.5 us, 79 us with a third estimate).
      - rows lock_time and cal_time with the neighbouring-band branch forced, and a logic-bench case
        started at each end of DT
-     - no
+     - logic bench yes for both ends of DT and the retry branch; lock_time and cal_time rows (model)
+       no
    * - 21
      - The heavily starved ring carries the beta multiplier's and the mirrors' noise on its
        starving gates, mirrored up to about 330 uA a stage. The bias lines give L(1 MHz) of about
@@ -532,7 +539,8 @@ revision, which is not built yet, and stay open in ``signoff/pending``.
      - Transmission-gate shorts, and the sequencer keeps EN low until the lines are settled.
      - ring bench: the filtered lines within 1 mV of settled when EN rises (project row); the
        model's lock time includes the wait
-     - no (ring's next revision)
+     - ring bench yes (ring_line_settle, 0.61 to 1.25 us at every corner and both temperatures);
+       the logic holds OSCEN low for 2 us after EN (BIAS_WAIT); the model's lock time no
    * - 24
      - A band's frequency at fixed VCTRL moved 1.455 times from -40 to 125 C at tt, mostly through
        the VCTRL converter's threshold, so a loop that chose band 13 cold lost lock near 42 C.
@@ -559,7 +567,8 @@ revision, which is not built yet, and stay open in ``signoff/pending``.
        N f_ref.
      - gain_error (gain bench, with the kappa term printed); logic-bench cases at kappa = 0.3 and
        0.62 with curved tuning
-     - gain bench yes (gain_error met at four points, two stop at the kappa window); logic bench no
+     - gain bench yes (gain_error met at four points, two stop at the kappa window); logic bench yes
+       (kappa at 0.3 and 0.62 /V with curved tuning)
    * - 27
      - From a cold start the pump's mirror gate line (about 130 pF) settled in about 12 us from one
        10 uA copy of ISC, while acquisition needs the pump about 7 us after enable.
@@ -605,7 +614,7 @@ revision, which is not built yet, and stay open in ``signoff/pending``.
      - f(VMID) gets its own 64-cycle window with the divider's position read, and V_SC is derived
        so that I_SC R_P/(dt (VHI - VLO)) is flat, which absorbs the span.
      - gain_error at 1.71 and 1.89 V (gain bench); logic-bench cases with N f_ref near VHI
-     - the f(VMID) window yes; a V_SC law for the span was tried and taken out (doc/notes/bias-vsc-span.md); logic bench no
+     - the f(VMID) window yes; a V_SC law for the span was tried and taken out (doc/notes/bias-vsc-span.md); logic bench yes (a case 0.19 V above VMID, near VHI)
    * - 32
      - With the substitute at every corner, no CI run closed the loop through the transistor
        ring, whose band-bank plate creep once kept the whole deck from locking.

@@ -2,6 +2,7 @@
 # ==============================================================================
 # run.py                 builds and runs the logic's testbenches
 # ==============================================================================
+import argparse
 import math
 import os
 import re
@@ -213,7 +214,19 @@ def simulate(bench, work):
     return run.stdout
 
 
+def required_misses(checks, name):
+    """Cases that missed the named check; a name that no case checked is an error."""
+    judged = [case for case, check, passed, detail in checks if check == name]
+    if not judged:
+        raise BenchError(f"no case made the check {name!r}")
+    return [case for case, check, passed, detail in checks if check == name and not passed]
+
+
 def main():
+    parser = argparse.ArgumentParser(description="logic benches in Icarus")
+    parser.add_argument("--require", action="append", default=[],
+                        help="exit non-zero when any case misses this check (the planted fault's own test)")
+    options = parser.parse_args()
     work = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "logic"))
     work.mkdir(parents=True, exist_ok=True)
     try:
@@ -230,7 +243,18 @@ def main():
     print(f"reset_unknowns = {unknowns}")
     print(f"checks = {len(checks)}")
     print(f"failures = {len(misses)}")
-    return 0
+
+    status = 0
+    for name in options.require:
+        try:
+            missed = required_misses(checks, name)
+        except BenchError as error:
+            print(f"logic bench: {error}", file=sys.stderr)
+            return 1
+        if missed:
+            print(f"required check {name} missed in {len(missed)} cases: {' '.join(missed)}")
+            status = 1
+    return status
 
 
 if __name__ == "__main__":

@@ -161,3 +161,16 @@ def test_codes_out_of_range_are_failures_not_crashes():
         run.judge_settled("case", dict(sigma_ps="10", u_ps="2.0", kappa="0.5", icp="186", sigma_reg="994", dt="32"))
     with pytest.raises(BenchError):
         run.judge_settled("case", dict(sigma_ps="-10", u_ps="2.0", kappa="0.5", icp="186", sigma_reg="994", dt="4"))
+
+
+def test_required_check_lists_the_cases_that_missed():
+    checks = [("a", "no_cal_fail", True, ""), ("b", "no_cal_fail", False, "set"),
+              ("c", "lock_time", False, "late"), ("d", "no_cal_fail", False, "set")]
+    assert run.required_misses(checks, "no_cal_fail") == ["b", "d"]
+    assert run.required_misses(list(reversed(checks)), "no_cal_fail") == ["d", "b"]
+    assert run.required_misses(checks[:1], "no_cal_fail") == []
+
+
+def test_required_check_that_no_case_made_fails():
+    with pytest.raises(run.BenchError):
+        run.required_misses([("a", "lock_time", True, "")], "no_cal_fail")
