@@ -121,3 +121,10 @@ read run alone adds 0.8 to 1.6 minutes a point. The first read run, at 5 ps step
 and 125 °C with a 2 GHz clock, and it now runs at the bench's 40 steps a CK cycle, since the sample
 instants are breakpoints of their source. The bench is over the three added minutes that it was given,
 and every bench that holds the divider (gain, ring, spur, loop) now carries the counter too.
+
+The divider is held in reset in the gain and ring benches, and its devices are evaluated all the
+same. One point of each at tt and −40 °C, run side by side on the shared machine, took 8.37 minutes
+(gain, 5.4 in the clean-clone sign-off run) and 8.18 minutes (ring, 4.0 there). Their rows read as
+before (gain_error +7.661%, prop_step +2.458%, ring_kappa_p_ratio 0.020002, ring_power 1.131 mW,
+ring_kappa_p_linearity 12.187%, still missed), so only their minutes moved. The loop and spur benches
+were not run.
