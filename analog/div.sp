@@ -300,6 +300,37 @@ cw_sf       sf     VSS    0.5f
 cw_q        Q      VSS    0.5f
 .ends div_sff
 
+* ---- counter flop, TSPC, Q = not D at CK rise, Q = 1 while R is high ---------
+.subckt div_jff VDD VSS D CK R Q
+* input stage, X = not D while CK is low, 0.84 um pull-up settles X within half
+* a 2.5 GHz cycle. The 0.42 um pull-down stays slow, so a D rising early in the
+* high phase cannot pull X down before Y has fallen.
+xp1d      xu     D      VDD    VDD  sky130_fd_pr__pfet_01v8     w=0.84  l=0.15 ad=0.2436  as=0.2436  pd=2.26   ps=2.26
+xp1c      X      CK     xu     VDD  sky130_fd_pr__pfet_01v8     w=0.84  l=0.15 ad=0.2436  as=0.2436  pd=2.26   ps=2.26
+xn1d      X      D      VSS    VSS  sky130_fd_pr__nfet_01v8     w=0.42  l=0.15 ad=0.1218  as=0.1218  pd=1.42   ps=1.42
+
+* precharge stage, Y = not X after CK rises
+* The 0.84 um stack drops Y fast, which keeps short the dip of a held high Q at
+* each CK rise. Reset holds Y low and cuts its precharge, so Q is set without a
+* clock, and Y stays low until CK falls when R drops in the high phase.
+xp2r      yu     R      VDD    VDD  sky130_fd_pr__pfet_01v8     w=0.84  l=0.15 ad=0.2436  as=0.2436  pd=2.26   ps=2.26
+xp2c      Y      CK     yu     VDD  sky130_fd_pr__pfet_01v8     w=0.84  l=0.15 ad=0.2436  as=0.2436  pd=2.26   ps=2.26
+xn2x      Y      X      yd     VSS  sky130_fd_pr__nfet_01v8     w=0.84  l=0.15 ad=0.2436  as=0.2436  pd=2.26   ps=2.26
+xn2c      yd     CK     VSS    VSS  sky130_fd_pr__nfet_01v8     w=0.84  l=0.15 ad=0.2436  as=0.2436  pd=2.26   ps=2.26
+xn2r      Y      R      VSS    VSS  sky130_fd_pr__nfet_01v8     w=0.42  l=0.15 ad=0.1218  as=0.1218  pd=1.42   ps=1.42
+
+* output stage, Q = not Y while CK is high, 1 um pull-up and 0.5 um stack drive
+* the output inverter and the next flop (about 4 fF)
+xp3       Q      Y      VDD    VDD  sky130_fd_pr__pfet_01v8     w=1     l=0.15 ad=0.29    as=0.29    pd=2.58   ps=2.58
+xn3c      Q      CK     qd     VSS  sky130_fd_pr__nfet_01v8     w=0.5   l=0.15 ad=0.145   as=0.145   pd=1.58   ps=1.58
+xn3y      qd     Y      VSS    VSS  sky130_fd_pr__nfet_01v8     w=0.5   l=0.15 ad=0.145   as=0.145   pd=1.58   ps=1.58
+
+* wire loads
+cw_x        X      VSS    0.5f
+cw_y        Y      VSS    0.5f
+cw_q        Q      VSS    0.5f
+.ends div_jff
+
 * ---- divider -----------------------------------------------------------------
 * DIV stays the last port, after the position code P0..P11.
 .subckt div VDD VSS CK RSTB N0 N1 N2 N3 N4 P0 P1 P2 P3 P4 P5 P6 P7 P8 P9 P10 P11 DIV
@@ -360,42 +391,39 @@ xo3p      DIV    qb     VDD    VDD  sky130_fd_pr__pfet_01v8     w=5     l=0.15 a
 xo3n      DIV    qb     VSS    VSS  sky130_fd_pr__nfet_01v8     w=2     l=0.15 ad=0.58    as=0.58    pd=4.58   ps=4.58
 
 * ---- position code, twelve-stage Johnson counter on CK -------------------------
-* Each flop holds the complement of its bit, so the flops' reset to one gives
-* state 0. One bit changes on each CK edge and no logic sits between the flops.
-* The counter leaves reset with the cells, from the same synchronizer.
-* clock buffer, 1.5 um input keeps the ring's CK load small, 4 um stages drive
-* 12 flops (about 40 fF a line with wire) within 70 ps at ss and -40 C
+* Each flop (div_jff) stores the complement of its bit and the next flop takes the
+* bit from the output inverter, so the ring of twelve inverting flops needs no
+* feedback inverter and the reset of every flop to one gives state 0. One bit
+* changes on each CK edge. The counter leaves reset with the cells, from the same
+* run line.
+* clock buffer, 1.5 um input keeps the ring's CK load small, the 4 um stage drives
+* the one clock line of 12 flops (about 35 fF with wire)
 xjc1p     jcka   CK     VDD    VDD  sky130_fd_pr__pfet_01v8     w=1.5   l=0.15 ad=0.435   as=0.435   pd=3.58   ps=3.58
 xjc1n     jcka   CK     VSS    VSS  sky130_fd_pr__nfet_01v8     w=0.75  l=0.15 ad=0.2175  as=0.2175  pd=2.08   ps=2.08
 xjc2p     jck    jcka   VDD    VDD  sky130_fd_pr__pfet_01v8     w=4     l=0.15 ad=1.16    as=1.16    pd=8.58   ps=8.58
 xjc2n     jck    jcka   VSS    VSS  sky130_fd_pr__nfet_01v8     w=2     l=0.15 ad=0.58    as=0.58    pd=4.58   ps=4.58
-xjc3p     jckb   jck    VDD    VDD  sky130_fd_pr__pfet_01v8     w=4     l=0.15 ad=1.16    as=1.16    pd=8.58   ps=8.58
-xjc3n     jckb   jck    VSS    VSS  sky130_fd_pr__nfet_01v8     w=2     l=0.15 ad=0.58    as=0.58    pd=4.58   ps=4.58
 
-* reset lines of the counter, 18 um of gates each (about 30 fF with wire)
-xjr1p     jreset run    VDD    VDD  sky130_fd_pr__pfet_01v8     w=2     l=0.15 ad=0.58    as=0.58    pd=4.58   ps=4.58
-xjr1n     jreset run    VSS    VSS  sky130_fd_pr__nfet_01v8     w=1     l=0.15 ad=0.29    as=0.29    pd=2.58   ps=2.58
-xjr2p     jrun   jreset VDD    VDD  sky130_fd_pr__pfet_01v8     w=2     l=0.15 ad=0.58    as=0.58    pd=4.58   ps=4.58
-xjr2n     jrun   jreset VSS    VSS  sky130_fd_pr__nfet_01v8     w=1     l=0.15 ad=0.29    as=0.29    pd=2.58   ps=2.58
+* reset line of the counter, 17 um of gates (about 20 fF with wire)
+xjrp      jreset run    VDD    VDD  sky130_fd_pr__pfet_01v8     w=2     l=0.15 ad=0.58    as=0.58    pd=4.58   ps=4.58
+xjrn      jreset run    VSS    VSS  sky130_fd_pr__nfet_01v8     w=1     l=0.15 ad=0.29    as=0.29    pd=2.58   ps=2.58
 
-* counter, jq(k) = not P(k), fed back through one inverter from the last flop
-*        supply        D      CK     CKB    R      RB     Q
-xj0      VDD    VSS    jw     jck    jckb   jreset jrun   jq0    div_sff
-xj1      VDD    VSS    jq0    jck    jckb   jreset jrun   jq1    div_sff
-xj2      VDD    VSS    jq1    jck    jckb   jreset jrun   jq2    div_sff
-xj3      VDD    VSS    jq2    jck    jckb   jreset jrun   jq3    div_sff
-xj4      VDD    VSS    jq3    jck    jckb   jreset jrun   jq4    div_sff
-xj5      VDD    VSS    jq4    jck    jckb   jreset jrun   jq5    div_sff
-xj6      VDD    VSS    jq5    jck    jckb   jreset jrun   jq6    div_sff
-xj7      VDD    VSS    jq6    jck    jckb   jreset jrun   jq7    div_sff
-xj8      VDD    VSS    jq7    jck    jckb   jreset jrun   jq8    div_sff
-xj9      VDD    VSS    jq8    jck    jckb   jreset jrun   jq9    div_sff
-xj10     VDD    VSS    jq9    jck    jckb   jreset jrun   jq10   div_sff
-xj11     VDD    VSS    jq10   jck    jckb   jreset jrun   jq11   div_sff
-xjwp      jw     jq11   VDD    VDD  sky130_fd_pr__pfet_01v8     w=0.6   l=0.15 ad=0.174   as=0.174   pd=1.78   ps=1.78
-xjwn      jw     jq11   VSS    VSS  sky130_fd_pr__nfet_01v8     w=0.42  l=0.15 ad=0.1218  as=0.1218  pd=1.42   ps=1.42
+* counter, jq(k) = not P(k)
+*        supply        D      CK     R      Q
+xj0      VDD    VSS    jq11   jck    jreset jq0    div_jff
+xj1      VDD    VSS    P0     jck    jreset jq1    div_jff
+xj2      VDD    VSS    P1     jck    jreset jq2    div_jff
+xj3      VDD    VSS    P2     jck    jreset jq3    div_jff
+xj4      VDD    VSS    P3     jck    jreset jq4    div_jff
+xj5      VDD    VSS    P4     jck    jreset jq5    div_jff
+xj6      VDD    VSS    P5     jck    jreset jq6    div_jff
+xj7      VDD    VSS    P6     jck    jreset jq7    div_jff
+xj8      VDD    VSS    P7     jck    jreset jq8    div_jff
+xj9      VDD    VSS    P8     jck    jreset jq9    div_jff
+xj10     VDD    VSS    P9     jck    jreset jq10   div_jff
+xj11     VDD    VSS    P10    jck    jreset jq11   div_jff
 
-* outputs to the logic's input flops, each a flop input and its route (about 10 fF)
+* outputs to the logic's input flops and the next stage, each a flop input, the
+* next flop's D and the route (about 12 fF)
 xp0p      P0     jq0    VDD    VDD  sky130_fd_pr__pfet_01v8     w=1.5   l=0.15 ad=0.435   as=0.435   pd=3.58   ps=3.58
 xp0n      P0     jq0    VSS    VSS  sky130_fd_pr__nfet_01v8     w=0.75  l=0.15 ad=0.2175  as=0.2175  pd=2.08   ps=2.08
 xp1p      P1     jq1    VDD    VDD  sky130_fd_pr__pfet_01v8     w=1.5   l=0.15 ad=0.435   as=0.435   pd=3.58   ps=3.58
@@ -449,10 +477,8 @@ cw_qb       qb     VSS    2f
 cw_div      DIV    VSS    2f
 cw_jcka     jcka   VSS    1f
 cw_jck      jck    VSS    6f
-cw_jckb     jckb   VSS    6f
 cw_jreset   jreset VSS    5f
-cw_jrun     jrun   VSS    5f
-cw_jw       jw     VSS    2f
+cw_jq11     jq11   VSS    2f
 cw_p0       P0     VSS    1f
 cw_p1       P1     VSS    1f
 cw_p2       P2     VSS    1f
