@@ -4,13 +4,24 @@
 
 The divider gives the logic its position within the DIV cycle as a twelve-stage Johnson counter
 clocked by CK (P0..P11, 24 states). Exactly one bit changes on each rising CK edge, so a read across
-an edge is one of two neighbouring states and no logic sits between the flops. Each stage is the
-divider's static flop (div_sff) and holds the complement of its bit, so the flop's reset to one
-gives state 0 (all bits low). The counter has its own clock buffer (1.5 um input on CK, 4 um stages
-into the twelve flops) and its own reset lines, driven from the run line of the existing reset
+an edge is one of two neighbouring states. Each stage is a true single-phase clocked flop (div_jff,
+11 devices) that stores the complement of its bit and takes its D from the previous stage's P output
+inverter, while the first stage takes the last stage's flop output directly. A ring of inverting
+flops needs no feedback inverter that way, and the flop's reset to one gives state 0 (all bits low).
+
+The flop has three stages on one clock line. The input stage holds the complement of D while CK is
+low, the precharge stage inverts it after CK rises, and the output stage passes that on while CK is
+high. Reset holds the precharged node low and cuts its precharge, so the output is set with or
+without a clock, and the counter never counts at the edge where the run line rises. Only the
+high-active reset line is needed. The counter has its own clock buffer (1.5 um input on CK, one
+4 um stage into the twelve flops) and its own reset inverter from the run line of the existing reset
 synchronizer, so it leaves reset on the same CK edge as the 2/3 cells. Each bit leaves through a
-1.5 um / 0.75 um inverter sized for the logic's input flop and its route. DIV stays the last port of
-div, after P0..P11, and pll brings P0..P11 out after CLKOUT.
+1.5 um / 0.75 um inverter sized for the logic's input flop, its route and the next stage. DIV stays
+the last port of div, after P0..P11, and pll brings P0..P11 out after CLKOUT.
+
+The counter first used the divider's static flop (div_sff, 20 devices) with a complementary clock
+and a feedback inverter, which doubled the time of every deck that carries the divider (section 6).
+The lean counter has 162 devices against 276.
 
 The div bench loads each P line with its route (8 fF, as DIV at the top level) and a copy of the
 D stage of sky130_fd_sc_hd__dfxtp_1. In the read run the kit flop itself, taken from the PDK's
@@ -37,23 +48,23 @@ Johnson state or lies more than one CK cycle from the count at the flops' clock 
 ## 3. Results
 
 Every figure below comes from the schematic, `signoff sim -j 1 signoff/leajit.toml div` at the
-corner and temperature named, with the divider of commit 735cf6c. Every existing figure of the bench
-(ratio_errors 0, every ratio_NN equal to N, div_high_min_ps and div_low_min_ps) is unchanged within
-1 ps and 0.1 MHz of the runs in the note "Divider bench: solver and power run".
+corner and temperature named, with the divider of commit c82d670. Every existing figure of the bench
+(ratio_errors 0, every ratio_NN equal to N, f_ck_mhz, div_high_min_ps and div_low_min_ps) equals the
+runs of the static-flop counter at all six points.
 
 The position figures of the six points are listed in the table below.
 
 | corner | temp (°C) | CK (MHz) | pos_sequence_errors | pos_cycles | C0 (N = 8 .. 16) | pos_first | pos_div_margin_ps | P delay behind CK (ps) |
 |---|---|---|---|---|---|---|---|---|
-| tt | −40 | 1729.0 | 0 | 367 | −1 .. −9 | 7 | 118.4 | 400 |
-| tt | 125 | 2014.4 | 0 | 360 | −1 .. −9 | 7 | 16.6 | 420 |
-| ss | −40 | 1312.7 | 0 | 367 | −1 .. −9 | 7 | 132.5 | 540 |
-| ss | 125 | 1594.0 | 0 | 366 | 0 .. −8 | 7 (odd N), 8 (even N) | 0.1 | 555 |
-| ff | −40 | 2324.7 | 0 | 367 | −1 .. −9 | 7 | 77.5 | 312 |
-| ff | 125 | 2509.1 | 0 | 360 | −1 .. −9 | 7 | 19.2 | 332 |
+| tt | −40 | 1729.0 | 0 | 367 | −1 .. −9 | 7 | 118.4 | 290 (318) |
+| tt | 125 | 2014.4 | 0 | 360 | −1 .. −9 | 7 | 16.6 | 297 (332) |
+| ss | −40 | 1312.7 | 0 | 367 | −1 .. −9 | 7 | 132.5 | 384 (423) |
+| ss | 125 | 1594.0 | 0 | 366 | 0 .. −8 | 7 (odd N), 8 (even N) | 0.1 | 379 (432) |
+| ff | −40 | 2324.7 | 0 | 367 | −1 .. −9 | 7 | 77.5 | 228 (250) |
+| ff | 125 | 2509.1 | 0 | 360 | −1 .. −9 | 7 | 19.2 | 239 (267) |
 
-The P delay is that of the rising P edges behind the CK edge that caused them, read from the same
-runs' waveforms.
+The P delay is the median (and largest) delay of the rising P edges behind the CK edge that caused
+them, read from the same runs' waveforms. It was 400 to 555 ps with the static flop.
 
 The reads across CK edges are listed in the table below (21 reads a point, kit flop, pulse CK at the
 probe run's frequency).
@@ -61,14 +72,14 @@ probe run's frequency).
 | corner | temp (°C) | CK (MHz) | reads equal to the count | reads one behind | pos_read_errors |
 |---|---|---|---|---|---|
 | tt | −40 | 1731 | 11 | 10 | 0 |
-| tt | 125 | 2017 | 7 | 14 | 0 |
+| tt | 125 | 2017 | 11 | 10 | 0 |
 | ss | −40 | 1314 | 11 | 10 | 0 |
-| ss | 125 | 1596 | 6 | 15 | 0 |
-| ff | −40 | 2327 | 10 | 11 | 0 |
-| ff | 125 | 2511 | 7 | 14 | 0 |
+| ss | 125 | 1596 | 11 | 10 | 0 |
+| ff | −40 | 2327 | 11 | 10 | 0 |
+| ff | 125 | 2511 | 11 | 10 | 0 |
 
 No read was ahead of the count. Reads one behind come from the P delay, which at the ring's top
-frequency is 70 to 88% of a CK cycle (ss at 125 °C the most). At 800 MHz it is below half a cycle.
+frequency is 50 to 60% of a CK cycle (median). At 800 MHz the largest is 35% of a cycle.
 
 ## 4. The DIV offset is not a constant
 
@@ -89,42 +100,45 @@ C1 is 7 at every corner. The logic's mapping of phi into −4..19 leaves room fo
 ## 5. Power
 
 The divider's supply power at N = 16 and 800 MHz (the bench's power run, pulse CK, run outside
-signoff with the bench's own deck and the kit header) is listed in the table below, against its 1.5 mW
-share.
+signoff with the bench's own deck and the header and netlist of the div runs above) is listed in
+the table below, against its 1.5 mW share.
 
-| corner | temp (°C) | before (mW) | after (mW) |
-|---|---|---|---|
-| tt | 125 | 0.213 | 0.497 |
-| ff | 125 | 0.244 | 0.571 |
+| corner | temp (°C) | no counter (mW) | static-flop counter (mW) | lean counter (mW) |
+|---|---|---|---|---|
+| tt | 125 | 0.213 | 0.497 | 0.506 |
+| ff | 125 | 0.244 | 0.571 | not run |
 
-The counter's clock lines (about 45 fF each) and its twelve flops draw the difference.
+The static-flop figure at tt and 125 °C was repeated today with the netlist of its own div run and
+read 0.497 mW again. The lean counter draws as much as the static one, because its one clock line
+carries 36 um of gates and about six of its twelve precharged nodes fall and rise on every CK cycle.
 
 ## 6. Bench minutes
 
-The counter and its loads add about 300 transistors, and the ratio deck grew from 3220 to 4846
-equations. Its device evaluation time doubled with the same number of time points (3183 against 3184 in the first 45 ns at
-tt and −40 °C, load time 29.1 s against 13.3 s). The minutes of each point are listed in the table
-below (two runs at a time on the shared machine, probe, ratio and read runs in seconds).
+The ratio deck has 4261 equations, against 4846 with the static-flop counter and 3220 before the
+counter. A 45 ns piece of the ratio deck at tt and −40 °C (3183 time points in both) took 28.3 s of
+analysis with 20.4 s of device load, against 37.2 s and 27.1 s with the static-flop counter, run
+side by side on the same machine. The load time without the counter was 13.3 s, so the counter's
+own share fell from 13.8 s to 7.1 s.
 
-| corner | temp (°C) | probe | ratios | reads | minutes |
-|---|---|---|---|---|---|
-| tt | −40 | 20 | 229 | 45 | 4.95 |
-| tt | 125 | 25 | 273 | 73 | 6.23 |
-| ss | −40 | 21 | 202 | 54 | 4.67 |
-| ss | 125 | 23 | 264 | 53 | 5.72 |
-| ff | −40 | 25 | 297 | 73 | 6.63 |
-| ff | 125 | 19 | 291 | 97 | 6.85 |
+The minutes of each point are listed in the table below (signoff sim, three runs at a time on the
+shared machine, probe, ratio and read runs in seconds, whole signoff sim in minutes). The minutes of
+the static-flop counter come from two runs at a time.
 
-The six points took 35.1 minutes, against 10.2 in the clean-clone sign-off run and 2.08 minutes at tt
-and −40 °C for the bench before the counter on the same machine today (probe 10 s, ratios 114 s). The
-read run alone adds 0.8 to 1.6 minutes a point. The first read run, at 5 ps steps, took 174 s at tt
-and 125 °C with a 2 GHz clock, and it now runs at the bench's 40 steps a CK cycle, since the sample
-instants are breakpoints of their source. The bench is over the three added minutes that it was given,
-and every bench that holds the divider (gain, ring, spur, loop) now carries the counter too.
+| corner | temp (°C) | probe | ratios | reads | minutes | static-flop counter (minutes) |
+|---|---|---|---|---|---|---|
+| tt | −40 | 19 | 204 | 44 | 4.50 | 4.95 |
+| tt | 125 | 17 | 209 | 72 | 5.00 | 6.23 |
+| ss | −40 | 17 | 187 | 50 | 4.29 | 4.67 |
+| ss | 125 | 21 | 210 | 63 | 4.97 | 5.72 |
+| ff | −40 | 20 | 213 | 47 | 4.74 | 6.63 |
+| ff | 125 | 26 | 189 | 55 | 4.56 | 6.85 |
 
-The divider is held in reset in the gain and ring benches, and its devices are evaluated all the
-same. One point of each at tt and −40 °C, run side by side on the shared machine, took 8.37 minutes
-(gain, 5.4 in the clean-clone sign-off run) and 8.18 minutes (ring, 4.0 there). Their rows read as
-before (gain_error +7.661%, prop_step +2.458%, ring_kappa_p_ratio 0.020002, ring_power 1.131 mW,
-ring_kappa_p_linearity 12.187%, still missed), so only their minutes moved. The loop and spur benches
-were not run.
+The six points took 28.1 minutes against 35.1, and still far more than the 10.2 minutes of the
+clean-clone sign-off run before the counter. The ratio run remains the bulk, since the ring, the
+bias block and the 2/3 chain are most of its equations, and the read run adds 0.7 to 1.2 minutes a
+point.
+
+One ring bench point at tt and −40 °C, with the divider held in reset as its load, took 7.19
+minutes alone against 8.18 minutes with the static-flop counter (run beside the gain bench). Its rows
+read as before (ring_kappa_p_ratio 0.020002, ring_power 1.131 mW, ring_kappa_p_linearity 12.187%,
+still missed). The gain, loop and spur benches were not run with the lean counter.
