@@ -106,10 +106,10 @@ the table below, against its 1.5 mW share.
 | corner | temp (°C) | no counter (mW) | static-flop counter (mW) | lean counter (mW) |
 |---|---|---|---|---|
 | tt | 125 | 0.213 | 0.497 | 0.506 |
-| ff | 125 | 0.244 | 0.571 | not run |
+| ff | 125 | 0.244 | 0.571 | 0.584 |
 
-The static-flop figure at tt and 125 °C was repeated today with the netlist of its own div run and
-read 0.497 mW again. The lean counter draws as much as the static one, because its one clock line
+The static-flop figures were repeated today with the netlists of their own div runs and read the
+same. The lean counter draws as much as the static one, because its one clock line
 carries 36 um of gates and about six of its twelve precharged nodes fall and rise on every CK cycle.
 
 ## 6. Bench minutes
