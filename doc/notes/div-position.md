@@ -109,8 +109,8 @@ the table below, against its 1.5 mW share.
 | ff | 125 | 0.244 | 0.571 | 0.584 |
 
 The static-flop figures were repeated today with the netlists of their own div runs and read the
-same. The lean counter draws as much as the static one, because its one clock line
-carries 36 um of gates and about six of its twelve precharged nodes fall and rise on every CK cycle.
+same. The lean counter draws 2% more than the static one, because its one clock line carries
+36 um of gates and about six of its twelve precharged nodes fall and rise on every CK cycle.
 
 ## 6. Bench minutes
 
