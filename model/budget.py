@@ -257,7 +257,7 @@ rn1    low_src n1 1k noisy=0
 rn2    low_src n2 1k noisy=0
 rn3    low_src n3 1k noisy=0
 rn4    high_src n4 1k noisy=0
-xdiv   vdd_load 0 ck rstb n0 n1 n2 n3 n4 div_out div
+xdiv   vdd_load 0 ck rstb n0 n1 n2 n3 n4 pos0 pos1 pos2 pos3 pos4 pos5 pos6 pos7 pos8 pos9 pos10 pos11 div_out div
 xobuf  vdd_load 0 ck clkout obuf
 cout   clkout 0 50f
 """
