@@ -83,8 +83,10 @@ the table below, with the worst case over the corners and both temperatures.
 | ring_kappa | 0.3 to 0.62 /V | 0.315 (ff, 125 °C) to 0.586 (ss, −40 °C) | met | ring |
 | ring_kappa_p_ratio | 1/50 ± 3% | 0.01999 to 0.02001 | met | ring |
 | ring_kappa_p_linearity | ≤ 10% over VMID ± 200 mV | 19.1% (ss, −40 °C) | missed at ss and tt −40 °C | ring |
+| ring_line_settle | ≤ 2 µs from a cold start | 1.25 µs (ss, −40 °C), ring bench design runs | met | ring |
+| div_position_read | 0 errors | 0 at every corner, 21 reads across CK edges at the ring's top | met | div |
 | ring_power | ≤ 5 mW at tt | 1.12 to 1.93 mW | met | ring at tt |
-| isc_start | ≤ 1% 3 µs after EN | 100%: the mirror line settles, the range and bias lines do not (two attempts in doc/notes/cp-cold-start.md) | missed | cp, cold start |
+| isc_start | ≤ 1% 3 µs after EN | 100%: the mirror line settles, the range and bias lines do not; the best of three attempts reached 0.18% to 3.14% but moved three other pump rows and was taken out (doc/notes/cp-cold-start.md) | missed | cp, cold start |
 | cp_mismatch | ≤ 5% at 1.71 V | 3.09% (ff, 125 °C) | met | cp |
 | cp_low_code | ≤ 3% | 0.43% (ff, 125 °C) | met | cp |
 | cp_low_leak | ≤ 5% of the lowest code | 0.45% (ff, 125 °C) | met | cp |
@@ -99,8 +101,8 @@ the table below, with the worst case over the corners and both temperatures.
 | lf_preset_settle | ≤ 2 µs | 1.75 µs (ss, −40 °C) | met | lf |
 | lf_leakage | ≤ 700 pA | 371 pA (125 °C) | met | lf |
 | obuf_edge | ≤ 150 ps | 73.0 ps (ss, −40 °C) | met | obuf |
-| gain_error | ±14% | +7.7% (tt), +10.7% (ss) and −0.2% (ff) at −40 °C, +3.6% (ff, 125 °C); no κ window reaches 800 MHz at tt and ss at 125 °C | not measured at two points | gain |
-| prop_step | ±3% | −3.68% (ff, 125 °C) to +3.37% (ss, −40 °C), three attempts recorded | missed at two points | gain |
+| gain_error | ±14% | +10.05% (tt), +11.15% (ss) at −40 °C and +3.82% (ff, 125 °C) on the present ring, −0.2% (ff, −40 °C) before its start-up shorts changed (gain bench design runs); no κ window reaches 800 MHz at tt and ss at 125 °C | not measured at two points | gain |
+| prop_step | ±3% | −2.77% (ff, 125 °C) to +3.63% (ss, −40 °C), gain bench design runs on the present ring, three attempts recorded | missed at ss −40 °C | gain |
 | lock_short_tt | ≥ 40 cycles at tt | 50 | met | loop at tt |
 | lock_substitute | ≥ 50 cycles at ss and ff | 146 (ss), 208 (ff) | met | loop at ss and ff |
 
@@ -133,6 +135,7 @@ Block figures that no row holds are listed below.
 
 | block | figure | value | run |
 |---|---|---|---|
+| ring | L(1 MHz) at 800 MHz, an estimate | −93.40 dBc/Hz (tt), −89.28 dBc/Hz (ss, 125 °C), 1/f³ corner 3.68 MHz (tt), against the plan's −96 dBc/Hz and 300 kHz | `make budget` (doc/phase_noise.rst) |
 | ring | power at 800 MHz | 1.12 mW (tt, −40 °C) to 1.93 mW (tt, 125 °C) | ring bench |
 | bias | V_SC | 0.596 V (ss, 125 °C) to 0.621 V (ff, 125 °C) | bias bench |
 | bias | power | 392 µW (ss, −40 °C) to 510 µW (ff, 125 °C), against a 300 µW budget | bias bench |
@@ -160,10 +163,12 @@ transistor deck at tt from a 150 ps phase error and prints the lock figures with
 a quiet machine; the run prints its progress once a minute. `make bench BENCH=ring CORNER=ss` runs one
 block bench, `make timing` times the loop deck, `make loop-corners` runs the whole deck from the 1 ns
 step at tt, ss and ff outside the sign-off (about an hour a corner, recorded in doc/loop_corners.rst),
-`make crossings` runs each block's shortest bench at the crossings of the corner ranges, and `make
-signoff` runs the whole sign-off.
+`make crossings` runs each block's shortest bench at the crossings of the corner ranges, `make budget`
+estimates the ring's phase noise, `make logic` runs the logic's benches in Icarus, `make lint` and
+`make synth` check the RTL with Verilator and Yosys, and `make signoff` runs the whole sign-off.
 
-The project needs ngspice 45 and the SKY130 PDK under `$PDK_ROOT`, Python 3 with its venv module, and
+The project needs ngspice 45 and the SKY130 PDK under `$PDK_ROOT`, Python 3 with its venv module,
+Icarus Verilog, Verilator and Yosys for the logic, and
 `signoff`, the sign-off command installed on this machine. `signoff run signoff/leajit.toml` judges
 every row of the specification at the tt, ss and ff corners. Its last line is the verdict, and only
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that every item that failed is listed in
@@ -178,9 +183,11 @@ folders.
 |---|---|
 | analog/ | one SPICE subcircuit a block, and the top level pll.sp |
 | benches/ | block benches (decks and Python command benches) and the closed-loop bench |
-| model/behavioural/ | behavioural views of the blocks, with the same ports |
+| rtl/ | the control logic in SystemVerilog (leajit_ctrl and its modules, generated tables in leajit_pkg.sv) |
+| tb/ | the logic's reset bench and its bench closed around a behavioural loop, with tb/run.py |
+| model/ | behavioural views of the blocks (model/behavioural/, same ports) and the ring's phase-noise budget |
 | tools/leajit/ | measurement code: waveform reading, edges, phase error, lock, power, correlation |
-| tests/ | pytest cases of the measurement code, inputs in tests/cases/ |
+| tests/ | pytest cases of the measurement code, inputs in tests/cases/, planted faults in tests/faults/ |
 | signoff/ | sign-off configuration, the locked limits and the open items |
 | crossings/ | configuration and script of the runs at the crossings of the corner ranges, outside CI |
-| doc/ | design review table, crossings results, loop timing, whole-deck run record, bench minutes, design notes, plots |
+| doc/ | design review table, the logic's chapters, phase-noise estimate, crossings results, loop timing, whole-deck run record, bench minutes, design notes, plots |
