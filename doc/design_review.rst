@@ -549,7 +549,7 @@ revision, which is not built yet, and stay open in ``signoff/pending``.
        current from a temperature-flat line.
      - ring bench: the band chosen at one end of the temperature range reaches its target at the
        other, for 400, 600 and 800 MHz at every corner (project row)
-     - no (ring's next revision)
+     - no; two attempts at native-pair converters failed kappa, overlap and ring_bias_noise (doc/notes/ring-native-converters.md)
    * - 25
      - kappa_P/kappa was 1/50 only at VCTRL = VMID (+20% at 0.538 V, +53% at 0.475 V), against 3%
        in the gain budget.
@@ -557,7 +557,7 @@ revision, which is not built yet, and stay open in ``signoff/pending``.
      - As 24, with both converters referenced alike.
      - ring bench: kappa_P/kappa at the operating point of every target and temperature (project
        row, 1/50 within 3%)
-     - no (ring's next revision)
+     - no; two attempts at native-pair converters failed kappa, overlap and ring_bias_noise (doc/notes/ring-native-converters.md)
    * - 26
      - The calibration's kappa chord was divided by f(VMID) and taken between VLO and VHI, while
        the loop runs where f = N f_ref. At ff, 125 C it read 8.8% above the tangent, and the gain
@@ -597,7 +597,7 @@ revision, which is not built yet, and stay open in ``signoff/pending``.
        and the levels re-cut to them or another form.
      - ring bench: both converters swept at ss, 1.71 V, -40 C (kappa_P linearity and kappa over
        the range)
-     - no (ring's next revision)
+     - no; two attempts at native-pair converters failed kappa, overlap and ring_bias_noise (doc/notes/ring-native-converters.md)
    * - 30
      - kappa is measured once, and a drift after calibration that moves the operating point
        across the band moves kappa_P with it (+49% at a fixed code from 27 to 125 C).
@@ -605,7 +605,7 @@ revision, which is not built yet, and stay open in ``signoff/pending``.
      - A project row holds kappa_P at the target within 6% from one end of the temperature range
        to the other, or the logic measures kappa again when VINT leaves a window.
      - ring bench: that row at every corner for 400, 600 and 800 MHz; the model's drift rows
-     - no (ring's next revision)
+     - no; two attempts at native-pair converters failed kappa, overlap and ring_bias_noise (doc/notes/ring-native-converters.md)
    * - 31
      - f(VMID) from the band search's 32-cycle count enters the fit's curvature term about ten
        times amplified, and the kappa window spans 0.222 VDD, so kappa reads 5% off at 1.71 and
@@ -630,7 +630,7 @@ revision, which is not built yet, and stay open in ``signoff/pending``.
      - serious
      - Every tail or bias of the tuning converters comes from a filtered line.
      - ring_bias_noise with the converters' tails among the lines
-     - no (ring's next revision)
+     - no; two attempts at native-pair converters failed kappa, overlap and ring_bias_noise (doc/notes/ring-native-converters.md)
 
 The second reader's audit found four faults in the benches themselves. They are listed in the table
 below.
