@@ -273,6 +273,8 @@ def behavioural_top(path, fit, ndiv, vdd, divider):
     if len(words) < 3 or words[-1].lower() != "div":
         raise SubstituteError(f"unexpected divider instance: {lines[index]}")
     lines[index] = f"xdiv VDD VSS VCTRL VPROP {words[-2]} phase_div"
+    # the stand-in gives no position code, and lines left with only their wire loads are singular
+    lines[index] += "".join(f"\nrpos{bit} P{bit} VSS 1meg" for bit in range(12))
 
     # DIV rises where phase/N passes an integer, at a quarter of a DIV cycle after time zero
     edge, delay = divider
