@@ -671,7 +671,9 @@ below.
      - Every bench together within 200 simulation minutes by the design runs' times, no run over
        30, and CI within 40 minutes on 8 cores.
      - doc/ci_minutes.rst, from the clean-clone run
-     - yes: 176.8 minutes, the longest run 13.5, and 1456 s of wall time on 8 cores in the clean-clone run of commit e3b0ef7
+     - no: 303.5 minutes (the longest run 25.9) and 2557 s of wall time on 8 cores in the clean-clone run
+       of commit 77d74f9, after the divider's position counter reached every bench that carries the
+       divider (176.8 minutes before); listed in signoff/pending as ci-time
    * - A4
      - pd_offset drove both detector inputs with identical 100 ps edges, while REFD's edge is about
        60 ps and DIV's about 125 ps, and the loop settled 9.5 to 27 ps off centre.

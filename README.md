@@ -46,7 +46,10 @@ converters that bypass that filter, so κ and κ_P/κ are resistor ratios.
 Every figure below comes from the schematic with wire loads (transistor level, no layout is drawn
 yet), with the bias block feeding every bench at its corner. Unless a row says otherwise, each comes
 from the clean-clone sign-off run of 2026-12-23 on commit e3b0ef7 (`.ci/run` with an empty HOME,
-1456 s on 8 cores), whose bench minutes are in doc/ci_minutes.rst. `signoff sim signoff/leajit.toml
+1456 s on 8 cores). The later clean-clone run of commit 77d74f9, which carries the logic, the
+divider's position code and the ring's start-up shorts, ended SIGNOFF OPEN in 2557 s, and its bench
+minutes are in doc/ci_minutes.rst; its figures were not copied into the tables below, except where a
+row names it or a design run. `signoff sim signoff/leajit.toml
 BENCH --corner C` runs one bench, and `signoff run signoff/leajit.toml` runs every row at tt, ss
 (1.71 V, −40 °C) and ff (1.89 V, 125 °C), at −40 and 125 °C where a row says so. Rows that are not met,
 and the parts of the specification not built yet, are listed in `signoff/pending` with their reasons.
