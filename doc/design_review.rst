@@ -80,7 +80,9 @@ The serious faults are listed in the table below.
      - model lock runs at ss and ff with accumulated jitter and a +-15 ps offset
      - logic bench yes (random walk on the ring's phase with +15 and -15 ps detector offsets, lock
        within 20 us; the hand-over now waits for a 64-cycle window whose phase error moved one CK
-       cycle at most, doc/notes/logic-lock-handover.md); model no
+       cycle at most, doc/notes/logic-lock-handover.md); model no; at ss, 1.71 V, 125 C the first
+       hand-overs can leave the ring beyond the bang-bang pull-in and acquisitions repeat, so
+       lock_time fails there (signoff/pending)
    * - 7
      - A one-sided binary band search at ss-cold leaves the target 8 to 10% below f(VMID), so
        VCTRL pins and acquisition fails on the same band three times.
