@@ -70,7 +70,7 @@ The figures against the specification's rows are listed in the table below.
 | lock_corners | ≥ 20 cycles | 50 (tt, whole deck), 146 (ss) and 208 (ff) in the substitute's settling run from 1 ns | met | loop at every corner |
 | lock_transistor_count | 0 | 0 at every corner | met | loop at every corner |
 | lock_transistor_sign | 0 | 0 at every corner | met | loop at every corner |
-| power | ≤ 14 mW | 2.64 mW in lock, 50 fF on CLKOUT, measured before the divider's position counter and the ring's doubled fixed-current diodes were added; the present design's figure is not recorded | met | loop at tt |
+| power | ≤ 14 mW | 3.08 mW in lock, 50 fF on CLKOUT, from the clean-clone sign-off run of commit db273aa | met | loop at tt |
 | bandwidth, peaking, jitter, lock_time, cal_time, model_agreement | | not measured | model not built | |
 | logic rows | | `make logic` on the RTL of e527cbc with the benches of c665519 (behavioural loop): reset_unknowns 0, 17 of 546 checks missed (cal_time 7, sigma_estimate 4, icp_settled 3, lock_time 1 with the neighbouring-band retry, cal_fail_set 1, codes_held 1); RTL lint-clean (`make lint`) | missed | logic |
 | flow rows | | not measured | | |
@@ -128,7 +128,7 @@ the sign-off run are listed below.
 | pump code (range, mantissa) | (2, 56) | (2, 38) | (3, 54) |
 | locked cycles at the end | 50 | 146 | 208 |
 | count and sign errors, ten transistor cycles | 0, 0 | 0, 0 | 0, 0 |
-| power | 2.64 mW, before the position counter and the doubled fixed-current diodes | | |
+| power | 3.08 mW (clean-clone sign-off run of db273aa) | | |
 | bench minutes | 13.5 | 11.9 | 11.4 |
 
 The whole deck from the 1 ns step at every corner is `make loop-corners`, and its runs are recorded in
